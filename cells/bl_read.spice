@@ -1,0 +1,28 @@
+* bl_read: bitline precharge and single-ended read for one bitline.
+* Ports: BLPRE_N BL Q VDD VSS
+*
+* BLPRE_N low precharges BL to VDD. The read inverter (BL -> RB) trips high,
+* so a cell storing 0 needs to pull BL down only a few hundred mV; the output
+* inverter gives Q = the stored Sk (BL stays high for Sk = 1, falls for 0).
+* A weak keeper PMOS, gated by RB, holds a precharged BL that reads '1'
+* against the column's access leakage over a long (slow tester) read; it is
+* much weaker than a cell pulling its '0' at ss with the read-level wordline,
+* and turns off as RB rises.
+* Junction areas: contacted diffusion 0.29 um long, as = ad = W*0.29,
+* ps = pd = 2*(W + 0.29).
+.subckt bl_read BLPRE_N BL Q VDD VSS
+* precharge: 20 fF of bitline to VDD well inside a 2 ns precharge slot at ss
+XPRE BL BLPRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* read inverter, skewed high: strong PMOS against a narrow, long NMOS puts
+* the trip well above VDD/2, so a '0' read trips on a small BL swing
+XRP RB BL VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRN RB BL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* output inverter: Q = NOT RB; drives the tester's pad buffer (next stage)
+XQP Q RB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XQN Q RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* keeper: W/L = 0.42/4 makes it weak, so a '0' read at ss with the wordline
+* at its read level still wins (access 7.6 ns at ss, 0 C, with it), yet it
+* is far above the column's access leakage at ff, 1.95 V, 85 C (the bitline
+* droops about 5 mV/us without it, so a read of 100 us or more would fail)
+XKP BL RB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends bl_read

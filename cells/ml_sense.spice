@@ -1,0 +1,36 @@
+* ml_sense: matchline precharge, keeper and sense amplifier of one MARTA word.
+* Ports: PRE_N ML MATCH VDD VSS
+*   PRE_N low : ML precharged to VDD (also the idle state, so ML never
+*               floats into the SA while idle, DR-5)
+*   PRE_N high: evaluate; one conducting compare stack pulls ML low (miss)
+*   MATCH = 1 on a hit (ML stays high), 0 on a miss.
+* ML load of a 16-cell word: 32 compare drains, 96 um of wire (19 fF) and two
+* SA inputs (the second segment's precharge is off but its SA stays on ML).
+* SA trip, measured by a DC sweep: 0.97 V at tt (0.54 VDD); 0.84 V at ss,
+* 0.73 V at sf (1.6 V, 0 C); 1.02 V at fs; 1.13 V at ff. The nfet's high Vt
+* at ss (0.8 V at L = 0.15) keeps any inverter's trip near mid-rail; the
+* stacked pull-down buys 0.04 to 0.08 V over a single device.
+* Junction areas: contacted diffusion 0.29 um long, as = ad = W*0.29,
+* ps = pd = 2*(W + 0.29); shared diffusion in the stack 0.14 um.
+.subckt ml_sense PRE_N ML MATCH VDD VSS
+* precharge: W = 2 um takes the matchline from 0 to 0.9 VDD in 0.75 ns at ss,
+* 1.6 V, 0 C, PRE_N buffer included (budget 0.2 + 0.8 ns)
+XMPRE ML PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* keeper: on while SAO is low (hit). Without it a stalled hit's ML drifts to
+* 0.91 V within 1 ms at sf, 1.6 V, 85 C (compare-stack leakage, SA trip near
+* 0.7-0.9 V); with it ML stays at 1.55 V and recovers to VDD. L = 2 um keeps
+* it weak (both segments' keepers together cost the miss 0.09 ns at ff and
+* 0.13 ns at sf, 85 C); it turns off once the SA flips
+XMKP ML SAO VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* SA inverter, skewed to trip high: a wide PMOS against two minimum NMOS in
+* series, so a falling ML is caught early while the trip stays well above the
+* hit word's charge-sharing droop (ML at least 1.44 V at 1.6 V)
+XSAP SAO ML VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XSAN1 SAO ML NSA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.70
+XSAN2 NSA ML VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.70 ps=1.42
+* output inverter: MATCH = not SAO; the NMOS pulls MATCH low on a miss, the
+* latency edge, and drives a pin or encoder input of a few fF; P/N = 1.5 for
+* a hit edge that is not much slower
+XOUN MATCH SAO VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XOUP MATCH SAO VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+.ends ml_sense

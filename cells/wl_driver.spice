@@ -1,0 +1,69 @@
+* wl_driver: interlocked wordline driver with a source-follower read level.
+* Ports: WL_IN RD WE0 WE1 WL VDD VSS
+*
+* DR-3 interlock:
+*   WRN = NAND2(WL_IN, WE)   with WE = WE0 | WE1: PMOS pull-up, WL to VDD
+*   ENN = NAND2(WL_IN, WE0 | WE1 | RD): WL pull-down gate, WL held at 0
+*     unless enabled; RG = INV(ENN): gate of the read-level follower
+*   In a read only the follower drives WL (to the read level); in a write the
+*   follower gives the first part of the rise and the PMOS takes WL to VDD.
+* Read level: an NMOS from VDD, gate at VDD while reading, source on WL,
+* body tied to its source (isolated p-well in deep n-well): no body effect,
+* so WL = VDD - Vt(L) - a small subthreshold term set by the bleed. L = 1.0
+* gives this kit's lowest nfet Vt (ss 0 C: 0.61 V against 0.80 V at 0.15),
+* for the access overdrive that DR-4 asks at ss and sf, 1.6 V, 0 C.
+* Bleed: an always-on long NMOS from WL to VSS fixes the level so that it
+* cannot creep towards VDD at ff (DR-4); it costs about a uA only while WL is
+* high.
+* Load: 16 cells x 2 access gates (W 0.84, L 0.15) plus 19 fF of wire.
+* Junction areas: contacted diffusion 0.29 um long, as = ad = W*0.29,
+* ps = pd = 2*(W + 0.29); shared diffusion in a stack 0.14 um.
+.subckt wl_driver WL_IN RD WE0 WE1 WL VDD VSS
+* WEN = NOR2(WE0, WE1)
+XE1 WEM WE0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.24 pd=3.94 ps=1.96
+XE2 WEN WE1 WEM VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.24 as=0.49 pd=1.96 ps=3.94
+XE3 WEN WE0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XE4 WEN WE1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* WE = INV(WEN)
+XF1 WE WEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XF2 WE WEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* WRN = NAND2(WL_IN, WE): drives the 4 um pull-up gate, 2x
+XG1 WRN WL_IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XG2 WRN WE VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XG3 WRN WL_IN G3X VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.24 pd=3.94 ps=1.96
+XG4 G3X WE VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.24 as=0.49 pd=1.96 ps=3.94
+* ANYN = NOR3(WE0, WE1, RD); ANY = INV(ANYN): any mode that enables WL
+XJ1 JA WE0 VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.35 pd=5.62 ps=2.8
+XJ2 JB WE1 JA VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.35 as=0.35 pd=2.8 ps=2.8
+XJ3 ANYN RD JB VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.35 as=0.73 pd=2.8 ps=5.62
+XJ4 ANYN WE0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XJ5 ANYN WE1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XJ6 ANYN RD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XL1 ANY ANYN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XL2 ANY ANYN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ENN = NAND2(WL_IN, ANY): low while WL is enabled; it is also the gate of
+* the WL pull-down (on only while WL is not enabled); 2x, for that gate and
+* the follower's gate inverter
+XH1 ENN WL_IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XH2 ENN ANY VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XH3 ENN WL_IN H3X VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.24 pd=3.94 ps=1.96
+XH4 H3X ANY VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.24 as=0.49 pd=1.96 ps=3.94
+* RG = INV(ENN): the follower's gate (about 0.2 pF) to VDD whenever WL is
+* enabled, so that in a write the follower lifts WL ahead of the PMOS and its
+* large gate-to-WL capacitance is not a load to the PMOS; 2.4x
+XK1 RG ENN VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XK2 RG ENN VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* WL pull-up for writes: about 60 fF of wordline to VDD in about 0.3 ns at ss
+XWP WL WRN VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* WL pull-down: the falling WL ends a write before the bitlines return (DR-3)
+XWN WL ENN VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* read-level follower: L = 1.0 for the lowest Vt; W = 20 um, so that the
+* bleed current holds it just below threshold and the level sits near
+* VDD - Vt (measured on the column, 1.6 V, 0 C: 1.01 V at ss, 1.00 V at fs,
+* the slowest nfet here; 1.43 V at ff, 1.95 V, 85 C; W = 4 um gave 0.86 V at
+* ss); body on its source (WL): isolated p-well, no body effect
+XRF VDD RG WL WL sky130_fd_pr__nfet_01v8 w=20.0 l=1.0 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* bleed: always on; W/L = 0.42/16 sinks a fraction of a uA and fixes the read
+* level, so that it cannot creep up at ff (DR-4)
+XBL WL VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends wl_driver

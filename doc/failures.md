@@ -1,0 +1,90 @@
+# Design failures met, their causes and fixes
+
+Each entry: what failed, its cause, its fix. Figures are schematic figures
+from `signoff sim` runs named beside them.
+
+## pc_cell
+
+1. **WRITE1 disturbed the column at sf with minimum-length devices.**
+   First cut: access 0.55/0.15, driver 0.42/0.15, pull-up 0.42/0.5. In a
+   16-cell column (15 unselected halves storing 0) the floating SRC1 rose to
+   0.51 V at the flip against a trip of 0.55 V (sf, 1.6 V, 0 C): 40 mV of
+   margin for the unselected cells. Cause: a strong driver leaves only a
+   small I*R drop between Sk and SRCk, so SRCk follows Sk up to the trip.
+   Fix: the driver made long and weak (L = 1.0 um) and the access wider
+   (W = 0.84 um): SRC1 at the flip 0.29 V at sf, 0.39 V at fs, 0.46 V at ss.
+   (Exploratory column runs at each corner, idealised drivers.)
+2. **A long pull-up alone did not lower the trip at ss, 0 C.** With the
+   pull-up at L = 1 to 2 um the SkB inverter still tripped at 0.60 V at ss:
+   the trip is pinned near the pull-down's threshold, 0.80 V for
+   nfet_01v8 at L = 0.15 um at ss, 0 C. Cause: this kit's nfet threshold
+   falls with length (0.65 V at 0.5 um, 0.61 V at 1.0 um, measured by
+   constant current at ss, 0 C). Fix: pull-down 0.84/0.5.
+3. **A very weak driver stopped the flip at ss.** With the driver at L = 2
+   to 3 um the selected cell no longer flipped within 7 ns at ss, 1.6 V,
+   0 C. Cause: the fast first rise of Sk couples SkB up to 1.83 V through
+   the long devices' gate overlap, and the pull-down, barely above its
+   threshold at the NMOS-passed level (about 0.65 V), discharges it over
+   tens of ns. Fix: driver L = 1.0 um, the shortest that keeps the margin.
+   Still open: at ss the margin of SRC1 to the unselected trip is 0.13 V,
+   short of the architecture's 0.2 V budget (signoff/pending).
+
+## Column periphery (write_driver, wl_driver, bl_read) and the column benches
+
+4. **Read level too low.** The wordline reached only 0.86 V at ss, 1.6 V,
+   0 C (access overdrive about 0.06 V). Cause: a 4 um source follower against
+   a 0.42/4 bleed. Fix: follower 20/1.0 with its body on WL, bleed 0.42/16:
+   1.01 V at ss, overdrive 0.28 V (read bench, ss).
+5. **WRITE0 slowed by the read follower.** WRITE0 took 2.61 ns at ss, 0 C.
+   Cause: the follower's gate-to-WL capacitance loaded the write pull-up.
+   Fix: the follower is on in writes too; WRITE0 2.27 ns, WRITE1 9.95 ns at
+   ss, 0 C. Still over the 2 ns of the WRITE0 row at ss and sf: the SkB
+   pull-up (0.42/1.0) takes 1.7 ns to bring SkB to 0.9 VDD (pending).
+6. **Slow benches.** Write and read runs took 25 to 50 s. Cause: DC sweeps
+   of a replica inverter re-solved the whole column at every point. Fix: a
+   self-biased replica (input tied to output) for the trip and a slow gate
+   ramp for the access threshold; 2.5 to 5 s a run. A ramped replica first
+   read the trip 55 mV high from output lag; checked against the DC value.
+7. **mc counted one fault twice, and read too briefly.** A late write also
+   counted as a failed read, because the read was judged against an
+   intermediate state; and a 7 ns read window gave a false read failure at
+   ss. Fix: reads are judged against the final state, a disturb only where
+   a node was clearly set when the read began; 12 ns read window in mc and
+   read alike.
+8. **WRITE1 half 2 does not flip within the WE1 pulse at fs, 0 C** (the
+   corner with the slowest nfet here), and fails under mismatch at ss, 0 C
+   (write_fail in 51 of 200 samples). Cause: 15 storage nodes ride on SRC2,
+   about 10 fF each of SkB-inverter gate, and the NMOS-passed level is close
+   to the pull-down's threshold. Open (signoff/pending).
+9. **SRC1 overshoots the unselected trip at ss and sf, 0 C** when only one
+   cell (the X) rides on it (second review case 1): margin -0.037 V at ss.
+   No unselected cell has flipped in any run so far; open against the
+   architecture's 0.2 V budget (signoff/pending).
+
+## Cell benches (snm, leak) and tcam6t_ref
+
+10. **Hold margin quantised to the sweep step.** Sweeping x and
+    interpolating put the square on the 10 mV step, because the transfer
+    curves are almost vertical. Fix: sweep the rotated coordinate u through
+    forcing sources in the circuit; checked against a vertex walk within
+    2 mV.
+11. **Forcing resistors left on** between sweeps read half 2's margins as 0;
+    the states_held check caught it. Fix: all four set before every sweep.
+12. **Wrong bitline level for the leakage comparison.** The least-leakage
+    level first came out at VDD because the bitline drivers' current was not
+    counted. Fix: ammeters on the bitline drivers; both cells leak least with
+    bitlines at 0.
+
+## Tools
+
+13. **ngspice 45 drops subcircuit nodes past the 99th, silently.** The first
+    macro deck called marta_crit, a subcircuit of 135 pins, and marta_row
+    (101 ports): every node past the 99th was left unconnected inside, so the
+    rows ran without VDD (their storage nodes sat at 0.97 V) and 283 of 356
+    checks failed at tt. Found by bisection on a test subcircuit: 99 nodes
+    connect, the 100th does not, whatever the names' length. Fix: marta_crit
+    and marta are netlist fragments at the deck's top level; a row is written
+    out as its two mlseg8 (54 ports each).
+14. **A check line that starts with 'error' voids a signoff run.** The macro
+    deck printed 'error: ...' for each mismatch, which signoff reads as an
+    ngspice error. Fix: such lines start with 'mismatch:'.
