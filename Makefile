@@ -10,23 +10,30 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: decks
 
-# Generated decks: each says so in its first lines and is committed with its
+# Generated files: each says so in its first lines and is committed with its
 # generator; 'check-generated' fails when a committed copy is stale.
-GENERATED := cells/marta_crit.spice:crit cells/marta.spice:top benches/macro.sp:macro
-GEN := tools/gen_netlists.py tools/gen_macro.py
+# FILE:GENERATOR:ARGUMENT (generators in tools/)
+GENERATED := \
+  cells/marta_crit.spice:gen_netlists.py:crit \
+  cells/marta.spice:gen_netlists.py:top \
+  benches/macro.sp:gen_netlists.py:macro \
+  cells/marta_array.spice:gen_power.py:array \
+  benches/power.sp:gen_power.py: \
+  benches/search.sp:gen_search.py: \
+  benches/mcsearch.sp:gen_mcsearch.py: \
+  benches/write.sp:gen_write.py: \
+  benches/read.sp:gen_read.py: \
+  benches/mc.sp:gen_mc.py: \
+  benches/leak.sp:gen_leak.py:
 
-decks: cells/marta_crit.spice cells/marta.spice benches/macro.sp
-
-cells/marta_crit.spice: $(GEN)
-	$(PYTHON) tools/gen_netlists.py crit > $@
-cells/marta.spice: $(GEN)
-	$(PYTHON) tools/gen_netlists.py top > $@
-benches/macro.sp: $(GEN)
-	$(PYTHON) tools/gen_netlists.py macro > $@
+decks:
+	@set -e; for g in $(GENERATED); do IFS=: read f s a <<< "$$g"; \
+	  (cd tools && $(PYTHON) $$s $$a) > $$f.tmp && mv $$f.tmp $$f; done; \
+	  echo "generated files: written"
 
 check-generated:
-	@set -e; for g in $(GENERATED); do f=$${g%%:*}; w=$${g##*:}; \
-	  $(PYTHON) tools/gen_netlists.py $$w | diff -q - $$f >/dev/null \
+	@set -e; for g in $(GENERATED); do IFS=: read f s a <<< "$$g"; \
+	  (cd tools && $(PYTHON) $$s $$a) | diff -q - $$f >/dev/null \
 	    || { echo "$$f is stale: run 'make decks' and commit it"; exit 1; }; done; \
 	  echo "generated files: up to date"
 

@@ -19,8 +19,9 @@ XMPRE ML PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4
 * keeper: on while SAO is low (hit). Without it a stalled hit's ML drifts to
 * 0.91 V within 1 ms at sf, 1.6 V, 85 C (compare-stack leakage, SA trip near
 * 0.7-0.9 V); with it ML stays at 1.55 V and recovers to VDD. L = 2 um keeps
-* it weak (both segments' keepers together cost the miss 0.09 ns at ff and
-* 0.13 ns at sf, 85 C); it turns off once the SA flips
+* it weak: both segments' keepers together cost the miss 0.11 ns at sf,
+* 85 C, and every miss still completes at every corner; it turns off once
+* the SA flips
 XMKP ML SAO VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * SA inverter, skewed to trip high: a wide PMOS against two minimum NMOS in
 * series, so a falling ML is caught early while the trip stays well above the
