@@ -6,7 +6,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all decks demo test check-generated signoff pending clean
+.PHONY: all decks demo test check-generated signoff times pending clean
 
 all: decks
 
@@ -23,6 +23,7 @@ GENERATED := \
   benches/mcsearch.sp:gen_mcsearch.py: \
   benches/write.sp:gen_write.py: \
   benches/read.sp:gen_read.py: \
+  benches/rdhold.sp:gen_read.py:hold \
   benches/mc.sp:gen_mc.py: \
   benches/leak.sp:gen_leak.py:
 
@@ -39,15 +40,18 @@ check-generated:
 
 demo: decks
 	signoff sim signoff/marta.toml macro --corner tt
-	@grep -E '^(op|search|read|state|errors)' build/signoff/marta.sim.macro/spec/macro/tt/run.log
+	@grep -E '^(op |search |read word|mismatch|checks|errors)' build/signoff/marta.sim.macro/spec/macro/tt/run.log
 
 signoff: check-generated
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
+times:
+	@echo "== time per bench of the last signoff run (DR-8)"; $(PYTHON) tools/bench_times.py marta
+
 pending:
 	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
 
-test: signoff pending
+test: signoff times pending
 
 clean:
 	rm -rf build

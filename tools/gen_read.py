@@ -1,7 +1,11 @@
-# Writes benches/read.sp to standard output (make decks).
+# Writes benches/read.sp to standard output (make decks); with the argument
+# "hold", benches/rdhold.sp: the same read held for 1 us (second review, case 2:
+# a slow tester clock must not let a precharged '1' bitline droop).
 import sys
 from colbench import *
-TR=12.0
+HOLD = sys.argv[1:] == ["hold"]
+TR = 1000.0 if HOLD else 12.0
+TMAX = "1n" if HOLD else "50p"
 TPRE=2.0
 tr=0.5; tp=1.0; tw=tp+TPRE+0.1; twf=tw+TR; trf=twf+0.3; tend=trf+1.5
 pins={
@@ -11,7 +15,8 @@ pins={
  "we0":("we0",[],0),"we1":("we1",[],0),"d1":("d1",[],0),"d2":("d2",[],0),
 }
 states=["1"]+["0"]*14+["X"]
-L=["* MARTA read bench: tester read-back of one word on the critical column"]
+L=["* MARTA read-hold bench: one read of row 0 held for 1 us, the bitline keeper against the column's leakage" if HOLD
+   else "* MARTA read bench: tester read-back of one word on the critical column"]
 L.append(f"""* Row 0 stores '1' (S1 = 0, S2 = 1): BL1 reads a 0, BL2 a 1 against the
 * leakage of rows 1-15, which all store S2 = 0 (rows 1-14 '0', row 15 X).
 * Pins: RD rises at {tr} ns (bitlines released); BLPRE_N low {tp}-{tp+TPRE} ns
@@ -36,7 +41,7 @@ L.append(f"""
 .control
 set num_threads=1
 save vdd wl0 q1 q2 ag i(vad) tm xcol.bl1 xcol.bl2 {cells}
-tran 10p {tend:.2f}n 0 50p
+tran 10p {tend:.2f}n 0 {TMAX}
 meas tran tvta when i(vad)=-5.6e-7
 meas tran vta find v(ag) when i(vad)=-5.6e-7
 let vd = vecmax(v(vdd))

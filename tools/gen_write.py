@@ -94,7 +94,9 @@ echo "w0a_ns = $&w0a"
 echo "w1a_ns = $&w1a"
 echo "w0b_ns = $&w0b"
 echo "w1b_ns = $&w1b"
-if wok
+* DR-6: no figure when the cell is not written and held: the rows then read
+* 'not measured' and fail
+if wok and hold
   let w0 = w0a
   if w0b gt w0a
     let w0 = w0b
@@ -103,15 +105,11 @@ if wok
   if w1b gt w1a
     let w1 = w1b
   end
+  echo "write0_ns = $&w0"
+  echo "write1_ns = $&w1"
 else
-  let w0 = 1000
-  let w1 = 1000
+  echo "no write figures: the cell was not written and held (write_ok = $&wok, column_hold_ok = $&hold)"
 end
-if hold eq 0
-  let w1 = 1000
-end
-echo "write0_ns = $&w0"
-echo "write1_ns = $&w1"
 echo "flip1_ns = $&tfa"
 echo "flip2_ns = $&tfb"
 echo "src1_peak = $&srca"

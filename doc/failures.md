@@ -77,14 +77,18 @@ from `signoff sim` runs named beside them.
 
 ## Tools
 
-13. **ngspice 45 drops subcircuit nodes past the 99th, silently.** The first
-    macro deck called marta_crit, a subcircuit of 135 pins, and marta_row
-    (101 ports): every node past the 99th was left unconnected inside, so the
-    rows ran without VDD (their storage nodes sat at 0.97 V) and 283 of 356
-    checks failed at tt. Found by bisection on a test subcircuit: 99 nodes
-    connect, the 100th does not, whatever the names' length. Fix: marta_crit
-    and marta are netlist fragments at the deck's top level; a row is written
-    out as its two mlseg8 (54 ports each).
+13. **A long subcircuit call left the rows without supply (ngspice 45).** The
+    first macro deck called marta_crit (135 pins) and marta_row (101 ports):
+    the rows ran without VDD (their storage nodes sat at 0.97 V) and 283 of
+    356 checks failed at tt. Cause, measured on test subcircuits: in a call
+    of 100 or more nodes, the supply node vdd (also the name of a .param) in
+    the 100th place or later is not connected; ngspice puts a stray node
+    '{vdd}' in its place, without a message. Calls of 99 nodes connected in
+    every test; plain names past the 100th connected in a resistor test.
+    Fix: marta_crit, marta and marta_array are netlist fragments at the
+    deck's top level; the macro writes a row out as its two mlseg8 (54
+    ports); marta_row (100 ports) takes its supply under a name apart from
+    any parameter.
 14. **A check line that starts with 'error' voids a signoff run.** The macro
     deck printed 'error: ...' for each mismatch, which signoff reads as an
     ngspice error. Fix: such lines start with 'mismatch:'.

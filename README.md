@@ -1,0 +1,136 @@
+# MARTA: a 16 x 16 ternary CAM macro with PMOS-coupled storage
+
+MARTA is a ternary content-addressable memory macro for the lookup engine of a
+packet-forwarding router chip, at transistor level on SKY130 (nfet_01v8 and
+pfet_01v8 only). It searches 16 words of 16 ternary symbols (0, 1 and X) in
+one cycle and reports a match line per word. Its storage is the PMOS-coupled
+ternary cell of Mohan and Sachdev ("Novel ternary storage cells and techniques
+for leakage reduction in ternary CAM", sections II.D and III): two 5T half
+cells whose storage pull-ups are fed from the other half, so that a stored 0
+or 1 loses a PMOS leakage path and the unused fourth state cannot be held.
+WRITE1 floats the column's driver source SRC; reading back runs only in test,
+with the wordline at VDD minus an NMOS threshold. Supply 1.6 to 1.95 V,
+0 to 85 C, no trim.
+
+This is the first cut: every block on transistors, working at the typical
+corner and, for the main function, at every corner; the open points are
+listed in `signoff/pending`. The core (mlseg8) is not drawn yet, and the
+model and the test sequencer are not built yet.
+
+## Block diagram
+
+```
+                     SLD[15:0]  SLBD[15:0]
+                            |
+                 [ searchline drivers x16 ]         sl_driver
+                            |  SL, SLB (columns)
+ WL_IN[15:0] -> [ wordline ] --WL-->  [ 16 rows x 16 PC cells ] --ML--> [ precharge + SA ] -> MATCH[15:0]
+ RD WE0 WE1 -> [ drivers x16]        (a row = 2 x mlseg8,        ^ PRE_N      ml_sense
+                 wl_driver            second precharge/SA off)    (PRE_N buffer: an sl_driver)
+                            |  BL1, BL2, SRC1, SRC2 (columns)
+ D1, D2, WE0, WE1, RD -> [ column write drivers + SRC float switches x16 ]    write_driver
+ BLPRE_N -------->  [ bitline precharge + read inverters x32 ] -> Q1, Q2   bl_read
+
+ TEST, CLK, RST_N -> [ marta_seq, SystemVerilog ] -> DONE, PASS, FAIL_ADDR[3:0]   (not built yet)
+```
+
+Encoding (S1, S2): 0 = (1, 0), 1 = (0, 1), X = (0, 0). Key 1 drives SL, key 0
+drives SLB, a don't-care drives neither.
+
+## Results
+
+Every figure below is a **schematic** figure (junction areas and estimated
+wire loads; nothing is extracted yet), from the run
+`signoff run signoff/marta.toml` of 2026-12-22 on this tree (1229 ngspice
+runs; `make test` repeats it). Corners: tt 1.8 V 27 C; ss 1.6 V 0 C; sf
+1.6 V 0 C; fs 1.6 V 85 C; ff 1.95 V 85 C; rows marked "0/85" also run at both
+temperature ends at each corner.
+
+| row (specification) | limit | worst figure | where | status |
+|---|---|---|---|---|
+| search latency, one-symbol miss (0/85) | <= 3.0 ns | 2.15 ns | ss, 0 C | met (schematic; the row asks for extracted segments: mlseg8 not drawn yet) |
+| WRITE0 cycle (0/85) | <= 2.0 ns | 2.33 ns | ss, 85 C | **missed**; no figure at fs, 0 C (pending) |
+| WRITE1 cycle, SRC floated (0/85) | <= 10 ns | no figure | fs, 0 C | **missed**: half 2 does not flip in the 9 ns WE1; 9.95 ns at ss, 0 C (pending) |
+| mismatch: hold failures (200 samples, ss, 0/85) | 0 | 0 | | met |
+| mismatch: failed or disturbing reads | 0 | 0 | | met |
+| mismatch: WRITE0 or WRITE1 failures | 0 | 51 of 400 runs | ss, 0 C | **missed** (pending) |
+| mismatch: wrong hit or miss | 0 | 0 | | met |
+| mismatch: unselected cells flipped by a WRITE1 | 0 | 0 | | met |
+| hold noise margin, mean - 3 sigma | >= 100 mV | 574.5 mV | ss, 0 C | met |
+| hold noise margin, mean - 4 sigma (goal) | >= 100 mV | 569.7 mV | ss, 0 C | met (sigma 4.8 mV) |
+| leakage per cell, worst state, searchlines at mask | <= 10 nA | 0.085 nA | ff | met |
+| supply power, 100 M searches/s, one hit in 16 | <= 1.0 mW | 0.594 mW | tt | met |
+| model latency error against extracted | <= 15 % | | | not built (pending) |
+| function at tt (macro errors) | 0 | 0 of 356 checks | tt | met |
+| function at every corner | 0 | 0 of 356 checks | tt ss sf fs ff | met |
+| sequencer on the model, replay, logic bench, reset, flow | | | | not built (pending) |
+| stretch: leakage over a 6T-based cell | <= 0.8 | 0.24 | ff | met |
+| stretch: tester read-back access (0/85) | <= 15 ns | 7.58 ns | ss, 0 C | met |
+
+The project's own rows, from the second review of the plan
+(`doc/design_review.rst`): a WRITE1 disturbs no unselected cell of a column
+of 14 zeros and an X (met); the riders' margin to their trip, 0.2 V budget
+(missed: -0.027 V at ss, 0 C, pending); a hit holds over 10 us with PRE_N
+high (met); a '1' read holds over 1 us at ff (met).
+
+Other figures of the same run: idle current of the array at tt 0.69 uA; the
+sense amplifier of each word leaks 70 nA at ff, 85 C, 800 times a cell.
+
+CPU time per bench in that run (DR-8; from `make test`, which prints it from
+the run folders; each run is one single-thread ngspice):
+
+| bench | runs | CPU minutes | longest run |
+|---|---|---|---|
+| search | 10 | 2.3 | 15 s |
+| write | 10 | 0.8 | 5 s |
+| read | 2 | 0.1 | 2 s |
+| mc | 400 | 15.3 | 3.4 s |
+| mcsearch | 400 | 14.5 | 3.5 s |
+| snm | 400 | 6.7 | 1.6 s |
+| leak | 1 | 0.1 | 6 s |
+| power | 1 | 4.8 | 290 s |
+| macro | 5 | 26.7 | 346 s |
+| all | 1229 | 71.3 | 346 s |
+
+That whole run took 11 minutes on 8 cores. The rdhold bench (one 3 s run at
+ff) was added after it.
+
+## Commands
+
+    make demo    # the main job: the macro at tt writes a ternary pattern,
+                 # searches it with masks and don't-cares, reads it back,
+                 # and prints what it found against what it expected
+    make test    # what CI runs (.ci/run): rebuilds and checks the generated
+                 # decks, runs signoff on every configuration in signoff/,
+                 # prints the time per bench and signoff/pending
+
+## Tools
+
+- `signoff` (the project's sign-off command, on PATH): it judges the benches
+  against the locked limits. Only **SIGNOFF PASS** is signed off; today the
+  verdict is SIGNOFF OPEN, with every open item in `signoff/pending`.
+- ngspice 45, with the SKY130 kit (sky130A) under `$PDK_ROOT`.
+- GNU make and Python 3 (for the netlist and bench generators).
+
+## Files
+
+- `cells/`: one block a file, hand-written SPICE with the reason for each
+  size beside the device: `pc_cell`, `sl_driver`, `ml_sense`, `write_driver`,
+  `wl_driver`, `bl_read`, and the bench reference `tcam6t_ref`. Levels above,
+  included by the decks: `mlseg8` (8 cells and their sense amplifier, the
+  core to be drawn), `marta_row` (two mlseg8), `marta_col` (the critical
+  column), and, generated, `marta_array` (16 x 16 with the search periphery),
+  `marta_crit` (critical row and column, the rest as loads derived from the
+  cell's own capacitance) and `marta` (the whole macro).
+- `benches/`: plain ngspice decks, one a bench; most are written by the
+  generators in `tools/` and say so in their first lines.
+- `signoff/`: `marta.toml` (benches, cells, the project's own rows), the
+  locked limits copied from the project's lock, and `pending`.
+- `doc/`: `review.md` (the design review's findings DR-1 to DR-9 and the runs
+  that show them), `design_review.rst` (the second review's cases),
+  `failures.md` (each design failure, its cause and its fix).
+
+In an ngspice 45 subcircuit call of 100 or more nodes the supply node vdd
+in the 100th place or later is left unconnected without a message
+(doc/failures.md, item 13), so the 135-pin macro and the array are netlist
+fragments at the deck's top level, not subcircuits.
