@@ -41,8 +41,8 @@ drives SLB, a don't-care drives neither.
 
 Every figure below is a **schematic** figure (junction areas and estimated
 wire loads; nothing is extracted yet), from the run
-`signoff run signoff/marta.toml` of 2026-12-22 on this tree (1229 ngspice
-runs; `make test` repeats it). Corners: tt 1.8 V 27 C; ss 1.6 V 0 C; sf
+`signoff run signoff/marta.toml` of 2026-12-22 on this tree (1230 ngspice
+runs, in the CI run named below; `make test` repeats it). Corners: tt 1.8 V 27 C; ss 1.6 V 0 C; sf
 1.6 V 0 C; fs 1.6 V 85 C; ff 1.95 V 85 C; rows marked "0/85" also run at both
 temperature ends at each corner.
 
@@ -76,24 +76,26 @@ high (met); a '1' read holds over 1 us at ff (met).
 Other figures of the same run: idle current of the array at tt 0.69 uA; the
 sense amplifier of each word leaks 70 nA at ff, 85 C, 800 times a cell.
 
-CPU time per bench in that run (DR-8; from `make test`, which prints it from
-the run folders; each run is one single-thread ngspice):
+CPU time per bench (DR-8), from the CI log of the same tree on a clean clone
+(`CI=true HOME=<empty> bash .ci/run`, 2026-12-22: 11 min 7 s on 8 cores,
+SIGNOFF OPEN, exit 0); `make test` prints it from the run folders, each run
+being one single-thread ngspice:
 
 | bench | runs | CPU minutes | longest run |
 |---|---|---|---|
-| search | 10 | 2.3 | 15 s |
-| write | 10 | 0.8 | 5 s |
+| search | 10 | 2.2 | 15 s |
+| write | 10 | 0.8 | 6 s |
 | read | 2 | 0.1 | 2 s |
-| mc | 400 | 15.3 | 3.4 s |
-| mcsearch | 400 | 14.5 | 3.5 s |
-| snm | 400 | 6.7 | 1.6 s |
+| rdhold | 1 | 0.1 | 3 s |
+| mc | 400 | 13.5 | 3.3 s |
+| mcsearch | 400 | 15.0 | 3.9 s |
+| snm | 400 | 8.2 | 2.2 s |
 | leak | 1 | 0.1 | 6 s |
-| power | 1 | 4.8 | 290 s |
-| macro | 5 | 26.7 | 346 s |
-| all | 1229 | 71.3 | 346 s |
+| power | 1 | 5.7 | 340 s |
+| macro | 5 | 29.3 | 360 s |
+| all | 1230 | 74.7 | 360 s |
 
-That whole run took 11 minutes on 8 cores. The rdhold bench (one 3 s run at
-ff) was added after it.
+Within the budget of 300 CPU-minutes a run and 20 minutes a bench run.
 
 ## Commands
 
@@ -132,5 +134,5 @@ ff) was added after it.
 
 In an ngspice 45 subcircuit call of 100 or more nodes the supply node vdd
 in the 100th place or later is left unconnected without a message
-(doc/failures.md, item 13), so the 135-pin macro and the array are netlist
+(doc/failures.md, item 17), so the 135-pin macro and the array are netlist
 fragments at the deck's top level, not subcircuits.

@@ -75,9 +75,28 @@ from `signoff sim` runs named beside them.
     counted. Fix: ammeters on the bitline drivers; both cells leak least with
     bitlines at 0.
 
+## Search path (sl_driver, ml_sense) and the row benches
+
+13. **The sense amplifier barely skewed.** Ratioing or lengthening its NMOS
+    moved the trip by less than 0.03 V: at ss this kit's nfet threshold is
+    high and falls with length. Fix: two minimum NMOS in series under a
+    1.5 um PMOS, 0.04 to 0.08 V higher and 0.04 ns faster at ss; the trip
+    is still only 0.46 to 0.64 VDD across corners (a DC study).
+14. **A stalled hit drooped without a keeper.** With PRE_N held high the hit
+    word's matchline fell to 0.91 V after 1 ms at sf, 1.6 V, 85 C, still
+    falling (second review, case 2). Fix: a 0.42/2.0 keeper PMOS from the
+    sense amplifier's output; the miss is 0.11 ns slower at sf, 85 C.
+15. **The 10 us stall took over 10 minutes to simulate.** With no maximum
+    step, ngspice used the 10 ps print step as its maximum over the whole
+    stall. Fix: the search bench's transient has a 2 ns maximum step; the
+    latency edges are measured on the fine points before the stall.
+16. **A first power figure of 0.213 mW was wrong.** It came from the array
+    written as one subcircuit of 162 ports, whose rows ran without supply
+    (item 17). Fix: the array is a netlist fragment; 0.594 mW at tt.
+
 ## Tools
 
-13. **A long subcircuit call left the rows without supply (ngspice 45).** The
+17. **A long subcircuit call left the rows without supply (ngspice 45).** The
     first macro deck called marta_crit (135 pins) and marta_row (101 ports):
     the rows ran without VDD (their storage nodes sat at 0.97 V) and 283 of
     356 checks failed at tt. Cause, measured on test subcircuits: in a call
@@ -89,6 +108,6 @@ from `signoff sim` runs named beside them.
     deck's top level; the macro writes a row out as its two mlseg8 (54
     ports); marta_row (100 ports) takes its supply under a name apart from
     any parameter.
-14. **A check line that starts with 'error' voids a signoff run.** The macro
+18. **A check line that starts with 'error' voids a signoff run.** The macro
     deck printed 'error: ...' for each mismatch, which signoff reads as an
     ngspice error. Fix: such lines start with 'mismatch:'.

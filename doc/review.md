@@ -3,7 +3,8 @@
 Each finding of the design review of the plan (the MARTA design review,
 DR-1 to DR-9) with the bench or run that shows it and its status. Figures
 are schematic figures from the signoff run of 2026-12-22
-(`signoff run signoff/marta.toml`, 1229 runs) unless another run is named.
+(`signoff run signoff/marta.toml`, 1230 runs, repeated by the clean-clone
+CI run) unless another run is named.
 
 | finding | shown by | status |
 |---|---|---|
@@ -14,7 +15,7 @@ are schematic figures from the signoff run of 2026-12-22
 | DR-5 idle matchlines floated into the sense amplifier | idle is PRE_N low; leak bench: a word with one specified symbol and 15 X through the real ml_sense at ff; power bench prints the idle current | at ff, 85 C the sense amplifier draws 70 nA (sa_d_na), as much as on an all-0 word (sa_a_na): leakage of its short-channel PMOS, no crowbar current (ML and MATCH at 1.95 V). Met. Idle current of the array at tt: 0.69 uA (power bench) |
 | DR-6 the write figures timed a pulse, not a cycle | write bench: from the mode pin to column ready (four nodes within 10% of their rails, WL, SRC and bitlines below 0.1 VDD); no figure when the cell is not written and held; the flip time printed beside it | implemented; write0 missed at ss and sf (2.33 ns worst), write1 at fs, 0 C (no figure). Open: signoff/pending |
 | DR-7 search latency could pass with an unfinished precharge | search bench: the one-symbol miss on a miss-after-miss cycle (MATCH above 0.9 VDD, then below 0.1 VDD) and the hit on a hit-after-miss cycle, the later reported; mcsearch strobes at 3 ns | met: 2.15 ns at ss, 0 C (10 runs); mc_search 0 of 400 |
-| DR-8 the CI plan was over its CPU budget | `make test` prints the time of every bench from the run folders (tools/bench_times.py); README, results | 71 CPU-minutes for the whole run, longest run 5.8 min (macro at ss): within 300 and 20 |
+| DR-8 the CI plan was over its CPU budget | `make test` prints the time of every bench from the run folders (tools/bench_times.py); README, results | 74.7 CPU-minutes for the whole run, longest run 6.0 min (macro), in the clean-clone CI run of 2026-12-22: within 300 and 20 |
 | DR-9 the mask state's PMOS leakage threatened the 10 nA row | every PMOS of the cell at L >= 0.5 um; leak bench, worst stored state at ff | met: 0.085 nA per cell at ff, 1.95 V, 85 C; the mask state leaks least (0.029 nA), states 0 and 1 most |
 
 The smaller points of the review: the hold margin's sigma is 4.8 mV here
