@@ -71,7 +71,7 @@ def deck(PINS, N):
     inputs = [p for p in PINS if not p.startswith(("MATCH", "Q1", "Q2")) and p not in ("VDD", "VSS")]
     P = Pins(inputs)
     checks = []      # (time_ns, node, expected bit, label)
-    summaries = []   # (label, first check index, count, expected bits) for the demo
+    summaries = []   # (label, first check index, stride, count, expected bits) for the demo
     program = []     # human-readable log lines
     written = [0, 1, 2, 3, 4, 5]
     t = 2.0
@@ -126,7 +126,7 @@ def deck(PINS, N):
             P.set(f"SLD_{c}", tk, 1 if key[c] == "1" else 0)
             P.set(f"SLBD_{c}", tk, 1 if key[c] == "0" else 0)
         exp = [1 if matches(key, w, N) else 0 for w in range(N)]
-        summaries.append((f"search {k}: MATCH[0..15] found", len(checks), N, "".join(map(str, exp))))
+        summaries.append((f"search {k}: MATCH[0..15] found", len(checks), 2, N, "".join(map(str, exp))))
         for w in range(N):
             checks.append((t + T_STROBE, f"match_{w}", exp[w], f"search {k} word {w} strobe"))
             checks.append((t + T_SRCH - 0.3, f"match_{w}", exp[w], f"search {k} word {w} end"))
@@ -148,7 +148,7 @@ def deck(PINS, N):
         ts = tw + T_ACC
         cols = range(N) if w == 0 else [0]
         exp = "".join(f"{CODE[stored(w, c)][0]}{CODE[stored(w, c)][1]}" for c in cols)
-        summaries.append((f"read word {w}: Q1Q2 per column found", len(checks), 2 * len(cols), exp))
+        summaries.append((f"read word {w}: Q1Q2 per column found", len(checks), 1, 2 * len(cols), exp))
         for c in cols:
             s1, s2 = CODE[stored(w, c)]
             checks.append((ts, f"q1_{c}", s1, f"read word {w} col {c} Q1"))
@@ -244,8 +244,7 @@ def deck(PINS, N):
         L.append(f"  echo \"mismatch: {label} expected {bit} found $&c{i} V\"")
         L.append("end")
     # what each search and read found against what it expected (make demo)
-    for label, i0, n, exp in summaries:
-        stride = 2 if label.startswith("search") else 1
+    for label, i0, stride, n, exp in summaries:
         bits = []
         for j in range(n):
             i = i0 + j * stride

@@ -1,6 +1,6 @@
 # Writes benches/mcsearch.sp to standard output (make decks), from the search bench's pieces.
 import sys
-from rowbench import WORD as word, hit_key, flip, fixture, save_cells, cells
+from rowbench import WORD as word, hit_key, flip, fixture, save_cells, state_check
 hit = hit_key()
 miss = flip(hit, 15)
 T = 4.0; tpre = 1.2; t0 = 0.5; strobe = 3.0
@@ -33,11 +33,7 @@ L.append("let v1 = 0.1*vd")
 L.append("* stored states kept: every stored '1' above 0.9 VDD and '0' below 0.1 VDD at the end")
 L.append("let state_err = 0")
 L.append("let ie = length(v(match)) - 1")
-for pre, s1, s2 in cells():
-    for nm, s in (("s1", s1), ("s2", s2)):
-        v = f"v({pre}.{nm})[ie]"
-        if s: L.append(f"if {v} < v9\n  let state_err = state_err + 1\nend")
-        else: L.append(f"if {v} > v1\n  let state_err = state_err + 1\nend")
+state_check(L, whole_run=False)
 L.append("echo \"state_err = $&state_err\"")
 L.append("* PRE_N falling edges at the pin")
 L.append("let tf1 = 0")

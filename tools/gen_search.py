@@ -1,6 +1,6 @@
 # Writes benches/search.sp to standard output (make decks).
 import sys
-from rowbench import WORD as word, hit_key, flip, fixture, save_cells, cells
+from rowbench import WORD as word, hit_key, flip, fixture, save_cells, state_check
 # hit key: stored bit where specified, X positions get a bit too (all 16 columns driven)
 hit = hit_key()
 miss1 = flip(hit, 3)     # first cycle: a miss on symbol 3
@@ -37,11 +37,7 @@ L.append("let v9 = 0.9*vd")
 L.append("let v1 = 0.1*vd")
 L.append("* stored states kept through the run: every stored '1' above 0.9 VDD and '0' below 0.1 VDD")
 L.append("let state_err = 0")
-for pre, s1, s2 in cells():
-    for nm, s in (("s1", s1), ("s2", s2)):
-        v = f"v({pre}.{nm})"
-        if s: L.append(f"if vecmin({v}) < v9\n  let state_err = state_err + 1\nend")
-        else: L.append(f"if vecmax({v}) > v1\n  let state_err = state_err + 1\nend")
+state_check(L, whole_run=True)
 L.append("echo \"state_err = $&state_err\"")
 L.append("* PRE_N falling edges at the pin (cycle 2, cycle 3) and rising (cycle 2)")
 L.append("let tf2 = 1")

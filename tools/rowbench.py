@@ -100,3 +100,17 @@ def fixture(L, cyc, t0, T, tpre, pre_leave, sl_start, word=WORD):
 def save_cells(L, word=WORD):
     for p, _, _ in cells(word):
         L.append(f"save v({p}.s1) v({p}.s2)")
+
+
+def state_check(L, whole_run, word=WORD):
+    """Count in state_err every stored '1' below 0.9 VDD and '0' above 0.1 VDD:
+    over the whole run (whole_run) or at its last point (index ie)."""
+    for pre, s1, s2 in cells(word):
+        for nm, s in (("s1", s1), ("s2", s2)):
+            v = f"v({pre}.{nm})"
+            if whole_run:
+                probe = f"vecmin({v})" if s else f"vecmax({v})"
+            else:
+                probe = f"{v}[ie]"
+            test = f"{probe} < v9" if s else f"{probe} > v1"
+            L.append(f"if {test}\n  let state_err = state_err + 1\nend")
