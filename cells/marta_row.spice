@@ -1,7 +1,7 @@
 * marta_row: one 16-symbol MARTA word: two mlseg8 segments in series on one
 * matchline. Segment A (symbols 0..7) precharges and senses ML; segment B
-* (symbols 8..15) has its PRE_N tied to VDD, so its precharge is held off;
-* its sense amplifier input stays on ML and its output (MATCHB) is unused.
+* (symbols 8..15) has PRE_N tied to VDD and SAE to VSS, so its precharge and
+* sense amplifier are held off; its output (MATCHB) is unused.
 * Ports (100): for each symbol k = 0..15, in order: BL1_k BL2_k SRC1_k SRC2_k
 * SL_k SLB_k; then WL PRE_N MATCH VDD. The matchline is the inner node ML.
 * VSS is the global ground node 0, not a port, to keep a call at 100 nodes.
@@ -40,7 +40,7 @@ XA
 + BL1_5 BL2_5 SRC1_5 SRC2_5 SL_5 SLB_5
 + BL1_6 BL2_6 SRC1_6 SRC2_6 SL_6 SLB_6
 + BL1_7 BL2_7 SRC1_7 SRC2_7 SL_7 SLB_7
-+ WL PRE_N ML MATCH VDD 0 mlseg8
++ WL PRE_N ML MATCH VDD VDD 0 mlseg8
 XB
 + BL1_8 BL2_8 SRC1_8 SRC2_8 SL_8 SLB_8
 + BL1_9 BL2_9 SRC1_9 SRC2_9 SL_9 SLB_9
@@ -50,5 +50,5 @@ XB
 + BL1_13 BL2_13 SRC1_13 SRC2_13 SL_13 SLB_13
 + BL1_14 BL2_14 SRC1_14 SRC2_14 SL_14 SLB_14
 + BL1_15 BL2_15 SRC1_15 SRC2_15 SL_15 SLB_15
-+ WL VDD ML MATCHB VDD 0 mlseg8
++ WL VDD ML MATCHB 0 VDD 0 mlseg8
 .ends marta_row

@@ -1,9 +1,12 @@
 * ml_sense: matchline precharge, keeper and sense amplifier of one MARTA word.
-* Ports: PRE_N ML MATCH VDD VSS
+* Ports: PRE_N ML MATCH SAE VDD VSS
 *   PRE_N low : ML precharged to VDD (also the idle state, so ML never
 *               floats into the SA while idle, DR-5)
 *   PRE_N high: evaluate; one conducting compare stack pulls ML low (miss)
 *   MATCH = 1 on a hit (ML stays high), 0 on a miss.
+*   SAE high enables the sense amplifier. The second segment of a word ties
+*   SAE low (and PRE_N high): its SA foot opens, SAO is held at VDD, so the
+*   keeper is off and the SA draws no current; only its gates load ML.
 * ML load of a 16-cell word: 32 compare drains, 96 um of wire (19 fF) and two
 * SA inputs (the second segment's precharge is off but its SA stays on ML).
 * SA trip, measured by a DC sweep: 0.97 V at tt (0.54 VDD); 0.84 V at ss,
@@ -12,7 +15,7 @@
 * stacked pull-down buys 0.04 to 0.08 V over a single device.
 * Junction areas: contacted diffusion 0.29 um long, as = ad = W*0.29,
 * ps = pd = 2*(W + 0.29); shared diffusion in the stack 0.14 um.
-.subckt ml_sense PRE_N ML MATCH VDD VSS
+.subckt ml_sense PRE_N ML MATCH SAE VDD VSS
 * precharge: W = 2 um takes the matchline from 0 to 0.9 VDD in 0.75 ns at ss,
 * 1.6 V, 0 C, PRE_N buffer included (budget 0.2 + 0.8 ns)
 XMPRE ML PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -28,7 +31,14 @@ XMKP ML SAO VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.0 ad=0.12 as=0.12 pd=1.42
 * hit word's charge-sharing droop (ML at least 1.44 V at 1.6 V)
 XSAP SAO ML VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XSAN1 SAO ML NSA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.70
-XSAN2 NSA ML VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.70 ps=1.42
+XSAN2 NSA ML NSF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.06 pd=0.70 ps=0.70
+* SA foot: enable, 2x the stack devices so that it adds little to the
+* pull-down's resistance (it only raises the trip slightly)
+XSAF NSF SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.12 ps=2.26
+* SAO hold-high when the SA is disabled (SAE low), which keeps the keeper
+* off; minimum width, L = 1 um: it only holds SAO against leakage, and while
+* enabled it is off with VDD across it on a hit
+XSAH SAO SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * output inverter: MATCH = not SAO; the NMOS pulls MATCH low on a miss, the
 * latency edge, and drives a pin or encoder input of a few fF; P/N = 1.5 for
 * a hit edge that is not much slower

@@ -68,14 +68,15 @@ def periphery(lines):
 def row_instance(w, name):
     """One word: two mlseg8 on ML_w (a marta_row written out, so that no call
     reaches 100 nodes, where ngspice 45 left the supply unconnected). Segment
-    B's PRE_N is tied to VDD (precharge held off), its sense output unused."""
+    B's PRE_N is tied to VDD and its SAE to VSS (precharge and sense amplifier
+    held off), its sense output unused."""
     out = []
-    for seg, cols, pre, match in (("A", range(0, 8), "PREB", f"MATCH_{w}"),
-                                  ("B", range(8, 16), "VDD", f"MATCHB_{w}")):
+    for seg, cols, pre, match, sae in (("A", range(0, 8), "PREB", f"MATCH_{w}", "VDD"),
+                                       ("B", range(8, 16), "VDD", f"MATCHB_{w}", VSS)):
         nets = []
         for c in cols:
             nets += col_nets(c)
-        out.append(f"{name}{seg.lower()}\n{ports(nets, 6)}\n+ WL_{w} {pre} ML_{w} {match} VDD {VSS} mlseg8")
+        out.append(f"{name}{seg.lower()}\n{ports(nets, 6)}\n+ WL_{w} {pre} ML_{w} {match} {sae} VDD {VSS} mlseg8")
     return "\n".join(out)
 
 
@@ -114,7 +115,7 @@ def crit():
     for w in range(1, N):
         b1, b2, s1, s2, sl, slb = col_nets(0)
         L.append(f"XC{w} {b1} {b2} WL_{w} {s1} {s2} {sl} {slb} ML_{w} VDD {VSS} pc_cell")
-        L.append(f"XS{w} PREB ML_{w} MATCH_{w} VDD {VSS} ml_sense")
+        L.append(f"XS{w} PREB ML_{w} MATCH_{w} VDD VDD {VSS} ml_sense")
         L.append(f"CML{w} ML_{w} {VSS} {c_ml:.1f}f $ 15 cells x {C_ML} fF + {ROW_UM:.0f} um x {WIRE} fF/um + held-off SA {C_SA_OFF} fF")
         L.append(f"CWL{w} WL_{w} {VSS} {c_wl:.1f}f $ 15 cells x {C_WL} fF + {ROW_UM:.0f} um x {WIRE} fF/um")
     L.append("* ---- columns 1..15: loads of their 15 missing cells ----")
