@@ -4,11 +4,13 @@
 #               configuration in signoff/, prints signoff/pending
 SHELL := /bin/bash
 PYTHON ?= python3
+# the layout scripts need the klayout module, which the EDA python carries
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all decks demo test check-generated signoff times pending clean
+.PHONY: all decks gds plot demo test check-generated signoff times pending clean
 
-all: decks
+all: decks gds
 
 # Generated files: each says so in its first lines and is committed with its
 # generator; 'check-generated' fails when a committed copy is stale.
@@ -38,11 +40,21 @@ check-generated:
 	    || { echo "$$f is stale: run 'make decks' and commit it"; exit 1; }; done; \
 	  echo "generated files: up to date"
 
-demo: decks
+# The drawn segment (never committed): signoff reads it for DRC, LVS and
+# extraction, and every bench that holds mlseg8 simulates the extracted one.
+gds: build/gds/mlseg8.gds
+
+build/gds/mlseg8.gds: layout/mlseg8.py
+	$(LAYOUT_PYTHON) layout/mlseg8.py $@
+
+plot: build/gds/mlseg8.gds
+	$(LAYOUT_PYTHON) layout/plot_layout.py $< doc/mlseg8_layout.png
+
+demo: decks gds
 	signoff sim signoff/marta.toml macro --corner tt
 	@grep -E '^(op |search |read word|mismatch|checks|errors)' build/signoff/marta.sim.macro/spec/macro/tt/run.log
 
-signoff: check-generated
+signoff: check-generated gds
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 times:

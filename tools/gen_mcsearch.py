@@ -20,7 +20,7 @@ L.append("* when MATCH is above 0.9 VDD from the strobe to the end of its cycle.
 L.append("* search_fail counts the wrong results (0, 1 or 2).")
 fixture(L, cyc, t0, T, tpre, pre_leave=0.4, sl_start=0.2)
 L.append("* the state after a miss: ML low, both sense amplifiers' inner nodes high, MATCH low")
-L.append(".ic v(xr.ml)=0 v(xr.xa.xs.sao)={vdd} v(xr.xb.xs.sao)={vdd} v(match)=0 v(xr.matchb)=0")
+L.append(".ic v(xr.ml)=0 v(xr.xa.xs_sao)={vdd} v(xr.xb.xs_sao)={vdd} v(match)=0 v(xr.matchb)=0")
 L.append(".control")
 L.append("set num_threads=1")
 L.append("save v(vdd) v(pren) v(match)")

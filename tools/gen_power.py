@@ -79,7 +79,6 @@ f"* rest of the {T} ns cycle. supply_mw: average power from VDD over the 16 cycl
 f"* Then idle (PRE_N low, SLD = SLBD = 0, DR-5) for {TIDLE} ns; idle_ua: the VDD current",
 "* averaged over its last 4 ns (from the transient, not from .op).",
 "* Pins driven by PWL sources, 100 ps edges, through 200 ohm.",
-".include $ROOT/cells/mlseg8.spice",
 ".include $ROOT/cells/marta_row.spice",
 ".include $ROOT/cells/marta_array.spice",
 "Vdd vdd 0 {vdd}",
@@ -120,8 +119,8 @@ for r, w in enumerate(words):
     for k, c in enumerate(w):
         seg = "xa" if k < 8 else "xb"; j = k % 8
         s1, s2 = {"0": (1,0), "1": (0,1), "X": (0,0)}[c]
-        p = f"xar{r}.{seg}.xc{j}"
-        L.append((f".ic v({p}.s1)={{{'vdd' if s1 else 0}}} v({p}.s1b)={{{0 if s1 else 'vdd'}}} v({p}.s2)={{{'vdd' if s2 else 0}}} v({p}.s2b)={{{0 if s2 else 'vdd'}}}").replace("{0}", "0"))
+        p = f"xar{r}.{seg}.xc{j}_"
+        L.append((f".ic v({p}s1)={{{'vdd' if s1 else 0}}} v({p}s1b)={{{0 if s1 else 'vdd'}}} v({p}s2)={{{'vdd' if s2 else 0}}} v({p}s2b)={{{0 if s2 else 'vdd'}}}").replace("{0}", "0"))
     L.append(f".ic v(xar{r}.ml)={{vdd}} v(match_{r})={{vdd}}")
 tend = te + TIDLE
 L.append(".control")

@@ -19,12 +19,14 @@ def pwls(pts):
 
 
 def cells(word=WORD):
-    """(probe prefix, S1, S2) of every cell of the word."""
+    """(probe prefix, S1, S2) of every cell of the word. mlseg8 is simulated as
+    extracted from its layout, a flat netlist in which cell k's node s1 is
+    named xck_s1."""
     out = []
     for k, c in enumerate(word):
         seg = "xa" if k < 8 else "xb"
         s1, s2 = CODE[c]
-        out.append((f"xr.{seg}.xc{k % 8}", s1, s2))
+        out.append((f"xr.{seg}.xc{k % 8}_", s1, s2))
     return out
 
 
@@ -33,7 +35,6 @@ def fixture(L, cyc, t0, T, tpre, pre_leave, sl_start, word=WORD):
     cycle i starts at t0 + i*T with PRE_N low for tpre; PRE_N leaves its idle
     low level at t0 - pre_leave; the key pins start low until sl_start."""
     n = len(cyc)
-    L.append(".include $ROOT/cells/mlseg8.spice")
     L.append(".include $ROOT/cells/marta_row.spice")
     L.append("Vdd vdd 0 {vdd}")
     L.append("* ---- PRE_N pin and buffer (an sl_driver: IN = PRE_N, INB tied low) ----")
@@ -93,13 +94,13 @@ def fixture(L, cyc, t0, T, tpre, pre_leave, sl_start, word=WORD):
     L.append("CMA match 0 2f")
     L.append("* ---- stored states (encoding (S1,S2): 0 = (1,0), 1 = (0,1), X = (0,0)) ----")
     for p, s1, s2 in cells(word):
-        L.append((f".ic v({p}.s1)={{{'vdd' if s1 else 0}}} v({p}.s1b)={{{0 if s1 else 'vdd'}}} "
-                  f"v({p}.s2)={{{'vdd' if s2 else 0}}} v({p}.s2b)={{{0 if s2 else 'vdd'}}}").replace("{0}", "0"))
+        L.append((f".ic v({p}s1)={{{'vdd' if s1 else 0}}} v({p}s1b)={{{0 if s1 else 'vdd'}}} "
+                  f"v({p}s2)={{{'vdd' if s2 else 0}}} v({p}s2b)={{{0 if s2 else 'vdd'}}}").replace("{0}", "0"))
 
 
 def save_cells(L, word=WORD):
     for p, _, _ in cells(word):
-        L.append(f"save v({p}.s1) v({p}.s2)")
+        L.append(f"save v({p}s1) v({p}s2)")
 
 
 def state_check(L, whole_run, word=WORD):
@@ -107,7 +108,7 @@ def state_check(L, whole_run, word=WORD):
     over the whole run (whole_run) or at its last point (index ie)."""
     for pre, s1, s2 in cells(word):
         for nm, s in (("s1", s1), ("s2", s2)):
-            v = f"v({pre}.{nm})"
+            v = f"v({pre}{nm})"
             if whole_run:
                 probe = f"vecmin({v})" if s else f"vecmax({v})"
             else:
