@@ -28,7 +28,9 @@ while not it.at_end():
         props.visible = False
     it.next()
 
-box = view.box()
+# size the picture to the cell, with a small margin
+box = view.active_cellview().cell.dbbox().enlarged(0.5, 0.5)
 height = int(width * box.height() / box.width()) + 1
+view.zoom_box(box)
 view.save_image(png, width, height)
 print(f"plot_layout: {png} written ({width} x {height} px)")

@@ -36,6 +36,9 @@ def fixture(L, cyc, t0, T, tpre, pre_leave, sl_start, word=WORD):
     low level at t0 - pre_leave; the key pins start low until sl_start."""
     n = len(cyc)
     L.append(".include $ROOT/cells/marta_row.spice")
+    L.append("* the searchline drivers and the PRE_N buffer are schematic fixture cells in")
+    L.append("* signoff/mlseg8.toml; signoff/marta.toml lists sl_driver and drops this copy")
+    L.append(".include $ROOT/cells/sl_driver.spice")
     L.append("Vdd vdd 0 {vdd}")
     L.append("* ---- PRE_N pin and buffer (an sl_driver: IN = PRE_N, INB tied low) ----")
     pts = [(0, 0), (t0 - pre_leave, 0), (t0 - pre_leave + 0.1, 1)]
