@@ -111,3 +111,30 @@ from `signoff sim` runs named beside them.
 18. **A check line that starts with 'error' voids a signoff run.** The macro
     deck printed 'error: ...' for each mismatch, which signoff reads as an
     ngspice error. Fix: such lines start with 'mismatch:'.
+
+## mlseg8 layout (layout/mlseg8.py, signoff/mlseg8.toml)
+
+19. **Local interconnect too close under the compare stack.** The first
+    draft failed DRC on li spacing (KLayout li.3, 16 places; Magic, 64 edge
+    pieces): the searchline gate's contact pad, with its 0.08 um li
+    extension upward, came 0.10 um from the ML contact's li. Fix: that pad
+    extends its li along the row instead. Run: `signoff run
+    signoff/mlseg8.toml --only drc` on the first draft.
+20. **N-well short of the n-tap at the ends of the segment.** Magic reported
+    diff/tap.10 (N-well overlap of N-tap below 0.18 um) in 16 places at the
+    two ends, because the tap and the well both stop at the cells' edges.
+    Fix: the top cell carries the n-well 0.2 um past both ends. Same run.
+21. **Initial states lost on the extracted segment.** Every search run
+    stopped with "ngspice: .ic syntax error" once mlseg8 was simulated from
+    its layout. Cause: the extracted segment is flat, so cell 0's node s1 is
+    xc0_s1 inside mlseg8, not a node of a subcircuit xc0. Fix: the bench
+    generators (tools/rowbench.py, gen_macro.py, gen_power.py,
+    gen_mcsearch.py) name the inner nodes of a drawn segment that way;
+    `signoff sim signoff/mlseg8.toml search --corner ss` then gave 2.216 ns.
+22. **The extracted search row was held to the searchline driver's layout.**
+    With sl_driver listed as a cell of signoff/mlseg8.toml, the whole run
+    failed the row with "sl_driver has no layout yet; met on the schematic".
+    Fix: the row decks include the driver's schematic themselves, as bench
+    fixture; signoff/marta.toml lists sl_driver and drops that copy. The
+    whole run then passed (SIGNOFF PASS, worst 2.216 ns at ss, 0 C,
+    extracted).
