@@ -11,30 +11,32 @@
 * Compare: (SL over S1) and (SLB over S2) stacks from ML to VSS.
 * Encoding (S1, S2): 0 = (1, 0); 1 = (0, 1); X = (0, 0).
 *
-* WRITE1 mechanism: SRCk floats, BLk = WL = VDD; Sk climbs through the access
-* while the driver, long and weak, drops I*R between Sk and SRCk, so Sk reaches
-* the SkB trip while SRCk (on which the column's unselected zeros ride) stays
-* below it. The nfet_01v8 threshold falls with L in this kit (ss, 0 C:
-* 0.80 V at L = 0.15, 0.65 V at 0.5, 0.61 V at 1.0), which sets the pull-down
-* and driver lengths.
+* WRITE1 mechanism: SRCk floats (its switch opens; only a weak foot in the
+* write driver bounds it), BLk = VDD and WL is boosted above VDD (wl_driver).
+* Sk climbs through the access to above the SkB trip, the driver's I*R drop
+* keeps SRCk, on which the column's unselected zeros ride, well below it,
+* and the coupling PMOS completes the '1'. The nfet_01v8 threshold falls with
+* L in this kit (ss, 0 C: 0.80 V at L = 0.15, 0.65 V at 0.5, 0.61 V at 1.0),
+* which sets the pull-down and driver lengths.
 *
 * Junction areas: contacted diffusion 0.29 um long, as = ad = W*0.29 and
 * ps = pd = 2*(W + 0.29); shared diffusion inside a compare stack 0.14 um.
 .subckt pc_cell BL1 BL2 WL SRC1 SRC2 SL SLB ML VDD VSS
 * ---- half 1 ----
-* access: 2x the driver's W/L so the passed '1' lifts S1 above the trip while
-* SRC1 stays low (DR-2); read stability comes from the VDD - Vtn read
+* access: 13x the driver's W/L so the passed '1' lifts S1 above the trip
+* while SRC1 stays low (DR-2); read stability comes from the VDD - Vtn read
 * wordline, not from a weak access
 XMA1 BL1 WL S1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* driver: L = 1.0 um makes it weak (about 4x the access' resistance), the
-* I*R drop that keeps SRC1 below the unselected cells' trip during WRITE1
+* driver: L = 1.0 um makes it weak, the I*R drop that keeps SRC1 below the
+* unselected cells' trip during WRITE1; longer (2 um) left a slow read
 XMD1 S1 S1B SRC1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * pull-down of S1B: L = 0.5 um for a lower Vt (0.65 V at ss, cold), so the
 * NMOS-passed '1' (about 0.75 V at ss, 1.6 V, 0 C) drives it on (DR-2)
 XMN1 S1B S1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* pull-up of S1B: L = 1.0 um weakens it against the pull-down (low trip,
-* DR-2) and cuts its off-state leakage (DR-9)
-XMP1 S1B S1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* pull-up of S1B: L = 0.5 um (DR-9's shortest) puts the trip at 0.57 to
+* 0.70 V, low enough for the boosted WRITE1 '1' and high enough for 0.3 V of
+* rider margin; it brings S1B back to 0.9 VDD within a WRITE0 cycle
+XMP1 S1B S1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * coupling PMOS: L = 0.5 um, off in mask with VDD across it (DR-9); still
 * strong enough to finish the '1' after the flip within the WRITE1 budget
 XMC1 S1 S1B S2B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -42,7 +44,7 @@ XMC1 S1 S1B S2B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42
 XMA2 BL2 WL S2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMD2 S2 S2B SRC2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN2 S2B S2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMP2 S2B S2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP2 S2B S2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMC2 S2 S2B S1B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ---- 4T NOR compare ----
 * searchline device on the ML side, so ML sees the same junction in every

@@ -15,6 +15,15 @@
 * Bleed: an always-on long NMOS from WL to VSS fixes the level so that it
 * cannot creep towards VDD at ff (DR-4); it costs about a uA only while WL is
 * high.
+* WRITE1 boost: a WRITE1 passes the '1' through the access NMOS, whose
+* source-follower level at 1.6 V, slow NMOS, 0 C sits at the SkB inverter's
+* trip. So in WE1 only, once WL has reached VDD, the pull-up lets go and a
+* capacitor kicks WL about 0.12 VDD above VDD for the rest of the pulse:
+*   XA  = NAND2(WL_IN, WE1), BA = INV(XA), BA delayed by four slow stages (BD)
+*   BOFN = NAND2(BA, BD): low while boosted; it releases as soon as WL_IN falls
+*   WRN  = NAND3(WL_IN, WE, BOFN): the pull-up turns off first
+*   BST  = BOFN through three inverters: the kick comes two stages later
+* A write with WE0 and a read are never boosted.
 * Load: 16 cells x 2 access gates (W 0.84, L 0.15) plus 19 fF of wire.
 * Junction areas: contacted diffusion 0.29 um long, as = ad = W*0.29,
 * ps = pd = 2*(W + 0.29); shared diffusion in a stack 0.14 um.
@@ -27,11 +36,49 @@ XE4 WEN WE1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 * WE = INV(WEN)
 XF1 WE WEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XF2 WE WEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* WRN = NAND2(WL_IN, WE): drives the 4 um pull-up gate, 2x
+* WRN = NAND3(WL_IN, WE, BOFN): drives the 4 um pull-up gate, 2x; three
+* series NMOS at 3x
 XG1 WRN WL_IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XG2 WRN WE VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XG3 WRN WL_IN G3X VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.24 pd=3.94 ps=1.96
-XG4 G3X WE VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.24 as=0.49 pd=1.96 ps=3.94
+XG5 WRN BOFN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XG3 WRN WL_IN G3X VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.35 pd=5.62 ps=2.8
+XG4 G3X WE G4X VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.35 as=0.35 pd=2.8 ps=2.8
+XG6 G4X BOFN VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.35 as=0.73 pd=2.8 ps=5.62
+* ---- WRITE1 boost timing ----
+* XA = NAND2(WL_IN, WE1); BA = INV(XA): minimum gates, they drive only the
+* delay line and BOFN
+XBA1 XA WL_IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBA2 XA WE1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBA3 XA WL_IN BAX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.7
+XBA4 BAX WE1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.7 ps=1.42
+XBA5 BA XA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBA6 BA XA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* delay line BA -> BD: four inverters of L = 0.5 um, so the kick waits for
+* WL to reach VDD (the pull-up's rise slows with the same slow devices)
+XD1P D1 BA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XD1N D1 BA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XD2P D2 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XD2N D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XD3P D3 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XD3N D3 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XD4P BD D3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XD4N BD D3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* BOFN = NAND2(BA, BD): boost off the moment BA falls with WL_IN
+XBO1 BOFN BA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XBO2 BOFN BD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XBO3 BOFN BA BOX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.12
+XBO4 BOX BD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.12 ps=2.26
+* kick driver BOFN -> BST: three inverters tapered 1x, 2x, 4x into the
+* boost capacitor's plate, two stages behind the pull-up's release
+XK3P K1 BOFN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XK3N K1 BOFN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XK4P K2 K1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XK4N K2 K1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XK5P BST K2 VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+XK5N BST K2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* boost capacitor: NMOS gate on WL, source and drain on BST; inverted while
+* WL is at VDD, about 20 fF against about 150 fF on WL
+XCB BST WL BST VSS sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ANYN = NOR3(WE0, WE1, RD); ANY = INV(ANYN): any mode that enables WL
 XJ1 JA WE0 VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.35 pd=5.62 ps=2.8
 XJ2 JB WE1 JA VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.35 as=0.35 pd=2.8 ps=2.8

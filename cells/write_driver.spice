@@ -7,7 +7,8 @@
 *   BLk: to VDD while hik; released while RD; else pulled to 0 (idle, WE0,
 *        and WE1 with Dk = 0). WE0 needs no gate of its own here: the
 *        bitlines are at the WRITE0 level whenever neither hik nor RD holds.
-*   SRCk: NMOS switch to VSS, off only while hik (SRCk floats for WRITE1).
+*   SRCk: NMOS switch to VSS, off only while hik (SRCk floats for WRITE1),
+*         with an always-on weak foot that bounds it while floated.
 * Gate chain: hikn = NAND3(WE1, Dk, !Dj); hik = INV(hikn);
 *   pukn = INV(hik) drives the BL pull-up and the SRC switch;
 *   pdk  = NOR2(hik, RD) drives the BL pull-down. pukn and pdk are both two
@@ -70,4 +71,10 @@ XD2N2 PD2 RD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 XO2P BL2 PU2N VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XO2N BL2 PD2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS2N SRC2 PU2N VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* SRC feet: always on, weak (0.42/1.0, about the cell driver's size), so a
+* floated SRCk is bounded: with few riders it can no longer charge up to
+* the selected node, and it settles at about half of it (0.3 V below the
+* riders' trip at every corner); with many riders the riders hold it lower
+XF1 SRC1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XF2 SRC2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends write_driver

@@ -51,9 +51,20 @@ def fixture(pins, states):
         L.append(f".ic v(xcol.xc{i}.s1)={v(a)} v(xcol.xc{i}.s1b)={v(1-a)} v(xcol.xc{i}.s2)={v(b)} v(xcol.xc{i}.s2b)={v(1-b)}")
     return "\n".join(L)
 
+def cell_device(name):
+    """The instance line of one pc_cell device (e.g. XMP1), as the cell has it."""
+    import os
+    path = os.path.join(os.path.dirname(__file__), "..", "cells", "pc_cell.spice")
+    for line in open(path):
+        if line.startswith(name + " "):
+            return line.split(None, 5)[5].strip()
+    raise SystemExit(f"pc_cell has no device {name}")
+
+
 def trip_replica(tend):
-    return ("* replica of the cells' SkB inverter (pull-up 0.42/1.0, pull-down 0.84/0.5),\n"
+    # The replica takes the cell's own SkB inverter sizes, so it follows any resize.
+    return ("* replica of the cells' SkB inverter (the sizes of pc_cell's XMP1 and XMN1),\n"
             "* input shorted to output: it settles at its switching threshold, the DC\n"
             "* trip at this corner (a measurement fixture, not in the column)\n"
-            "XTP tm tm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42\n"
-            "XTN tm tm 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26")
+            f"XTP tm tm vdd vdd {cell_device('XMP1')}\n"
+            f"XTN tm tm 0 0 {cell_device('XMN1')}")
