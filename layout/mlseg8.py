@@ -9,7 +9,7 @@ PC = {
     "access":   (0.84, 0.15),
     "driver":   (0.42, 1.0),
     "pulldown": (0.84, 0.5),
-    "pullup":   (0.42, 1.0),
+    "pullup":   (0.42, 0.5),
     "coupling": (0.42, 0.5),
     "search":   (0.65, 0.15),
     "stored":   (0.65, 0.15),
@@ -41,7 +41,7 @@ GAP = 0.21       # uncontacted diffusion between gates
 CAP = 0.13       # poly past diffusion
 TAP = 0.145      # half height of the tap strips
 RAIL = 0.17      # half height of the supply rails
-TRACK = 0.43     # pitch of the crossing tracks
+TRACK = 0.43     # pitch of two crossing tracks
 
 
 def snap(v):
@@ -188,7 +188,7 @@ def pc_cell(layout):
     y_wl = y_s + wa + 0.275
     y_q = max(y_wl + 0.165 + 0.21 + CAP, y_s + wa + 0.52)
     y_pq = y_q + max(wp, wc) + 0.235 + 0.085
-    height = y_pq + 3 * TRACK + 0.145 + 0.18 + RAIL
+    height = y_pq + 0.5
 
     canvas = Canvas(layout, "mlseg8_pc_cell")
     info = {}
@@ -232,21 +232,33 @@ def pc_cell(layout):
         u_ml = ck["ML"][0][0]
         h.mcon(u_ml, y_ml)
 
-        # storage node: S pad to the storage contact, then up to the pull-up gate
+        # storage node: S pad to the storage contact, then a jog under the PMOS
+        # to the pull-up gate's contact above it
         u_s = cs["S"][0][0]
+        p_u1, p_u2 = gq[0][0], gq[0][1]
+        u_sq = (p_u1 + p_u2) / 2
+        y_a = max(cs["S"][0][3], cs["BL"][0][3]) + 0.17 + 0.085
         h.li_h(u_s_pad - 0.085, u_s + 0.085, y_s1)
-        h.li_v(u_s, y_s1 - 0.085, y_pq + 0.085)
+        h.li_v(u_s, y_s1 - 0.085, y_a + 0.085)
+        h.li_h(min(u_s, u_sq) - 0.085, max(u_s, u_sq) + 0.085, y_a)
+        h.li_v(u_sq, y_a - 0.085, y_pq + 0.085)
 
-        # SB: pull-down drain, driver gate, pull-up drain in one li column
-        u_sb = cq["SB"][0][0]
+        # SB: pull-down drain, driver gate and pull-up drain, jogging above the
+        # S jog to reach the PMOS contact
         d_u1, d_u2 = gs[1][0], gs[1][1]
-        assert d_u1 + 0.135 <= u_sb <= d_u2 - 0.135, "SB column misses the driver gate"
+        u_sbc = max(d_u1 + 0.135, u_ml + 0.34)
+        assert u_sbc <= d_u2 - 0.135, "SB column misses the driver gate"
+        u_sb = cq["SB"][0][0]
+        assert abs(u_sb - u_sq) >= 0.34, "SB and S columns too close over the PMOS"
+        y_b = y_a + 0.34
         u_pb = cp["SB"][0][0]
         y_pb = cp["SB"][0][1]
-        h.li_h(u_pb - 0.085, u_sb + 0.085, y_pb)
+        h.li_h(u_pb - 0.085, u_sbc + 0.085, y_pb)
         h.box("poly", d_u1, y_s1 - 0.165, d_u2, y_s)
-        h.pcon(u_sb, y_s1, pad=(d_u1, d_u2))
-        h.li_v(u_sb, y_pb - 0.085, y_q + 0.3)
+        h.pcon(u_sbc, y_s1, pad=(d_u1, d_u2))
+        h.li_v(u_sbc, y_pb - 0.085, y_b + 0.085)
+        h.li_h(min(u_sb, u_sbc) - 0.085, max(u_sb, u_sbc) + 0.085, y_b)
+        h.li_v(u_sb, y_b - 0.085, y_q + 0.3)
 
         # bitline and SRC onto their column wires
         u_bl = cs["BL"][0][0]
@@ -264,10 +276,8 @@ def pc_cell(layout):
         h.mcon(0.0, y_wl)
 
         # pull-up gate contact on the S column, coupling gate contact
-        p_u1, p_u2 = gq[0][0], gq[0][1]
-        assert p_u1 + 0.135 <= u_s <= p_u2 - 0.135, "S column misses the pull-up gate"
         h.box("poly", p_u1, y_q, p_u2, y_pq + 0.165)
-        h.pcon(u_s, y_pq, pad=(p_u1, p_u2))
+        h.pcon(u_sq, y_pq, pad=(min(p_u1, u_sq - 0.135), max(p_u2, u_sq + 0.135)))
         c_u1, c_u2 = gq[1][0], gq[1][1]
         u_mc = (c_u1 + c_u2) / 2
         h.box("poly", c_u1, y_q, c_u2, y_pq + 0.165)
@@ -278,7 +288,7 @@ def pc_cell(layout):
         h.li_v(0.0, cq["VDD"][0][2], height + TAP)
 
         halves[side] = h
-        info[side] = dict(u_s=u_s, u_sb=u_sb, u_mc=u_mc, u_so=u_so, u_bl=u_bl,
+        info[side] = dict(u_s=u_sq, u_sn=u_s, u_sb=u_sb, u_mc=u_mc, u_so=u_so, u_bl=u_bl,
                           u_src=u_src, u_sl=u_sl, end_s=end_s, end_q=end_q)
 
     u = info[-1]
@@ -287,15 +297,19 @@ def pc_cell(layout):
     half = snap(half) / 1000.0
     width = 2 * half
 
-    # crossing tracks: each storage node and its complement to the other half
-    tracks = [("S", -1), ("S", 1), ("SB", -1), ("SB", 1)]
-    for k, (net, side) in enumerate(tracks):
-        y = y_pq + k * TRACK
+    # crossing tracks: each storage node and its complement to the other
+    # half, the S pair under the storage band, the SB pair at the PMOS
+    y_sq = y_q + max(wp, wc) / 2
+    tracks = [("S", -1, y_s1), ("S", 1, y_s1 + TRACK), ("SB", -1, y_sq), ("SB", 1, y_pq)]
+    for net, side, y in tracks:
         h, o = halves[side], halves[-side]
-        ua = u["u_s"] if net == "S" else u["u_sb"]
-        ub = u["u_so"] if net == "S" else u["u_mc"]
-        h.li_v(ua, y_q, y + 0.145)
-        o.li_v(ub, y_q + 0.2, y + 0.145)
+        if net == "S":
+            ua, ub = u["u_sn"], u["u_so"]
+            o.li_v(ub, y - 0.145, y_q + 0.2)
+        else:
+            ua, ub = u["u_sb"], u["u_mc"]
+            h.li_v(ua, y_q, y + 0.145)
+            o.li_v(ub, y - 0.145, y_pq)
         h.mcon(ua, y)
         o.mcon(ub, y)
         xa, xb = h.x(ua), o.x(ub)
@@ -329,7 +343,8 @@ def pc_cell(layout):
 
 
 def ml_sense(layout, g):
-    """Precharge, keeper and sense amplifier, as tall as the cell."""
+    """Precharge, keeper and sense amplifier, as tall as the cell. The wide
+    PMOS are two fingers each, so that the PMOS fit under the n-tap."""
     wpre, lpre = SENSE["pre"]
     wkp, lkp = SENSE["keeper"]
     wsap, lsap = SENSE["sap"]
@@ -338,117 +353,119 @@ def ml_sense(layout, g):
     wsah, lsah = SENSE["sah"]
     woun, loun = SENSE["oun"]
     woup, loup = SENSE["oup"]
-    height = g["height"]
+    height, y_ml = g["height"], g["y_ml"]
     canvas = Canvas(layout, "mlseg8_ml_sense")
     h = Side(canvas, 0.0, 1)
 
-    y_n = g["y_p"]
+    # one PMOS chain under the n-tap, fingers sharing their contacts
     y_nw = g["y_s"] + g["wa"] + 0.34
-    y_pm = y_nw + 0.18
-    gn, cn, end_n = h.strip(0.3, y_n, [("c", "MATCH"), ("g", woun, loun, "SAO"), ("c", "VSS"),
-                                       ("g", wsaf, lsaf, "SAE"), ("n",), ("g", wsan, lsan, "ML"),
-                                       ("n",), ("g", wsan, lsan, "ML"), ("c", "SAO")])
-    gq, cq, end_q = h.strip(0.3, y_pm, [("c", "MATCH"), ("g", woup, loup, "SAO"), ("c", "VDD"),
-                                        ("g", wsah, lsah, "SAE"), ("c", "SAO"),
-                                        ("g", wsap, lsap, "ML"), ("c", "VDD"),
-                                        ("g", wkp, lkp, "SAO"), ("c", "ML"),
-                                        ("g", wpre, lpre, "PRE_N"), ("c", "VDD")])
-    width = snap(end_q + 0.3) / 1000.0
-    pads = {}
+    wmax = max(wpre / 2, wsap / 2, woup / 2, wkp, wsah)
+    y_pm = height - TAP - 0.27 - wmax
+    assert y_pm - 0.18 >= y_nw, "PMOS of the sense amplifier out of the n-well"
+    gq, cq, end_q = h.strip(0.3, y_pm, [
+        ("c", "SAO"), ("g", wsap / 2, lsap, "ML"), ("c", "VDD"), ("g", wsap / 2, lsap, "ML"),
+        ("c", "SAO"), ("g", wsah, lsah, "SAE"), ("c", "VDD"),
+        ("g", woup / 2, loup, "SAO"), ("c", "MATCH"), ("g", woup / 2, loup, "SAO"),
+        ("c", "VDD"), ("g", wkp, lkp, "SAO"), ("c", "ML"),
+        ("g", wpre / 2, lpre, "PRE_N"), ("c", "VDD"), ("g", wpre / 2, lpre, "PRE_N"), ("c", "ML")])
+    sap1, sap2, sah, oup1, oup2, kp, pre1, pre2 = gq
 
-    # output inverter: one gate poly from NMOS to PMOS, MATCH in li
-    i_u1 = max(gn[0][0], gq[0][0])
-    i_u2 = min(gn[0][1], gq[0][1])
-    h.box("poly", i_u1, y_n + woun, i_u2, y_pm)
-    u_match = cn["MATCH"][0][0]
-    h.li_v(u_match, cn["MATCH"][0][2], cq["MATCH"][0][3])
-    y_out = 3.6
-    h.mcon(u_match, y_out)
-    pads["MATCH"] = (u_match, y_out, "met1")
-    y_sao = 3.0
-    u_inv = i_u2 + 0.06
-    h.pcon(u_inv, y_sao, pad=(i_u1, u_inv + 0.135))
+    # NMOS chain, shifted so that its inverter gate lies under the first PMOS one
+    items = [("c", "SAO"), ("g", wsan, lsan, "ML"), ("n",), ("g", wsan, lsan, "ML"),
+             ("n",), ("g", wsaf, lsaf, "SAE"), ("c", "VSS"), ("g", woun, loun, "SAO"),
+             ("c", "MATCH")]
+    probe = Side(Canvas(db.Layout(), "probe"), 0.0, 1)
+    gn0, _, _ = probe.strip(0.0, 0.0, items)
+    y_n = g["y_p"]
+    gn, cn, end_n = h.strip(oup1[0] - gn0[3][0], y_n, items)
+    san1, san2, saf, oun = gn
+    width = snap(end_q + 0.3) / 1000.0
+
+    # levels under the PMOS: li joins, then poly bars and their pads
+    y_l1 = y_pm - 0.3
+    y_bar = y_pm - 0.75
+    pads = {}
 
     # VSS and VDD to the taps
     h.li_v(cn["VSS"][0][0], -TAP, cn["VSS"][0][3])
     for c in cq["VDD"]:
         h.li_v(c[0], c[2], height + TAP)
 
-    # SAE: foot gate and hold-high gate, joined in met2
-    f_u1, f_u2 = gn[1][0], gn[1][1]
-    y_sae1 = y_n + wsaf + CAP + 0.21 + 0.165
-    u_sae1 = f_u1 + 0.135
-    h.box("poly", f_u1, y_n + wsaf, f_u2, y_sae1)
-    h.pcon(u_sae1, y_sae1, pad=(f_u1, f_u1 + 0.27))
-    h.mcon(u_sae1, y_sae1)
-    h.via(u_sae1, y_sae1)
-    s_u1, s_u2 = gq[1][0], gq[1][1]
-    y_sae2 = y_pm - 0.235 - 0.085 - 0.2
-    u_sae2 = (s_u1 + s_u2) / 2
-    h.box("poly", s_u1, y_sae2 - 0.165, s_u2, y_pm)
-    h.pcon(u_sae2, y_sae2, pad=(s_u1, s_u2))
-    h.mcon(u_sae2, y_sae2)
-    h.via(u_sae2, y_sae2)
-    h.box("met2", u_sae1 - 0.07, y_sae1, u_sae1 + 0.07, y_sae2 + 0.07)
-    h.box("met2", u_sae1 - 0.07, y_sae2 - 0.07, u_sae2, y_sae2 + 0.07)
-    pads["SAE"] = (u_sae1, (y_sae1 + y_sae2) / 2, "met2")
+    # MATCH: one li column from the NMOS drain to the PMOS drain
+    u_match = cn["MATCH"][0][0]
+    assert abs(u_match - cq["MATCH"][0][0]) < 1e-6
+    h.li_v(u_match, cn["MATCH"][0][2], cq["MATCH"][0][3])
+    h.mcon(u_match, y_ml + 0.5)
+    pads["MATCH"] = (u_match, y_ml + 0.5, "met1")
 
-    # ML: sense gates joined by a bar on the ML rail
-    a_u1, b_u2 = gn[2][0], gn[3][1]
-    y_ml = g["y_ml"]
-    h.box("poly", a_u1, y_n + wsan, gn[2][1], y_ml)
-    h.box("poly", gn[3][0], y_n + wsan, b_u2, y_ml)
-    h.box("poly", a_u1, y_ml - 0.135, b_u2, y_ml + 0.135)
-    u_mlb = (a_u1 + b_u2) / 2
-    h.pcon(u_mlb, y_ml, pad=(a_u1, b_u2))
+    # SAO gates: inverter and keeper on one poly bar under the PMOS
+    h.box("poly", oun[0], y_n + woun, oun[1], y_pm)
+    for gate in (oup1, oup2, kp):
+        h.box("poly", gate[0], y_bar, gate[1], y_pm)
+    u_kpad = kp[0] + 0.5
+    h.box("poly", oup1[0], y_bar - 0.135, u_kpad + 0.135, y_bar + 0.135)
+    h.pcon(u_kpad, y_bar)
+    h.mcon(u_kpad, y_bar)
+
+    # SAO drains: NMOS up a li column, PMOS fingers joined under the strip
+    u_sao = cn["SAO"][0][0]
+    sao_p = [c[0] for c in cq["SAO"]]
+    h.li_v(u_sao, cn["SAO"][0][2], y_l1 + 0.085)
+    h.li_h(min(sao_p + [u_sao]) - 0.085, max(sao_p + [u_sao]) + 0.085, y_l1)
+    for u in sao_p:
+        h.li_v(u, y_l1, y_pm + 0.2)
+    h.mcon(u_sao, y_bar)
+    canvas.box("met1", u_sao - 0.145, y_bar - 0.145, u_kpad + 0.145, y_bar + 0.145)
+
+    # ML gates of the NMOS pair: a bar on the ML rail
+    h.box("poly", san1[0], y_n + wsan, san1[1], y_ml)
+    h.box("poly", san2[0], y_n + wsan, san2[1], y_ml)
+    h.box("poly", san1[0], y_ml - 0.135, san2[1], y_ml + 0.135)
+    u_mlb = (san1[0] + san2[1]) / 2
+    h.pcon(u_mlb, y_ml, pad=(san1[0], san2[1]))
     h.mcon(u_mlb, y_ml)
-    canvas.box("met1", u_mlb - 0.145, y_ml - 0.145, width, y_ml + 0.145)
 
-    # SAO: NMOS drain up a li column to the PMOS drain, over to the inverter gate
-    u_sao_n = cn["SAO"][0][0]
-    u_sao_p = cq["SAO"][0][0]
-    y_jog = y_pm - 0.1
-    h.li_v(u_sao_n, cn["SAO"][0][2], y_jog + 0.085)
-    h.li_h(min(u_sao_n, u_sao_p) - 0.085, max(u_sao_n, u_sao_p) + 0.085, y_jog)
-    h.li_v(u_sao_p, y_jog - 0.085, cq["SAO"][0][3])
-    h.li_h(u_inv - 0.085, u_sao_n + 0.085, y_sao)
+    # ML gates of the PMOS pair: a bar under the PMOS, met2 down to the rail
+    for gate in (sap1, sap2):
+        h.box("poly", gate[0], y_bar, gate[1], y_pm)
+    u_sapad = (sap1[0] + sap2[1]) / 2
+    h.box("poly", sap1[0], y_bar - 0.135, sap2[1], y_bar + 0.135)
+    h.pcon(u_sapad, y_bar, pad=(sap1[0], sap2[1]))
+    h.mcon(u_sapad, y_bar)
+    h.via(u_sapad, y_bar)
+    h.via(u_sapad, y_ml)
+    h.box("met2", u_sapad - 0.07, y_ml, u_sapad + 0.07, y_bar)
+    canvas.box("met1", u_sapad - 0.145, y_ml - 0.145, width, y_ml + 0.145)
 
-    # sense PMOS gate (ML): pad below, met2 down to the ML rail
-    p_u1, p_u2 = gq[2][0], gq[2][1]
-    y_sap = y_pm - 0.235 - 0.085 - 0.4
-    u_sap = p_u2 + 0.11
-    h.box("poly", p_u1, y_sap + 0.165, p_u2, y_pm)
-    h.pcon(u_sap, y_sap, pad=(p_u1, u_sap + 0.135))
-    h.mcon(u_sap, y_sap)
-    h.via(u_sap, y_sap)
-    h.via(u_sap, y_ml)
-    h.box("met2", u_sap - 0.07, y_ml, u_sap + 0.07, y_sap)
+    # ML drains of keeper and precharge: joined under the strip, met2 to the rail
+    ml_p = [c[0] for c in cq["ML"]]
+    h.li_h(min(ml_p) - 0.085, max(ml_p) + 0.085, y_l1)
+    for u in ml_p:
+        h.li_v(u, y_l1, y_pm + 0.2)
+    u_mlv = max(ml_p)
+    h.mcon(u_mlv, y_l1)
+    h.via(u_mlv, y_l1)
+    h.via(u_mlv, y_ml)
+    h.box("met2", u_mlv - 0.07, y_ml, u_mlv + 0.07, y_l1)
 
-    # ML drain of precharge and keeper onto the sense gate pad
-    u_mld = cq["ML"][0][0]
-    y_mlh = y_sap + 0.4
-    h.li_v(u_mld, y_mlh - 0.085, cq["ML"][0][3])
-    h.li_h(u_sap - 0.085, u_mld + 0.085, y_mlh)
-    h.li_v(u_sap, y_sap, y_mlh)
+    # PRE_N: both precharge fingers on one bar
+    for gate in (pre1, pre2):
+        h.box("poly", gate[0], y_bar, gate[1], y_pm)
+    u_pre = (pre1[0] + pre2[1]) / 2
+    h.box("poly", pre1[0], y_bar - 0.135, pre2[1], y_bar + 0.135)
+    h.pcon(u_pre, y_bar, pad=(pre1[0], pre2[1]))
+    h.mcon(u_pre, y_bar)
+    pads["PRE_N"] = (u_pre, y_bar, "met1")
 
-    # keeper gate (SAO): narrow extension, met1 hop from the SAO column
-    k_u1 = gq[3][0]
-    u_kp = k_u1 + 0.345
-    y_kp = 3.7
-    h.box("poly", u_kp - 0.135, y_kp, u_kp + 0.135, y_pm)
-    h.pcon(u_kp, y_kp)
-    h.mcon(u_kp, y_kp)
-    h.mcon(u_sao_n, y_kp)
-    canvas.box("met1", u_sao_n - 0.145, y_kp - 0.145, u_kp + 0.145, y_kp + 0.145)
-
-    # precharge gate (PRE_N)
-    r_u1, r_u2 = gq[4][0], gq[4][1]
-    y_pre = 4.0
-    u_pre = r_u1 + 0.135
-    h.box("poly", r_u1, y_pre, r_u2, y_pm)
-    h.pcon(u_pre, y_pre, pad=(r_u1, r_u1 + 0.27))
-    h.mcon(u_pre, y_pre)
-    pads["PRE_N"] = (u_pre, y_pre, "met1")
+    # SAE: foot gate up, hold-high gate down, joined in poly above the ML bar
+    y_e1 = y_ml + 0.5
+    h.box("poly", sah[0], y_e1, sah[1], y_pm)
+    h.box("poly", saf[0], y_n + wsaf, saf[1], y_e1 + 0.3)
+    y_sae = y_n + wsaf + 0.19 + 0.085
+    u_sae = saf[1] - 0.135
+    h.pcon(u_sae, y_sae, pad=(u_sae - 0.135, saf[1]))
+    h.mcon(u_sae, y_sae)
+    pads["SAE"] = (u_sae, y_sae, "met1")
 
     # rails, taps, wells and implants
     for y, layer in ((0.0, "psdm"), (height, "nsdm")):
@@ -462,7 +479,7 @@ def ml_sense(layout, g):
             canvas.box("mcon", xt - 0.085, y - 0.085, xt + 0.085, y + 0.085)
             xt += 0.8
     canvas.box("nsdm", 0.0, 0.29, width, y_nw - 0.34 + 0.125)
-    canvas.box("psdm", 0.0, y_pm - 0.125, width, y_pm + max(wpre, wsap, woup) + 0.125)
+    canvas.box("psdm", 0.0, y_pm - 0.125, width, height - 0.29)
     canvas.box("nwell", 0.0, y_nw, width, height + TAP + 0.18)
     canvas.write()
     return canvas.cell, width, pads
