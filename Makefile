@@ -48,7 +48,7 @@ build/gds/mlseg8.gds: layout/mlseg8.py
 	$(LAYOUT_PYTHON) layout/mlseg8.py $@
 
 plot: build/gds/mlseg8.gds
-	$(LAYOUT_PYTHON) layout/plot_layout.py $< doc/mlseg8_layout.png
+	$(LAYOUT_PYTHON) layout/plot_layout.py $< doc/mlseg8_layout.png 1800
 
 demo: decks gds
 	signoff sim signoff/marta.toml macro --corner tt

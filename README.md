@@ -14,8 +14,9 @@ with the wordline at VDD minus an NMOS threshold. Supply 1.6 to 1.95 V,
 
 This is the first cut: every block on transistors, working at the typical
 corner and, for the main function, at every corner; the open points are
-listed in `signoff/pending`. The core (mlseg8) is not drawn yet, and the
-model and the test sequencer are not built yet.
+listed in `signoff/pending`. The core (mlseg8) is drawn by a klayout.db
+script and judged on its extracted layout; the model and the test sequencer
+are not built yet.
 
 ## Block diagram
 
@@ -48,7 +49,7 @@ temperature ends at each corner.
 
 | row (specification) | limit | worst figure | where | status |
 |---|---|---|---|---|
-| search latency, one-symbol miss (0/85) | <= 3.0 ns | 2.15 ns | ss, 0 C | met (schematic; the row asks for extracted segments: mlseg8 not drawn yet) |
+| search latency, one-symbol miss (0/85) | <= 3.0 ns | 2.25 ns | ss, 0 C | met (extracted segments, `signoff run signoff/mlseg8.toml`, see Layout) |
 | WRITE0 cycle (0/85) | <= 2.0 ns | 2.33 ns | ss, 85 C | **missed**; no figure at fs, 0 C (pending) |
 | WRITE1 cycle, SRC floated (0/85) | <= 10 ns | no figure | fs, 0 C | **missed**: half 2 does not flip in the 9 ns WE1; 9.95 ns at ss, 0 C (pending) |
 | mismatch: hold failures (200 samples, ss, 0/85) | 0 | 0 | | met |
@@ -97,6 +98,43 @@ being one single-thread ngspice:
 
 Within the budget of 300 CPU-minutes a run and 20 minutes a bench run.
 
+## Layout
+
+`layout/mlseg8.py` draws the matchline segment with klayout.db shapes and
+writes `build/gds/mlseg8.gds` (`make gds`; never committed). The PC cell is
+drawn once: half 2 is the mirror image of half 1, except the four tracks
+that cross the storage nodes between the halves, and odd cells are mirrored
+so that neighbours meet on the same half. From the tap at the bottom, a
+cell holds the pull-down pair (VSS shared on the axis), the compare stacks
+(VSS on the axis, ML at the ends), the storage strips (bitline, access,
+node, driver, SRC) and the PMOS (VDD on the axis) under the n-tap. Column
+wires (BL1, BL2, SRC1, SRC2, SL, SLB) run in metal 2 over the whole height,
+so that they continue when rows abut; WL, ML, VDD and VSS run in metal 1
+along the row, the rails centred on the cell's edge for rows mirrored in y.
+The sense amplifier sits at the cell-0 end, its wide PMOS as two fingers.
+Device sizes are the tables at the top of the script. `make plot` writes
+`doc/mlseg8_layout.png`.
+
+![mlseg8](doc/mlseg8_layout.png)
+
+Figures from `signoff run signoff/mlseg8.toml` (SIGNOFF PASS: DRC in the
+kit's KLayout deck and Magic's full rules, LVS, extraction with capacitance
+only, the search row at every corner, and the planted layout fault):
+
+| figure | value |
+|---|---|
+| cell (pitch of the 16 x 16 array) | 4.800 um x 6.555 um |
+| segment, 8 cells and sense amplifier | 45.92 um x 6.555 um |
+| mlseg8.area_um2 | 332.1 um2 |
+| mlseg8.wiring_fF (every net of the segment) | 120.9 fF |
+| ML wiring of one segment | 11.4 fF |
+| search latency, worst (ss, 0 C), extracted | 2.25 ns |
+| search latency, best (ff, 0 C), extracted | 1.68 ns |
+
+The row pitch is 6.555 um, against the 4.5 um that the column benches
+assume for their column wire loads (72 um for 16 rows); the drawn column is
+105 um long.
+
 ## Commands
 
     make demo    # the main job: the macro at tt writes a ternary pattern,
@@ -128,6 +166,8 @@ Within the budget of 300 CPU-minutes a run and 20 minutes a bench run.
   generators in `tools/` and say so in their first lines.
 - `signoff/`: `marta.toml` (benches, cells, the project's own rows), the
   locked limits copied from the project's lock, and `pending`.
+- `layout/`: `mlseg8.py` (the drawn segment) and `plot_layout.py` (its
+  picture). `tests/faults/`: the planted layout fault.
 - `doc/`: `review.md` (the design review's findings DR-1 to DR-9 and the runs
   that show them), `design_review.rst` (the second review's cases),
   `failures.md` (each design failure, its cause and its fix).
