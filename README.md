@@ -150,7 +150,8 @@ assume for their column wire loads (72 um for 16 rows); the drawn column is
   against the locked limits. Only **SIGNOFF PASS** is signed off; today the
   verdict is SIGNOFF OPEN, with every open item in `signoff/pending`.
 - ngspice 45, with the SKY130 kit (sky130A) under `$PDK_ROOT`.
-- GNU make and Python 3 (for the netlist and bench generators).
+- GNU make and Python 3 (for the netlist and bench generators), and
+  KLayout's Python module (`$PYTHON_EXE`) for the layout scripts.
 
 ## Files
 
