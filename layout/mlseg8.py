@@ -180,8 +180,8 @@ def pc_cell(layout):
 
     # band heights, bottom to top: tap, pull-down, compare, storage, PMOS, tap
     y_p = TAP + 0.27
-    y_sl = y_p + wn + CAP + 0.21 + 0.165
-    y_k = y_sl + 0.085 + 0.19
+    y_sl = y_p + wn + CAP + 0.21 + 0.075
+    y_k = y_sl + 0.075 + 0.075
     y_ml = y_k + wcmp / 2
     y_s1 = y_k + wcmp + CAP + 0.21 + 0.165
     y_s = y_s1 + 0.165 + 0.21 + CAP
@@ -197,9 +197,9 @@ def pc_cell(layout):
         h = Side(canvas, 0.0, side)
 
         # pull-down pair, VSS shared on the axis
-        gp, cp, _ = h.strip(0.0, y_p, [("h", "VSS"), ("g", wn, ln, "S"), ("c", "SB")])
+        gp, cp, end_p = h.strip(0.0, y_p, [("h", "VSS"), ("g", wn, ln, "S"), ("c", "SB")])
         # compare stack, VSS on the axis, ML at the outer end
-        gk, ck, _ = h.strip(0.0, y_k, [("h", "VSS"), ("g", wk, lk, "S"), ("n",),
+        gk, ck, end_k = h.strip(0.0, y_k, [("h", "VSS"), ("g", wk, lk, "S"), ("n",),
                                       ("g", ws, lsr, "SL"), ("c", "ML")])
         # storage: bitline, access, node, driver, SRC
         gs, cs, end_s = h.strip(0.135, y_s, [("c", "BL"), ("g", wa, la, "WL"), ("c", "S"),
@@ -217,11 +217,16 @@ def pc_cell(layout):
         h.box("poly", s_u1, y_k + wk, s_u2, y_s1)
         h.pcon(u_s_pad, y_s1, pad=(s_u1, s_u1 + 0.27))
 
-        # contact the searchline gate below the compare stack
+        # searchline gate: poly out under the compare stack to a contact past
+        # its end and past the SB column
+        d_u1, d_u2 = gs[1][0], gs[1][1]
+        u_sbc = max(d_u1 + 0.135, ck["ML"][0][0] + 0.34)
         sl_u1, sl_u2 = gk[1][0], gk[1][1]
-        u_sl = max(sl_u1, s_u2 + 0.21) + 0.135
-        h.box("poly", sl_u1, y_sl, sl_u2, y_k)
-        h.pcon(u_sl, y_sl, pad=(u_sl - 0.135, max(u_sl + 0.135, sl_u2)), li_along_u=True)
+        u_sl = max(end_k, end_p) + 0.19 + 0.085
+        u_sl = max(u_sl, u_sbc + 0.34)
+        h.box("poly", sl_u1, y_sl - 0.075, sl_u2, y_k)
+        h.box("poly", sl_u1, y_sl - 0.075, u_sl, y_sl + 0.075)
+        h.pcon(u_sl, y_sl)
         h.mcon(u_sl, y_sl)
         h.via(u_sl, y_sl)
 
@@ -245,8 +250,6 @@ def pc_cell(layout):
 
         # SB: pull-down drain, driver gate and pull-up drain, jogging above the
         # S jog to reach the PMOS contact
-        d_u1, d_u2 = gs[1][0], gs[1][1]
-        u_sbc = max(d_u1 + 0.135, u_ml + 0.34)
         assert u_sbc <= d_u2 - 0.135, "SB column misses the driver gate"
         u_sb = cq["SB"][0][0]
         assert abs(u_sb - u_sq) >= 0.34, "SB and S columns too close over the PMOS"
