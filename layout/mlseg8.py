@@ -4,7 +4,9 @@ import sys
 
 import klayout.db as db
 
-# device sizes, W and L in um (cells/pc_cell.spice, cells/ml_sense.spice)
+# device sizes, W and L in um: the schematics' (cells/pc_cell.spice,
+# cells/ml_sense.spice, where each size has its reason); LVS fails on a change
+# made in one place only
 PC = {
     "access":   (0.84, 0.15),
     "driver":   (0.42, 1.0),
@@ -84,17 +86,14 @@ class Side:
     def licon(self, u, y):
         self.box("licon", u - 0.085, y - 0.085, u + 0.085, y + 0.085)
 
-    def pcon(self, u, y, pad=None, li_along_u=False):
-        """Poly contact: licon, poly pad and npc with 0.08 of poly in y, and a
-        li pad with its 0.08 in y, or along u."""
+    def pcon(self, u, y, pad=None):
+        """Poly contact: licon, npc, and poly and li pads reaching 0.08 past
+        the licon in y."""
         self.licon(u, y)
         u1, u2 = pad if pad else (u - 0.135, u + 0.135)
         self.box("poly", u1, y - 0.165, u2, y + 0.165)
         self.box("npc", u - 0.185, y - 0.185, u + 0.185, y + 0.185)
-        if li_along_u:
-            self.box("li", u - 0.165, y - 0.085, u + 0.165, y + 0.085)
-        else:
-            self.box("li", u - 0.085, y - 0.165, u + 0.085, y + 0.165)
+        self.box("li", u - 0.085, y - 0.165, u + 0.085, y + 0.165)
 
     def mcon(self, u, y):
         self.box("mcon", u - 0.085, y - 0.085, u + 0.085, y + 0.085)
@@ -111,19 +110,21 @@ class Side:
     def li_h(self, u1, u2, y):
         self.box("li", u1, y - 0.085, u2, y + 0.085)
 
-    def strip(self, u0, ybot, items):
+    def strip(self, u0, ybot, items, draw=True):
         """Diffusion strip along u from u0, bottoms aligned at ybot.
         items alternate regions and gates: ("c", net) contacted, ("h", net) a
         contact centred on u0 shared with the mirror half, ("n",) uncontacted,
-        ("g", W, L, net). Returns gate spans and contact positions by net."""
+        ("g", W, L, net). Returns gate spans, contact positions by net and
+        the strip's end; draw=False only places it."""
+        box = self.box if draw else (lambda *shape: None)
         widths = [it[1] for it in items if it[0] == "g"]
         gates, contacts = [], {}
         u, gi = u0, 0
-        for i, it in enumerate(items):
+        for it in items:
             if it[0] == "g":
                 W, L = it[1], it[2]
-                self.box("diff", u, ybot, u + L, ybot + W)
-                self.box("poly", u, ybot - CAP, u + L, ybot + W + CAP)
+                box("diff", u, ybot, u + L, ybot + W)
+                box("poly", u, ybot - CAP, u + L, ybot + W + CAP)
                 gates.append((u, u + L, W, it[3]))
                 u += L
                 gi += 1
@@ -132,27 +133,27 @@ class Side:
             right = widths[gi] if gi < len(widths) else None
             if it[0] == "h":
                 length, uc, wc = 0.14, u0, right
-                self.box("diff", u, ybot, u + length, ybot + right)
+                box("diff", u, ybot, u + length, ybot + right)
             elif left is None or right is None:
                 wc = left if right is None else right
                 length = END
                 uc = u + 0.15 if left is None else u + 0.14
-                self.box("diff", u, ybot, u + length, ybot + wc)
+                box("diff", u, ybot, u + length, ybot + wc)
             else:
                 equal = abs(left - right) < 1e-6
                 if equal:
                     length = MID if it[0] == "c" else GAP
-                    self.box("diff", u, ybot, u + length, ybot + left)
+                    box("diff", u, ybot, u + length, ybot + left)
                     uc, wc = u + length / 2, left
                 else:
                     length = JOG
                     narrow, wide = min(left, right), max(left, right)
-                    self.box("diff", u, ybot, u + length, ybot + narrow)
+                    box("diff", u, ybot, u + length, ybot + narrow)
                     if left > right:
-                        self.box("diff", u, ybot, u + length - 0.075, ybot + wide)
+                        box("diff", u, ybot, u + length - 0.075, ybot + wide)
                         uc = u + 0.14
                     else:
-                        self.box("diff", u + 0.075, ybot, u + length, ybot + wide)
+                        box("diff", u + 0.075, ybot, u + length, ybot + wide)
                         uc = u + length - 0.14
                     wc = wide
             if it[0] in ("c", "h"):
@@ -160,8 +161,8 @@ class Side:
                 yc = ybot + wc / 2
                 ys = [yc + (k - (n - 1) / 2) * 0.34 for k in range(n)]
                 for y in ys:
-                    self.licon(uc, y)
-                self.box("li", uc - 0.085, ys[0] - 0.165, uc + 0.085, ys[-1] + 0.165)
+                    box("licon", uc - 0.085, y - 0.085, uc + 0.085, y + 0.085)
+                box("li", uc - 0.085, ys[0] - 0.165, uc + 0.085, ys[-1] + 0.165)
                 contacts.setdefault(it[1], []).append((uc, yc, ys[0] - 0.165, ys[-1] + 0.165))
             u += length
         return gates, contacts, u
@@ -377,8 +378,7 @@ def ml_sense(layout, g):
     items = [("c", "SAO"), ("g", wsan, lsan, "ML"), ("n",), ("g", wsan, lsan, "ML"),
              ("n",), ("g", wsaf, lsaf, "SAE"), ("c", "VSS"), ("g", woun, loun, "SAO"),
              ("c", "MATCH")]
-    probe = Side(Canvas(db.Layout(), "probe"), 0.0, 1)
-    gn0, _, _ = probe.strip(0.0, 0.0, items)
+    gn0, _, _ = h.strip(0.0, 0.0, items, draw=False)
     y_n = g["y_p"]
     gn, cn, end_n = h.strip(oup1[0] - gn0[3][0], y_n, items)
     san1, san2, saf, oun = gn
