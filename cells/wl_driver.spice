@@ -12,9 +12,8 @@
 * so WL = VDD - Vt(L) - a small subthreshold term set by the bleed. L = 1.0
 * gives this kit's lowest nfet Vt (ss 0 C: 0.61 V against 0.80 V at 0.15),
 * for the access overdrive that DR-4 asks at ss and sf, 1.6 V, 0 C.
-* Bleed: an always-on long NMOS from WL to VSS fixes the level so that it
-* cannot creep towards VDD at ff (DR-4); it costs about a uA only while WL is
-* high.
+* Bleed: a long NMOS from WL to VSS, on while RD is high, fixes the level so
+* that it cannot creep towards VDD at ff (DR-4).
 * WRITE1 boost: a WRITE1 passes the '1' through the access NMOS, whose
 * source-follower level at 1.6 V, slow NMOS, 0 C sits at the SkB inverter's
 * trip. So in WE1 only, once WL has reached VDD, the pull-up lets go and a
@@ -110,7 +109,9 @@ XWN WL ENN VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * the slowest nfet here; 1.43 V at ff, 1.95 V, 85 C; W = 4 um gave 0.86 V at
 * ss); body on its source (WL): isolated p-well, no body effect
 XRF VDD RG WL WL sky130_fd_pr__nfet_01v8 w=20.0 l=1.0 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* bleed: always on; W/L = 0.42/16 sinks a fraction of a uA and fixes the read
-* level, so that it cannot creep up at ff (DR-4)
-XBL WL VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* bleed: on only while RD is high; W/L = 0.42/16 sinks about 2 uA and fixes
+* the read level, so that it cannot creep up at ff (DR-4). Gated by RD, so
+* that it does not drain the boosted wordline of a WRITE1 (70 mV in 4 ns at
+* fs, 0 C when it was always on)
+XBL WL RD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends wl_driver

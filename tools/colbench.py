@@ -10,7 +10,12 @@ def pwl(name, node, edges, init=0):
     s=" ".join(f"{t:.3f}n {VD if l else 0}" for t,l in pts)
     return f"V{name} {node}_s 0 pwl({s})\nR{name} {node}_s {node} 200"
 
-def fixture(pins, states):
+def fixture(pins, states, wl_pins=None, search=False):
+    """The column bench circuit. wl_pins maps each row that has a real
+    wl_driver to its WL_IN node (default: row 0 on wl_in). With search, row
+    0's matchline has its own ml_sense behind the PRE_N buffer and the column
+    has a real sl_driver on the pins sld and slbd."""
+    wl_pins = wl_pins or {0: "wl_in"}
     L=[]
     L.append("Vdd vdd 0 {vdd}")
     L.append(".include $ROOT/cells/marta_col.spice")
@@ -18,8 +23,9 @@ def fixture(pins, states):
     for n,(node,edges,init) in pins.items():
         L.append(pwl(n,node,edges,init))
     wl=" ".join(f"wl{i}" for i in range(16))
-    L.append("* the selected row's wordline driver")
-    L.append("XWLD wl_in rd we0 we1 wl0 vdd 0 wl_driver")
+    L.append("* wordline drivers of the rows that the bench selects")
+    for i, pin in wl_pins.items():
+        L.append(f"XWLD{'' if i == 0 else i} {pin} rd we0 we1 wl{i} vdd 0 wl_driver")
     L.append("* row load of every wordline: the other 15 cells' 30 access gates\n"
              "* (W 0.84, L 0.15: 1.06 fF of channel at 8.4 fF/um2 plus 0.4 fF of overlap,\n"
              "* about 1.5 fF each) = 45 fF, plus 96 um x 0.2 fF/um of wire = 19 fF")
@@ -27,21 +33,38 @@ def fixture(pins, states):
         L.append(f"CWL{i} wl{i} 0 64f")
     L.append("* unselected rows: the idle wl_driver's output pull-down (W 2, L 0.15, on)")
     for i in range(1,16):
-        L.append(f"XPD{i} wl{i} vdd 0 0 sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58")
+        if i not in wl_pins:
+            L.append(f"XPD{i} wl{i} vdd 0 0 sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58")
     L.append("* matchlines: held at VDD by the idle ml_sense precharge (PRE_N low). With\n"
              "* SL = SLB = 0 no matchline moves, so one PMOS (16 x 1 um) stands in for the\n"
              "* 16 precharge devices and one node for the 16 matchlines; 16 x 96 um x\n"
              "* 0.2 fF/um of wire")
     L.append("XMLP ml 0 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58")
     L.append("CML ml 0 307f")
-    L.append("* searchlines at 0: the idle sl_driver output NMOS of this column")
-    L.append("XSLN sl vdd 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58")
-    L.append("XSLBN slb vdd 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58")
+    if search:
+        from gen_netlists import C_ML, C_SA_OFF, ROW_UM, WIRE, N
+        c_ml = (N - 1) * C_ML + ROW_UM * WIRE + C_SA_OFF
+        L.append("* row 0's matchline: its sense amplifier behind the PRE_N buffer (an")
+        L.append("* sl_driver, as in the macro), and the load of the word's 15 other cells,")
+        L.append("* the row wire and the held-off second sense amplifier")
+        L.append("XPB pren 0 preb pbx vdd 0 sl_driver")
+        L.append("* PRE_N load of the other 15 rows: 15 precharge gates and 72 um of wire")
+        L.append("CPRE preb 0 46f")
+        L.append("XSA preb ml0 match vdd vdd 0 ml_sense")
+        L.append(f"CML0 ml0 0 {c_ml:.1f}f")
+        L.append("* MATCH load: the encoder input, about 10 fF")
+        L.append("CMT match 0 10f")
+        L.append("* the column's searchline driver")
+        L.append("XSLD sld slbd sl slb vdd 0 sl_driver")
+    else:
+        L.append("* searchlines at 0: the idle sl_driver output NMOS of this column")
+        L.append("XSLN sl vdd 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58")
+        L.append("XSLBN slb vdd 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58")
     L.append("* next stage of Q1, Q2: the tester's input buffer, a minimum inverter each")
     for q in ("q1","q2"):
         L.append(f"XNP{q} n{q} {q} vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26")
         L.append(f"XNN{q} n{q} {q} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42")
-    ml=" ".join(["ml"]*16)
+    ml=" ".join((["ml0"] if search else ["ml"]) + ["ml"]*15)
     L.append(f"XCOL we0 we1 rd d1 d2 blpre_n q1 q2 sl slb {wl} {ml} vdd 0 marta_col")
     L.append("* stored states: row 0 (selected) and the column's other cells")
     enc={"0":(1,0),"1":(0,1),"X":(0,0)}

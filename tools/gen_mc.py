@@ -1,7 +1,7 @@
 # Writes benches/mc.sp to standard output (make decks).
 import sys
 from colbench import *
-W0=1.2; W1=9.0; TWLO=0.3; TWLI=0.1; TR=12.0
+W0=1.2; W1=6.0; TWLO=0.3; TWLI=0.1; TR=12.0
 TMAX="200p"
 ta=0.5; tb=ta+W1+1.0; tc=tb+W0+2.0; td=tc+W1+1.0
 trd=td; tp=trd+0.2; TPRE=1.5; tw=tp+TPRE+0.1; twf=tw+TR; trf=twf+0.3; tend=trf+0.8
@@ -29,7 +29,8 @@ L.append(f"""* Every device draws its own mismatch (signoff sets MC_MM_SWITCH an
 *     regenerating) by the end of each write slot; the cycle is the write bench's
 *   column_hold_fail: rows 1-15 not at their stored state after the WRITE1s
 *   read_fail: a Q1 or Q2 unlike row 0's stored bit at the strobe, or any cell
-*     disturbed by the read""")
+*     disturbed by the read
+* flip_max_ns: the later of the two WRITE1 flips (SkB through VDD/2), from WE1""")
 L.append(fixture(pins,states))
 sv=" ".join(f"xcol.xc{i}.s1 xcol.xc{i}.s2" for i in range(16))
 L.append(f"""
@@ -87,6 +88,13 @@ L.append(f"let d2 = (({s2r} gt wh) and (e2 eq 0)) or (({s2r} lt wl) and (e2 eq 1
 L.append("let rf = rf + (d1 or d2)")
 for i,sym in list(enumerate(states))[1:]:
     L.append(f"let rf = rf + {wrong_state(i,sym,tend-0.05)}")
+L.append(f"""let fa = (v(xcol.xc0.s1b) lt hv) and (time ge {ta}e-9) and (time lt {tb}e-9)
+let fc = (v(xcol.xc0.s2b) lt hv) and (time ge {tc}e-9) and (time lt {td}e-9)
+let tfa = (vecmin(time + (1 - fa)) - {ta}e-9)*1e9
+let tfc = (vecmin(time + (1 - fc)) - {tc}e-9)*1e9
+let flip = (tfa + tfc + abs(tfa - tfc))/2
+echo "flip_max_ns = $&flip"
+""")
 L.append("""echo "hold_fail = $&hf"
 echo "write_fail = $&wf"
 echo "column_hold_fail = $&cf"
