@@ -6,7 +6,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all decks demo test check-generated signoff times pending clean
+.PHONY: all decks demo test check-generated signoff times pending riders clean
 
 all: decks
 
@@ -50,6 +50,10 @@ times:
 
 pending:
 	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
+
+# outside CI: the WRITE1 rider sweep at fs and ss, 0 C (doc/rider_sweep.md)
+riders:
+	$(PYTHON) tools/rider_sweep.py
 
 test: signoff times pending
 

@@ -111,3 +111,57 @@ from `signoff sim` runs named beside them.
 18. **A check line that starts with 'error' voids a signoff run.** The macro
     deck printed 'error: ...' for each mismatch, which signoff reads as an
     ngspice error. Fix: such lines start with 'mismatch:'.
+
+## Write path after the first cut's review (RV-1 to RV-3)
+
+Each entry is one attempt at the rows write1, mc_write and the riders'
+margins, with its figure. Runs: `signoff sim signoff/marta.toml write
+--corner C` on the schematic, with the write bench of the first cut (9 ns
+WE1) unless the entry names the reworked bench.
+
+19. **Attempt 1, a longer access.** Access 1.5/0.5 in place of 0.84/0.15:
+    half 2 flipped at 9.55 ns of the 9 ns WE1 at fs, 0 C (no figure), rider
+    margin 0.023 V with one rider. Cause: at 1.6 V, slow NMOS, 0 C, the
+    access is a source follower whose level at a few uA is 0.74 to 0.77 V
+    whatever its length (a DC study of W = 1 um devices at fs, 0 C), just
+    above the SkB trip (0.64 V); the lower threshold of a long device is
+    spent on its smaller current.
+20. **Attempt 2, a weaker driver.** Driver 0.42/2.0 with the longer access:
+    half 2 did not flip at all at fs, 0 C (S2 crept from 0.55 to 0.66 V over
+    6 ns). Cause: the same source-follower ceiling; a weaker driver only
+    slows SRC's rise and with it the node's.
+21. **Attempt 3, a lower trip and a bounded SRC.** Pull-up 0.42/3.0,
+    pull-down 2.0/0.5, access 1.5/0.15, and a weak always-on foot (0.42/2.0)
+    on each SRC: half 2 flipped at 6.95 ns at fs, 0 C (ss, 0 C: 5.79 ns),
+    rider margin 0.19 V at ss, 0 C against the cell's own trip (0.55 V). The
+    window is open but the flip sits in the pull-down's subthreshold region,
+    past 75% of any WE1 that fits the 10 ns cycle, with no room for
+    mismatch. Cause: the passed '1' is pinned by the access threshold, and
+    the trip by the pull-down's, at the same corner.
+22. **Fix: a boosted wordline in WE1.** With the wl_driver's supply raised by
+    0.2 V in a study (a bench edit, not a design), the flip of attempt 3's
+    cell came at 1.67 ns. The wl_driver now kicks WL above VDD once it has
+    reached VDD in WE1 (doc/architecture.md). With a 2.0/1.0 capacitor the
+    kick was 0.1 V and the flip 3.43 ns at fs, 0 C; with 4.0/1.0, 0.2 V
+    (2.26 V peak at ff, 1.95 V, 85 C) and 2.17 ns. The cell went back to
+    its first sizes with a stronger pull-up (0.42/0.5, trip 0.68 V at fs,
+    0 C) and the SRC foot 0.42/1.0: every corner writes with rider margins
+    of 0.31 V or more.
+23. **The read bleed drained the boost.** Mismatch at fs, 0 C (40 samples,
+    mc bench with a 6 ns WE1): 3 write failures; in sample 29 half 2 never
+    flipped while WL sagged from 1.80 to 1.72 V over 4 ns. Cause: the
+    always-on bleed of the read level (0.42/16) sinks 2.6 uA from the
+    boosted wordline. Fix: the bleed is gated by RD, since only a read
+    needs it; 0 failures in the same 40 samples.
+24. **Flip margin under mismatch.** With the pull-down at 0.84/0.5 the worst
+    flip over 40 samples at fs, 0 C was 4.10 ns of the 6 ns WE1. Fix:
+    pull-down 1.26/0.5, which lowers the trip by 14 mV: nominal flip 2.5 ns,
+    worst of 40 samples 3.30 ns (ss, 0 C: 3.12 ns).
+25. **The wrong-phase SRC switch is not caught by the write rows.** Driving
+    the SRC switches from H1 and H2 (on during WRITE1, off otherwise) left
+    the write passing at fs and ss (flip 3.15 ns against 2.5 ns): with the
+    boost the cell writes even with SRC grounded, and in hold the foot keeps
+    SRC at 0. This is a finding about the design, not a failure: the
+    floated SRC now buys about 0.6 ns of the flip. The planted circuit fault
+    is therefore a slip in the boost's kick driver, which the write row
+    catches (tests/faults/circuit_boost_polarity.patch).
