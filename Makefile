@@ -39,6 +39,9 @@ check-generated:
 	  echo "generated files: up to date"
 
 demo: decks
+	@echo "make demo: one ngspice run of the macro bench (critical row and column on transistors) at tt, 1.8 V, 27 C, about 6 minutes on one core."
+	@echo "It writes a ternary pattern, searches it with masks and don't-cares, reads it back, and then prints"
+	@echo "each operation, each search's MATCH word and each word read against what was expected, and the error count."
 	signoff sim signoff/marta.toml macro --corner tt
 	@grep -E '^(op |search |read word|mismatch|checks|errors)' build/signoff/marta.sim.macro/spec/macro/tt/run.log
 
