@@ -8,7 +8,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all decks gds plot demo test check-generated signoff times pending clean
+.PHONY: all decks gds plot demo test check-generated signoff times pending riders clean
 
 all: decks gds
 
@@ -51,6 +51,9 @@ plot: build/gds/mlseg8.gds
 	$(LAYOUT_PYTHON) layout/plot_layout.py $< doc/mlseg8_layout.png 1800
 
 demo: decks gds
+	@echo "make demo: one ngspice run of the macro bench (critical row and column on transistors) at tt, 1.8 V, 27 C, about 6 minutes on one core."
+	@echo "It writes a ternary pattern, searches it with masks and don't-cares, reads it back, and then prints"
+	@echo "each operation, each search's MATCH word and each word read against what was expected, and the error count."
 	signoff sim signoff/marta.toml macro --corner tt
 	@grep -E '^(op |search |read word|mismatch|checks|errors)' build/signoff/marta.sim.macro/spec/macro/tt/run.log
 
@@ -62,6 +65,10 @@ times:
 
 pending:
 	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
+
+# outside CI: the WRITE1 rider sweep at fs and ss, 0 C (doc/rider_sweep.md)
+riders:
+	$(PYTHON) tools/rider_sweep.py
 
 test: signoff times pending
 

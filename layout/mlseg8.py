@@ -10,7 +10,7 @@ import klayout.db as db
 PC = {
     "access":   (0.84, 0.15),
     "driver":   (0.42, 1.0),
-    "pulldown": (0.84, 0.5),
+    "pulldown": (1.26, 0.5),
     "pullup":   (0.42, 0.5),
     "coupling": (0.42, 0.5),
     "search":   (0.65, 0.15),
