@@ -49,7 +49,7 @@ temperature ends at each corner.
 
 | row (specification) | limit | worst figure | where | status |
 |---|---|---|---|---|
-| search latency, one-symbol miss (0/85) | <= 3.0 ns | 2.25 ns | ss, 0 C | met (extracted segments, `signoff run signoff/mlseg8.toml`, see Layout) |
+| search latency, one-symbol miss (0/85) | <= 3.0 ns | 2.26 ns | ss, 0 C | met (extracted segments, `signoff run signoff/mlseg8.toml`, see Layout) |
 | WRITE0 cycle (0/85) | <= 2.0 ns | 2.33 ns | ss, 85 C | **missed**; no figure at fs, 0 C (pending) |
 | WRITE1 cycle, SRC floated (0/85) | <= 10 ns | no figure | fs, 0 C | **missed**: half 2 does not flip in the 9 ns WE1; 9.95 ns at ss, 0 C (pending) |
 | mismatch: hold failures (200 samples, ss, 0/85) | 0 | 0 | | met |
@@ -123,17 +123,17 @@ only, the search row at every corner, and the planted layout fault):
 
 | figure | value |
 |---|---|
-| cell (pitch of the 16 x 16 array) | 4.800 um x 6.555 um |
-| segment, 8 cells and sense amplifier | 45.92 um x 6.555 um |
-| mlseg8.area_um2 | 332.1 um2 |
-| mlseg8.wiring_fF (every net of the segment) | 120.9 fF |
-| ML wiring of one segment | 11.4 fF |
-| search latency, worst (ss, 0 C), extracted | 2.25 ns |
-| search latency, best (ff, 0 C), extracted | 1.68 ns |
+| cell (pitch of the 16 x 16 array) | 4.800 um x 6.760 um |
+| segment, 8 cells and sense amplifier | 45.92 um x 6.760 um |
+| mlseg8.area_um2 | 341.6 um2 |
+| mlseg8.wiring_fF (every net of the segment) | 120.4 fF |
+| ML wiring of one segment | 11.7 fF |
+| search latency, worst (ss, 0 C), extracted | 2.26 ns |
+| search latency, best (ff, 0 C), extracted | 1.69 ns |
 
-The row pitch is 6.555 um, against the 4.5 um that the column benches
+The row pitch is 6.76 um, against the 4.5 um that the column benches
 assume for their column wire loads (72 um for 16 rows); the drawn column is
-105 um long.
+108 um long.
 
 ## Commands
 
