@@ -380,7 +380,7 @@ def ml_sense(layout, g):
              ("c", "MATCH")]
     gn0, _, _ = h.strip(0.0, 0.0, items, draw=False)
     y_n = g["y_p"]
-    gn, cn, end_n = h.strip(oup1[0] - gn0[3][0], y_n, items)
+    gn, cn, _ = h.strip(oup1[0] - gn0[3][0], y_n, items)
     san1, san2, saf, oun = gn
     width = snap(end_q + 0.3) / 1000.0
 
