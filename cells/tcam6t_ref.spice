@@ -7,19 +7,18 @@
 * Encoding (D1, D2) as pc_cell's: 0 = (1, 0); 1 = (0, 1); X = (0, 0).
 * The 6T cells can also hold (1, 1); the write path never writes it.
 *
-* Sizes: driver/access W ratio = 2 (cell ratio 2, the usual read-stable 6T
-* with access devices sized for fast reads).
-* Kept equal to pc_cell's like devices, so that the leakage ratio measures
-* the topology:
-*   access  W = 0.84, L = 0.15 (pc_cell's access)
-*   pull-up of DkB  W = 0.42, L = 1.0 (pc_cell's SkB pull-up)
-*   pull-up of Dk   W = 0.42, L = 0.5 (pc_cell's coupling PMOS on Sk; here
-*                   its source is VDD, the 6T topology)
-*   compare stacks  identical
-* Not kept equal: the drivers. pc_cell's drivers are long (L = 1.0 and 0.5);
-* with W = 2 x access and such lengths the cell ratio would fall to 0.3-0.6 and
-* a full-VDD read would flip the cell, so the 6T drivers take the access
-* length, L = 0.15, which makes the cell ratio equal to the W ratio, 2.
+* Sizes: driver/access W ratio = 2, as a read-stable 6T cell has. Every
+* device takes pc_cell's length where the topology has a like device, so
+* that the leakage ratio measures the topology, not the lengths:
+*   access           0.84/0.15 (pc_cell's access)
+*   driver of Dk     1.68/1.0  (pc_cell's Sk driver length)
+*   driver of DkB    1.68/0.5  (pc_cell's SkB pull-down length)
+*   pull-up of Dk    0.42/0.5  (pc_cell's coupling PMOS, here on VDD)
+*   pull-up of DkB   0.42/0.5  (pc_cell's SkB pull-up)
+*   compare stacks   identical
+* With such long drivers the cell is not read-stable at a full-VDD
+* wordline; it would need MARTA's VDD - Vtn read level. It is a leakage
+* reference only. tcam6t_min is the conventional minimum-length cell.
 *
 * Junction areas: contacted diffusion 0.29 um long, as = ad = W*0.29 and
 * ps = pd = 2*(W + 0.29); shared diffusion inside a compare stack 0.14 um.
@@ -28,19 +27,19 @@
 * access devices: same size as pc_cell's access
 XMA1 BL1 WL D1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMA1B BL1B WL D1B VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* drivers: W = 2 x access at the access length: cell ratio 2
-XMD1 D1 D1B VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMD1B D1B D1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-* pull-ups: pc_cell's PMOS sizes, long L against leakage, still writable
+* drivers: W = 2 x access, pc_cell's lengths
+XMD1 D1 D1B VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=1.0 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMD1B D1B D1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* pull-ups: pc_cell's PMOS sizes
 XMP1 D1 D1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP1B D1B D1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP1B D1B D1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ---- 6T cell 2: the same ----
 XMA2 BL2 WL D2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMA2B BL2B WL D2B VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMD2 D2 D2B VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMD2B D2B D2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMD2 D2 D2B VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=1.0 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMD2B D2B D2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XMP2 D2 D2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP2B D2B D2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP2B D2B D2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ---- 4T NOR compare: pc_cell's, device for device ----
 XMS1 ML SL N1 VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.09 pd=1.88 ps=0.93
 XMK1 N1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.09 as=0.19 pd=0.93 ps=1.88

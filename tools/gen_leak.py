@@ -17,7 +17,9 @@ a("""* Idle as the architecture defines it: PRE_N low (ML held at VDD by the
 * ratio_6t: single cells, each with its own ml_sense, with the bitlines held
 * at 0 or at VDD; each cell type takes the level of its least mean leakage
 * over the three states (the source paper's Table 3 choice); the ratio is
-* the mean over the states of pc_cell over tcam6t_ref at those levels.
+* the mean over the states of pc_cell over tcam6t_ref at those levels (the
+* topologies, like devices at like lengths). ratio_6t_min: the same against
+* tcam6t_min, the conventional minimum-length 6T-based cell.
 * States are set by .ic (held for the operating point, then released) and
 * checked at the end of the transient; currents are averaged over its last
 * 40 ns. A state error sets cell_na to 1e3 and ratio_6t to 1e3.
@@ -66,15 +68,16 @@ for w in words:
         s1, s2 = lv[st(w, j)]
         v = lambda b: "{vdd}" if b else "0"
         a(f".ic v(x{w}{j}.s1)={v(s1)} v(x{w}{j}.s1b)={v(1-s1)} v(x{w}{j}.s2)={v(s2)} v(x{w}{j}.s2b)={v(1-s2)}")
-a("""* ---- single cells for the 6T ratio: pc_cell and tcam6t_ref, each state,
+CELL = {"p": "pc_cell", "t": "tcam6t_ref", "m": "tcam6t_min"}
+a("""* ---- single cells for the 6T ratios: pc_cell, tcam6t_ref and tcam6t_min, each state,
 * bitlines held at 0 (level l0) and at VDD (level l1) ----""")
 a("Vhi hi 0 pwl(0 {vdd} 1u {vdd})")
-for typ in ["p", "t"]:
+for typ in ["p", "t", "m"]:
     for lvl in ["0", "1"]:
         src = "lo" if lvl == "0" else "hi"
         for s in ["0", "1", "x"]:
             n = f"{typ}{lvl}{s}"
-            a(f"* {('pc_cell' if typ=='p' else 'tcam6t_ref')}, state {s.upper()}, bitlines at {'0' if lvl=='0' else 'VDD'}")
+            a(f"* {CELL[typ]}, state {s.upper()}, bitlines at {'0' if lvl=='0' else 'VDD'}")
             a(f"VM{n} vdd vdd_{n} 0")
             a(f"VL{n} mls_{n} ml_{n} 0")
             a(f"XS{n} pre_n mls_{n} match_{n} vdd vdd 0 ml_sense")
@@ -96,14 +99,14 @@ for typ in ["p", "t"]:
                 a(f"X{n} bl1_{n} bl2_{n} wl_{n} src1_{n} src2_{n} sl_{n} slb_{n} ml_{n} vdd_{n} 0 pc_cell")
                 a(f".ic v(x{n}.s1)={v(s1)} v(x{n}.s1b)={v(1-s1)} v(x{n}.s2)={v(s2)} v(x{n}.s2b)={v(1-s2)}")
             else:
-                a(f"X{n} bl1_{n} bl1b_{n} bl2_{n} bl2b_{n} wl_{n} sl_{n} slb_{n} ml_{n} vdd_{n} 0 tcam6t_ref")
+                a(f"X{n} bl1_{n} bl1b_{n} bl2_{n} bl2b_{n} wl_{n} sl_{n} slb_{n} ml_{n} vdd_{n} 0 {CELL[typ]}")
                 a(f".ic v(x{n}.d1)={v(s1)} v(x{n}.d1b)={v(1-s1)} v(x{n}.d2)={v(s2)} v(x{n}.d2b)={v(1-s2)}")
 # control
 sv = []
 for w in words:
     for j in range(16):
         sv += [f"v(x{w}{j}.s1)", f"v(x{w}{j}.s2)"]
-for typ in "pt":
+for typ in "ptm":
     for lvl in "01":
         for s in "01x":
             n = f"{typ}{lvl}{s}"
@@ -134,7 +137,7 @@ a("foreach j 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15")
 a("  let errs = errs + (abs(v(xd{$j}.s1)[nl]) gt 0.1*vd) + (abs(v(xd{$j}.s2)[nl]) gt 0.1*vd)")
 a("end")
 a("* single cells")
-for typ in "pt":
+for typ in "ptm":
     for lvl in "01":
         for s_ in "01x":
             n = f"{typ}{lvl}{s_}"
@@ -147,7 +150,7 @@ for w in words:
     a(f"meas tran iv{w} avg i(vm{w}) from=60n to=100n")
     a(f"meas tran il{w} avg i(vl{w}) from=60n to=100n")
     a(f"meas tran is{w} avg i(vs{w}) from=60n to=100n")
-for typ in "pt":
+for typ in "ptm":
     for lvl in "01":
         for s in "01x":
             n = f"{typ}{lvl}{s}"
@@ -169,7 +172,7 @@ a("if cell_1_na > cell_na\n  let cell_na = cell_1_na\nend")
 a("""* single cells: per state and bitline level (nA): current from VDD, from
 * the matchline precharge and, with the bitlines at VDD, from the bitline
 * drivers (at 0 the bitlines only sink what the cell draws from VDD)""")
-for typ in "pt":
+for typ in "ptm":
     for lvl in "01":
         for s in "01x":
             n = f"{typ}{lvl}{s}"
@@ -178,7 +181,7 @@ for typ in "pt":
             else:
                 a(f"let {n}_na = 1e9*(iv{n} + il{n} + ib{n})")
 a("* least-leakage bitline level of each cell type (mean over the states)")
-for typ in "pt":
+for typ in "ptm":
     a(f"let {typ}_l0 = ({typ}00_na + {typ}01_na + {typ}0x_na)/3")
     a(f"let {typ}_l1 = ({typ}10_na + {typ}11_na + {typ}1x_na)/3")
     for s in "01x":
@@ -190,7 +193,8 @@ for typ in "pt":
         a(f"  let {typ}b{s} = {typ}1{s}_na")
     a("end")
 a("let ratio_6t = (pb0/tb0 + pb1/tb1 + pbx/tbx)/3")
-a("if errs > 0\n  let cell_na = 1e3\n  let ratio_6t = 1e3\nend")
+a("let ratio_6t_min = (pb0/mb0 + pb1/mb1 + pbx/mbx)/3")
+a("if errs > 0\n  let cell_na = 1e3\n  let ratio_6t = 1e3\n  let ratio_6t_min = 1e3\nend")
 for s in "01x":
     a(f"echo \"cell_{s}_na = $&cell_{s}_na\"")
 a('echo "word_d_na = $&word_d_na"')
@@ -198,7 +202,7 @@ a('echo "sa_d_na = $&sa_d_na"')
 a('echo "sa_a_na = $&sa_a_na"')
 a('echo "ml_d_v = $&ml_d_v"')
 a('echo "match_d_v = $&match_d_v"')
-for typ in "pt":
+for typ in "ptm":
     for lvl in "01":
         for s in "01x":
             n = f"{typ}{lvl}{s}"
@@ -206,7 +210,9 @@ for typ in "pt":
 a('echo "pc_bl_level = $&p_best_level"')
 a('echo "t6_bl_level = $&t_best_level"')
 a('echo "cell_na = $&cell_na"')
+a('echo "t6min_bl_level = $&m_best_level"')
 a('echo "ratio_6t = $&ratio_6t"')
+a('echo "ratio_6t_min = $&ratio_6t_min"')
 a(".endc")
 a(".end")
 import sys
