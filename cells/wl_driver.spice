@@ -45,12 +45,12 @@ XG4 G3X WE G4X VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.35 as=0.35 pd=2.8 
 XG6 G4X BOFN VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.35 as=0.73 pd=2.8 ps=5.62
 * ---- WRITE1 boost timing ----
 * XA = NAND2(WL_IN, WE1); BA = INV(XA): minimum gates, they drive only the
-* delay line and BOFN
+* delay line and BOFN; BA's PMOS is off in idle, so it is 0.5 um long
 XBA1 XA WL_IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XBA2 XA WE1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XBA3 XA WL_IN BAX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.7
 XBA4 BAX WE1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.7 ps=1.42
-XBA5 BA XA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBA5 BA XA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XBA6 BA XA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * delay line BA -> BD: four inverters of L = 0.5 um, so the kick waits for
 * WL to reach VDD (the pull-up's rise slows with the same slow devices)
@@ -68,12 +68,16 @@ XBO2 BOFN BD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 XBO3 BOFN BA BOX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.12
 XBO4 BOX BD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.12 ps=2.26
 * kick driver BOFN -> BST: three inverters tapered 1x, 2x, 4x into the
-* boost capacitor's plate, two stages behind the pull-up's release
-XK3P K1 BOFN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* boost capacitor's plate, two stages behind the pull-up's release. The
+* PMOS of the first and last stage are off in idle with VDD across them,
+* so they hang from a header that XA turns on only while WL_IN and WE1 are
+* both high (stacked, they leak about a tenth as much)
+XKH VK XA VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XK3P K1 BOFN VK VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XK3N K1 BOFN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XK4P K2 K1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XK4N K2 K1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XK5P BST K2 VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+XK5P BST K2 VK VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
 XK5N BST K2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 * boost capacitor: NMOS gate on WL, source and drain on BST; inverted while
 * WL is at VDD, about 20 fF against about 150 fF on WL
