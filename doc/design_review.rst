@@ -1,54 +1,150 @@
-Second review of the plan: cases
-================================
+MARTA review table
+==================
 
-Cases found by reading the plan and the specification (the issue "Cases from a
-second review of the plan"), each run on the shortest simulation that shows
-it. Only the cases that held for the plan are entered here. Figures are
-schematic figures from the benches named beside them, in the signoff run of
-2026-12-22 (signoff run signoff/marta.toml) unless another run is named.
+Every finding of MARTA's reviews, with its failing case, its severity, the
+fix (or the reason for none), the test or run that covers it, and its status.
+The findings come from the review of the plan (DR-1 to DR-9, in "MARTA design
+review"), the second review of the plan (cases 1 and 2), the review of the
+first cut (RV-1 to RV-7, same document, section "Review of the first cut")
+and the review of the write-path change (WR-1 onwards, held on
+doc/architecture.md by a reviewer who had no part in the change). Figures are
+schematic figures unless marked extracted. "CI run" is the whole
+``signoff run`` of signoff/marta.toml and signoff/mlseg8.toml in ``.ci/run``
+on the commit that closes the issue "Close corners and mismatch on the write
+path and the idle periphery, then draw and extract the matchline segment";
+the figures quoted from it are in the README's results.
 
-Case 1: the worst column data for writing is the easiest for hold
-------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
 
-Held. A stored 0 in an unselected half rides on the floating SRCk during a
-WRITE1 (its driver is on), so the fewer zeros a column holds, the smaller
-SRCk's capacitance and the further it overshoots once the selected cell
-trips. A column of all-mask cells (the natural critical column for write
-speed) hides this.
-
-What was done: the write and mc benches now hold 14 zeros and one X in the
-unselected cells; WRITE1 on half 1 (only the X rides on SRC1), then WRITE0 and
-WRITE1 on half 2 (all fifteen ride on SRC2), both judged. The riders' peak
-against the trip is printed for each half (rider1_margin, rider2_margin).
-
-Result: no unselected cell flipped in any run (column_hold_ok = 1 at every
-corner and temperature; column_hold_fail 0 in all 400 mismatch runs, 200
-samples at ss, 0 and 85 C), but with one rider the margin goes negative at 0 C:
--0.027 V at ss and -0.016 V at sf in half 1, and 0.128 V even at tt, 0 C (write bench, rider1_margin). The 0.2 V budget of
-the architecture is therefore not met. Kept as the project's rows
-case1_column_hold (met) and case1_margin_half1, case1_margin_half2 (pending).
-
-Case 2: floating matchlines and bitlines have no maximum time
--------------------------------------------------------------
-
-Held for the matchline. After PRE_N rises a hit's matchline floats; without
-a keeper it drifted to 0.91 V after 1 ms of PRE_N high at sf, 1.6 V, 85 C and
-was still falling (a 1 ms stall run of the search bench with the keeper
-removed, at sf, 1.6 V, 85 C; a design study, not a CI bench). ml_sense now has a weak keeper (PMOS
-0.42/2.0 fed back from the sense amplifier), which loses to one compare stack
-and costs the miss 0.11 ns at sf, 85 C. The search bench holds a hit for
-10 us with PRE_N high at every corner (hold_ok = 1; lowest matchline 1.49 V,
-ss, 85 C). Kept as the project's row case2_ml_hold.
-
-For the bitline the case's estimate did not hold: at ff, 1.95 V, 85 C a
-precharged bitline reading '1' drooped 5 mV/us without a keeper (a 1 us
-read with the keeper removed, a design study, not a CI bench; the off
-current of this kit's nfet_01v8 is far below the estimate's 1 nA per cell).
-bl_read has a keeper all the same (0.42/4 PMOS from the read inverter), and
-the rdhold bench holds a read for 1 us at ff, 85 C. Kept as the project's row
-case2_bl_hold.
-
-With both keepers the transistors need no maximum PRE_N-high or read time;
-it is shown to 10 us and 1 us. The model, not built yet, must still give X
-for a pulse shorter than its minimum; its description in signoff/pending
-says it takes no maximum for these two times.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by; status
+   * - DR-1
+     - Both drivers of a half on the floating SRCk: SRCk rises in common
+       mode and WRITE1 never flips the cell, at any corner.
+     - high
+     - Only the bitline-side driver (Sk to SRCk) sits on SRCk; the SkB
+       pull-down goes to VSS (pc_cell).
+     - Rows write1 and mc_write (write and mc benches). Met.
+   * - DR-2
+     - Write margin and the riders' hold margin were the same few tens of
+       mV at ss and fs, 1.6 V, 0 C.
+     - high
+     - First cut: long driver, low trip. Then, with RV-1 to RV-3: boosted
+       WE1 wordline, a weak foot that bounds SRC, higher trip.
+     - Rows case1_margin_half1 and case1_margin_half2 (at least 0.2 V),
+       case1_column_hold, column_hold_peak, mc_column_hold and
+       mc_fs_column_hold. Met (rider margin at least 0.30 V, sf, 0 C).
+   * - DR-3
+     - A falling wordline at the WRITE0 bitline level erases a fresh '1'
+       (same-edge or reversed pin changes, a stray WL_IN).
+     - high
+     - wl_driver interlock; pin rules (WL_IN falls t_wlo before the mode
+       pin, RD rises before WL_IN).
+     - Macro bench: same-edge and reversed pin changes, checked cell by
+       cell (rows function_tt and function). Met at every corner.
+   * - DR-4
+     - The VDD - Vtn read level left the access below threshold at ss,
+       1.6 V, 0 C; at ff the level could creep up.
+     - high
+     - Read follower 20/1.0 with its body on WL; a bleed that fixes the
+       level, now gated by RD (WR-2 below, failure 23).
+     - Read bench (overdrive 0.28 V at ss, 0 C; read_access 7.7 ns), rdhold
+       at ff, mc_read. Met.
+   * - DR-5
+     - With PRE_N high after a search a hit's matchline floats into the
+       sense amplifier.
+     - medium
+     - Idle is PRE_N low; a keeper in ml_sense.
+     - Leak bench (word with one specified symbol at ff), idle bench, row
+       case2_ml_hold. Met.
+   * - DR-6
+     - The write figures timed the bench's pulse, not the cycle.
+     - high
+     - Cycle from the mode pin to the column ready; see RV-6 for the rework.
+     - Rows write0 and write1. Met.
+   * - DR-7
+     - Search latency could pass with an unfinished precharge.
+     - high
+     - Miss-after-miss and hit-after-miss timing; mcsearch strobes at 3 ns.
+     - Rows search_latency (both configurations, extracted in mlseg8.toml)
+       and mc_search. Met.
+   * - DR-8
+     - The CI plan was about three times over its CPU budget.
+     - medium
+     - Column and row mismatch benches apart, macro on marta_crit, the full
+       array outside CI.
+     - ``make test`` prints the time per bench; README. Within budget.
+   * - DR-9
+     - The mask state's two PMOS leakage paths threatened the 10 nA row.
+     - medium
+     - Every PMOS of the cell at L of 0.5 um or more.
+     - Row leakage at ff. Met (0.085 nA a cell).
+   * - Case 1
+     - The column data that is worst for writing is the easiest for hold: a
+       column of all-mask cells hides the riders on SRC.
+     - high
+     - The write and mc benches hold 14 zeros and an X; both halves judged;
+       the rider sweep (1, 8 and 15 riders) in doc/rider_sweep.md.
+     - Rows case1_column_hold, case1_margin_half1/2, column_hold_peak.
+       Met.
+   * - Case 2
+     - Floating matchlines and bitlines have no maximum time.
+     - medium
+     - Keepers in ml_sense and bl_read.
+     - Rows case2_ml_hold (10 us) and case2_bl_hold (1 us at ff). Met. The
+       model part comes with the model.
+   * - RV-1
+     - WRITE1 of a half with 15 riders does not complete at fs, 0 C: the
+       NMOS-passed '1' sits about 0.1 V above the trip.
+     - high
+     - A wordline boosted about 0.13 VDD above VDD in WE1 only
+       (doc/architecture.md); three sizing-only attempts are in
+       doc/failures.md (19 to 21).
+     - Rows write1, write_flip (flip within 75% of WE1), mc_write,
+       mc_fs_write. Met (flip 2.8 ns at fs, 0 C).
+   * - RV-2
+     - With one rider, the rider charges up to its own trip (-0.027 V at
+       ss, 0 C).
+     - high
+     - An always-on weak foot on each SRC bounds it while floated.
+     - Rows case1_margin_half1, column_hold_peak; rider sweep. Met.
+   * - RV-3
+     - WRITE0 cycle 2.33 ns at ss, set by the weak SkB pull-up.
+     - high
+     - Stronger pull-up (0.42/0.5), made possible by the boost; the cycle
+       now ends when the column is ready (RV-6).
+     - Row write0 (1.8 ns stated, column ready at 1.37 ns at most). Met.
+   * - RV-4
+     - The idle periphery draws about 1000 times the cells' current.
+     - high (product)
+     - Idle-off PMOS made long or stacked, idle levels chosen for the
+       macro.
+     - Idle bench and its project row idle_current. See the README for its
+       figure and status.
+   * - RV-5
+     - The second segment's sense amplifier stays powered on ML.
+     - medium
+     - ml_sense has an enable (SAE); the second segment ties it low, which
+       opens the SA's foot and holds SAO high.
+     - Idle bench (sense amplifiers), search bench. Met.
+   * - RV-6
+     - The write figures time the pulse, not the cell; the power bench
+       leaves out half the macro.
+     - medium
+     - The write bench runs WRITE0, WRITE1, another word's WRITE0 and two
+       searches back to back at the stated cycles and gives the figures only
+       when all pass and the cells hold 100 ns later; the power bench covers
+       every block on transistors over whole cycles.
+     - Rows write0, write1, write_flip, power. Met.
+   * - RV-7
+     - The 6T reference compared device lengths, not topologies.
+     - low
+     - tcam6t_ref takes the PC cell's lengths; tcam6t_min is the
+       minimum-length 6T and the leak bench prints ratio_6t_min.
+     - Row leakage_vs_6t (stretch; 0.58 at ff); ratio_6t_min 0.009 at ff,
+       0.33 at tt (leak bench).

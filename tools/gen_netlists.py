@@ -24,7 +24,7 @@ C_ML = 0.98     # fF: two compare drains
 C_SA_OFF = 3.0  # fF: the held-off second segment's SA input, precharge and keeper drains
 WIRE = 0.2      # fF/um
 ROW_UM = N * 6.0    # a row (ML, WL) is 16 cells x 6.0 um
-COL_UM = N * 4.5    # a column (BL, SRC, SL, SLB) is 16 cells x 4.5 um
+COL_UM = N * 6.76   # a column (BL, SRC, SL, SLB) is 16 cells x 6.76 um (drawn)
 
 PINS = ([f"WL_IN_{w}" for w in range(N)] + ["RD", "WE0", "WE1"] +
         [f"D1_{c}" for c in range(N)] + [f"D2_{c}" for c in range(N)] +

@@ -50,8 +50,8 @@ def fixture(L, cyc, t0, T, tpre, pre_leave, sl_start, word=WORD):
     L.append("XPB pren 0 preb pbx vdd 0 sl_driver")
     L.append("* PRE_N load of the other 15 rows: 15 precharge gates (pfet W = 2.0 L = 0.15,")
     L.append("* 2.15 fF each by gate charge at tt) = 32 fF, plus the PRE_N wire, 16 rows x")
-    L.append("* 4.5 um = 72 um x 0.2 fF/um = 14 fF: 46 fF")
-    L.append("CPRE preb 0 46f")
+    L.append("* 6.76 um = 108 um x 0.2 fF/um = 22 fF: 54 fF")
+    L.append("CPRE preb 0 54f")
     L.append("* ---- searchline drivers, one per column ----")
     for k in range(16):
         ptsA = [(0, 0), (sl_start, 0)]
@@ -69,18 +69,18 @@ def fixture(L, cyc, t0, T, tpre, pre_leave, sl_start, word=WORD):
         L.append(f"XD{k} sld{k} slbd{k} sl{k} slb{k} vdd 0 sl_driver")
     L.append("* Searchline loads of the other 15 rows: 15 compare gates (nfet W = 0.65")
     L.append("* L = 0.15, 0.64 fF each by gate charge at tt, worst stored state) = 9.6 fF;")
-    L.append("* column wire 16 x 4.5 um = 72 um x 0.2 fF/um = 14 fF: 24 fF a line")
+    L.append("* column wire 16 x 6.76 um = 108 um x 0.2 fF/um = 22 fF: 32 fF a line")
     for k in range(16):
-        L.append(f"CSL{k} sl{k} 0 24f")
-        L.append(f"CSLB{k} slb{k} 0 24f")
+        L.append(f"CSL{k} sl{k} 0 32f")
+        L.append(f"CSLB{k} slb{k} 0 32f")
     L.append("* ---- bitlines and SRC held at 0 by the idle write drivers (about 2 kohm")
-    L.append("* on-resistance each), wordline held at 0 by its driver; column wire 72 um x")
-    L.append("* 0.2 fF/um = 14 fF plus 15 access or driver junctions (about 0.3 fF each) ----")
+    L.append("* on-resistance each), wordline held at 0 by its driver; column wire 108 um x")
+    L.append("* 0.2 fF/um = 22 fF plus 15 access or driver junctions (about 0.3 fF each) ----")
     L.append("Rwl wl 0 200")
     for k in range(16):
         for net in ("bl1", "bl2", "src1", "src2"):
             L.append(f"R{net}{k} {net}_{k} 0 2k")
-            L.append(f"C{net}{k} {net}_{k} 0 19f")
+            L.append(f"C{net}{k} {net}_{k} 0 27f")
     L.append("* ---- the word ----")
     pins = [f"bl1_{k} bl2_{k} src1_{k} src2_{k} sl{k} slb{k}" for k in range(16)]
     L.append("XR " + pins[0])
