@@ -148,3 +148,73 @@ the figures quoted from it are in the README's results.
        minimum-length 6T and the leak bench prints ratio_6t_min.
      - Row leakage_vs_6t (stretch; 0.58 at ff); ratio_6t_min 0.009 at ff,
        0.33 at tt (leak bench).
+   * - WR-1
+     - Mismatch at fs, 1.6 V, 0 C (the write corner): 2 of 110 write-bench
+       seeds leave a half unflipped; the locked mc rows run at ss only.
+     - high
+     - WR-2's fix and a pull-down of 1.26/0.5; project rows mc_fs_write and
+       mc_fs_column_hold (200 samples at fs, 0 C).
+     - mc_fs_write, mc_fs_column_hold, mc_write. Met in the CI run (worst
+       flip of 40 samples at fs, 0 C: 3.3 ns of the 6 ns WE1).
+   * - WR-2
+     - The always-on read bleed (0.42/16) drains 2.6 uA from the boosted
+       wordline; WL sags 0.12 V over the pulse at fs, 0 C.
+     - high
+     - The bleed is gated by RD (doc/failures.md, 23).
+     - mc_fs_write; read bench at ff (read disturb margin 0.29 V at 85 C,
+       a signoff sim run outside the rows' corners). Met.
+   * - WR-3
+     - The wordline load is an estimate; at fs, 0 C a 50% heavier load
+       slowed the flip to 5.65 ns and 75% more stopped it (reviewed tree).
+     - medium
+     - None needed after WR-2's fix: flip 3.26 ns at +50% and 3.96 ns at
+       twice the load (study runs of the write bench with CWL0 raised); the
+       drawn segment's WL wire is 23 fF a row against 19 fF estimated.
+     - Study runs, recorded here; not a CI row.
+   * - WR-4
+     - The boosted wordline reaches 2.26 V at ff, 1.95 V, 85 C (2.07 V at
+       tt), above the kit's model range of 1.95 V for VGS and VDS.
+     - medium
+     - None in this issue: a supply-aware boost needs a reference that the
+       macro lacks. The level is stated in the datasheet; the stress lasts
+       only for a WE1 pulse of a rare table update.
+     - Open: signoff/pending (wordline-boost-stress).
+   * - WR-5
+     - Junctions forward-biased by the boost at ff: XWP passes 0.68 uA from
+       WL to VDD.
+     - low
+     - None: part of WR-4's level.
+     - Write bench at ff (writes and holds).
+   * - WR-6
+     - The kick driver's off PMOS add about 170 nA a row of idle current at
+       ff.
+     - medium
+     - A header gated by WL_IN and WE1 together; idle-off PMOS of the boost
+       path lengthened.
+     - Idle bench (wordline drivers). See the README.
+   * - WR-7
+     - The architecture page gave a 6 ns WE1 while the benches used 9 ns,
+       and the write bench ran no other-word WRITE0 or search.
+     - medium
+     - The bench was reworked to the page's timing and sequence (RV-6).
+     - Rows write0, write1, write_flip. Met.
+   * - WR-8
+     - WE1 falling 0.3 ns before WL_IN (a broken pin rule) leaves the cell
+       at 1.46 V and a 10.4 ns cycle at sf, 0 C.
+     - low
+     - None: the pin rules forbid it; the model (next issue) gives X.
+     - Listed for the model in signoff/pending (model).
+   * - WR-9
+     - With t_wlo = 0.3 ns the boosted wordline is still at 0.40 to 0.57 V
+       when WE1 falls.
+     - low
+     - None: no write was lost in any run, t_wlo = 0 included.
+     - Macro bench same-edge cases (DR-3). Met.
+   * - WR-10
+     - The foot on SRC means that SRC settles at 0.10 to 0.28 V in WRITE1
+       rather than floating.
+     - medium (conformance)
+     - The switch still opens (the specification's mechanism); the foot and
+       its effect on the riders are stated in the datasheet, for the
+       owner's ruling.
+     - Rows case1_margin_half1/2 (rider margin at least 0.30 V). Met.

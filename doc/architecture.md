@@ -4,8 +4,10 @@ This page describes how MARTA writes a word, as changed after the review of
 the first cut ("MARTA design review", section "Review of the first cut",
 findings RV-1 to RV-3). The blocks, pins and encoding are those of the MARTA
 architecture; only the write path differs. Every figure here is a schematic
-figure from `signoff sim signoff/marta.toml write --corner C` on the tree of
-the commit that introduced the change (18222a7), unless another run is named.
+figure from `signoff sim signoff/marta.toml write --corner C`. The figures
+in "The change" and its table come from the tree of the commit that
+introduced the change (18222a7), the version that the review of the change
+read; "After the review" gives what changed since and its figures.
 
 ## Why the first cut missed
 
@@ -46,7 +48,8 @@ Three parts, one for each side of the window:
    within a WRITE0 cycle (RV-3).
 
 The other cell devices keep their sizes (access 0.84/0.15, driver 0.42/1.0,
-pull-down 0.84/0.5, coupling 0.42/0.5, compare 0.65/0.15).
+pull-down 0.84/0.5, coupling 0.42/0.5, compare 0.65/0.15); the pull-down
+became 1.26/0.5 after the review.
 
 ## Operation of WRITE1
 
@@ -103,3 +106,34 @@ the next operation: WL, SRC1, SRC2, BL1 and BL2 back within 10% of their idle
 rails. The write bench shows readiness directly by running WRITE0, WRITE1, a
 WRITE0 of another word of the same column and a search of the written word
 back to back at the cycle it states.
+
+## After the review
+
+The change was reviewed by one reviewer who had no part in it, on the
+commit above (doc/design_review.rst, findings WR-1 to WR-10). Three changes
+followed; the first two had also been found by the project's own mismatch
+runs before the review reported:
+
+- The read bleed of the wordline (0.42/16, always on) drained 2.6 uA from
+  the boosted wordline at fs, 0 C, so WL sagged by 0.12 V over the pulse and
+  about 1% of halves failed to flip under mismatch. The bleed is now on only
+  while RD is high.
+- The SkB pull-down went from 0.84/0.5 to 1.26/0.5 (trip 14 mV lower):
+  nominal flip 2.8 ns at fs, 0 C, worst of 40 mismatch samples 3.3 ns.
+- The kick driver's idle-off PMOS hang from a header that turns on only
+  while WL_IN and WE1 are both high (idle current).
+
+The bench and the datasheet now use the same pulse widths (the table
+above), and the write bench runs the sequence described there. With these,
+at fs, 0 C, a wordline load 50% above the estimate gives a flip at 3.26 ns
+and twice the estimate 3.96 ns (a study run with the bench's WL load raised).
+
+Two findings stay open with their reasons. The boosted wordline exceeds the
+kit's model range of 1.95 V when VDD is above about 1.75 V (2.26 V at ff,
+1.95 V, 85 C). A supply-aware boost would need a reference that the macro
+does not have, so the datasheet states the level and the stress is left to
+the owner. The foot on SRC means that SRC is released to a weak foot rather
+than left floating. The SRC switch still opens as the specification's
+mechanism asks, and the foot's effect on the riders (SRC at 0.10 to 0.28 V,
+rider margin at least 0.30 V) is stated in the datasheet. With the boost the
+float now buys about 0.6 ns of the flip (doc/failures.md, item 25).
