@@ -8,7 +8,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all decks gds plot demo test check-generated signoff times pending riders clean
+.PHONY: all decks gds plot demo test check-generated signoff times pending riders crossings clean
 
 all: decks gds
 
@@ -69,6 +69,11 @@ pending:
 # outside CI: the WRITE1 rider sweep at fs and ss, 0 C (doc/rider_sweep.md)
 riders:
 	$(PYTHON) tools/rider_sweep.py
+
+# outside CI: search, write and read at the crossings of process, supply and
+# temperature (doc/crossings.md)
+crossings: gds
+	$(PYTHON) tools/crossings.py
 
 test: signoff times pending
 
