@@ -17,7 +17,6 @@ GENERATED := \
   cells/marta_crit.spice:gen_netlists.py:crit \
   cells/marta.spice:gen_netlists.py:top \
   benches/macro.sp:gen_netlists.py:macro \
-  cells/marta_array.spice:gen_power.py:array \
   benches/power.sp:gen_power.py: \
   benches/search.sp:gen_search.py: \
   benches/mcsearch.sp:gen_mcsearch.py: \
@@ -25,7 +24,8 @@ GENERATED := \
   benches/read.sp:gen_read.py: \
   benches/rdhold.sp:gen_read.py:hold \
   benches/mc.sp:gen_mc.py: \
-  benches/leak.sp:gen_leak.py:
+  benches/leak.sp:gen_leak.py: \
+  benches/idle.sp:gen_idle.py:
 
 decks:
 	@set -e; for g in $(GENERATED); do IFS=: read f s a <<< "$$g"; \

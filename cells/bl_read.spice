@@ -11,15 +11,22 @@
 * Junction areas: contacted diffusion 0.29 um long, as = ad = W*0.29,
 * ps = pd = 2*(W + 0.29).
 .subckt bl_read BLPRE_N BL Q VDD VSS
-* precharge: 20 fF of bitline to VDD well inside a 2 ns precharge slot at ss
-XPRE BL BLPRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* precharge: 20 fF of bitline to VDD well inside a 2 ns precharge slot at
+* ss. Off in idle with VDD across it (BL held at 0), so L = 0.2: 0.13 nA at
+* ff, 85 C instead of 50 nA, with 0.63 of the drive of a 1.0/0.15, still
+* ample; a wider device only added drain capacitance to the read
+XPRE BL BLPRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * read inverter, skewed high: strong PMOS against a narrow, long NMOS puts
 * the trip well above VDD/2, so a '0' read trips on a small BL swing
 XRP RB BL VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRN RB BL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* output inverter: Q = NOT RB; drives the tester's pad buffer (next stage)
-XQP Q RB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* output inverter: Q = NOT RB; drives the tester's pad buffer (next stage).
+* The NMOS gives the timed edge (a '0' read)
 XQN Q RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* output PMOS: Q rises during the bitline precharge, off the access path; off
+* in idle with VDD across it (Q low), so L = 0.25 (half the drive of
+* L = 0.15, leakage below 0.01 nA at ff, 85 C)
+XQP Q RB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * keeper: W/L = 0.42/4 makes it weak, so a '0' read at ss with the wordline
 * at its read level still wins (access 7.6 ns at ss, 0 C, with it), yet it
 * is far above the column's access leakage at ff, 1.95 V, 85 C (the bitline

@@ -9,21 +9,26 @@
 * SL settles well inside the 0.4 ns budget at ss, 1.6 V, 0 C. The same cell
 * serves as the PRE_N buffer (IN = PRE_N, INB tied low; 16 precharge gates of
 * 2.15 fF plus 14 fF of wire, 48 fF), which sets the stage-2 width.
+* In idle both outputs are low, so the stage-2 PMOS are off with VDD across
+* them. They are 0.18 um long: at ff, 1.95 V, 85 C a pfet_01v8 of this
+* width leaks 0.13 nA/um at L = 0.18 against 35-45 nA/um at L = 0.15, and
+* the wider device keeps the drive of the old 3.0/0.15 at ss.
 * Junction areas: contacted diffusion 0.29 um long, as = ad = W*0.29,
 * ps = pd = 2*(W + 0.29).
 .subckt sl_driver IN INB SL SLB VDD VSS
 * ---- SL side ----
-* stage 1: small input load (about 2 fF) for the pin or the address logic;
-* P/N = 2 for a balanced edge
-XN1A NA IN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XP1A NA IN  VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* stage 2: 3x stage 1; the PMOS raises SL (the compare edge of the miss),
-* so it is 2x the NMOS to make the rising edge as fast as the falling one
+* stage 1: small input load (about 3 fF) for the pin or the address logic;
+* 1.4x the first cut, for the longer stage-2 PMOS gate; P/N = 2
+XN1A NA IN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98
+XP1A NA IN  VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.41 as=0.41 pd=3.38 ps=3.38
+* stage 2 NMOS: 3x stage 1 of the first cut; on in idle (SL held at 0)
 XN2A SL  NA  VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XP2A SL  NA  VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* stage 2 PMOS: raises SL, the compare edge of the miss; 4.0/0.18 drives as
+* the 3.0/0.15 did at ss and is off in idle, so its length cuts the leakage
+XP2A SL  NA  VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ---- SLB side: the same chain ----
-XN1B NB INB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XP1B NB INB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1B NB INB VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98
+XP1B NB INB VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.41 as=0.41 pd=3.38 ps=3.38
 XN2B SLB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XP2B SLB NB VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XP2B SLB NB VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends sl_driver

@@ -24,10 +24,12 @@ XE1 WEM WE0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.24 pd=3.9
 XE2 WEN WE1 WEM VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.24 as=0.49 pd=1.96 ps=3.94
 XE3 WEN WE0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XE4 WEN WE1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* WE = INV(WEN)
-XF1 WE WEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* WE = INV(WEN); the PMOS is off in idle with VDD across it (WE low), so
+* 1.26/0.18: 2.5 nA at ff, 85 C instead of 35 nA for a 0.84/0.15. Its gate
+* hangs on the NOR's 0.42 um pull-downs: at L = 0.2 it cost WRITE0 20 ps
+XF1 WE WEN VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.37 as=0.37 pd=3.1 ps=3.1
 XF2 WE WEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* WRN = NAND2(WL_IN, WE): drives the 4 um pull-up gate, 2x
+* WRN = NAND2(WL_IN, WE): drives the 5.5 um pull-up gate, 2x
 XG1 WRN WL_IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XG2 WRN WE VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XG3 WRN WL_IN G3X VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.24 pd=3.94 ps=1.96
@@ -39,7 +41,8 @@ XJ3 ANYN RD JB VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.35 as=0.73 pd=2.8 
 XJ4 ANYN WE0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XJ5 ANYN WE1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XJ6 ANYN RD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XL1 ANY ANYN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* PMOS off in idle (ANY low): sized as XF1
+XL1 ANY ANYN VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.37 as=0.37 pd=3.1 ps=3.1
 XL2 ANY ANYN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ENN = NAND2(WL_IN, ANY): low while WL is enabled; it is also the gate of
 * the WL pull-down (on only while WL is not enabled); 2x, for that gate and
@@ -50,11 +53,15 @@ XH3 ENN WL_IN H3X VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.24 pd=3
 XH4 H3X ANY VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.24 as=0.49 pd=1.96 ps=3.94
 * RG = INV(ENN): the follower's gate (about 0.2 pF) to VDD whenever WL is
 * enabled, so that in a write the follower lifts WL ahead of the PMOS and its
-* large gate-to-WL capacitance is not a load to the PMOS; 2.4x
-XK1 RG ENN VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* large gate-to-WL capacitance is not a load to the PMOS; 2.4x. The PMOS
+* is off in idle with VDD across it (RG low): 5.5/0.18 drives as a 4.0/0.15
+* at ss and leaks 0.7 nA at ff, 85 C instead of 140 nA
+XK1 RG ENN VDD VDD sky130_fd_pr__pfet_01v8 w=5.5 l=0.18 ad=1.6 as=1.6 pd=11.58 ps=11.58
 XK2 RG ENN VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-* WL pull-up for writes: about 60 fF of wordline to VDD in about 0.3 ns at ss
-XWP WL WRN VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* WL pull-up for writes: about 60 fF of wordline to VDD in about 0.3 ns at
+* ss. Off in idle with VDD across it (WL low): 5.5/0.18 drives as a 4.0/0.15
+* at ss and leaks 0.7 nA at ff, 85 C instead of 140 nA
+XWP WL WRN VDD VDD sky130_fd_pr__pfet_01v8 w=5.5 l=0.18 ad=1.6 as=1.6 pd=11.58 ps=11.58
 * WL pull-down: the falling WL ends a write before the bitlines return (DR-3)
 XWN WL ENN VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * read-level follower: L = 1.0 for the lowest Vt; W = 20 um, so that the

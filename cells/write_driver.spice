@@ -30,10 +30,12 @@ XA1P3 H1N D2N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 XA1N1 H1N WE1 A1X VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.18 pd=3.1 ps=1.54
 XA1N2 A1X D1 A1Y VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.18 as=0.18 pd=1.54 ps=1.54
 XA1N3 A1Y D2N VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.18 as=0.37 pd=1.54 ps=3.1
-* H1 = INV(H1N): drives the NOR and the next inverter, 2x
-XB1P H1 H1N VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* H1 = INV(H1N): drives the NOR and the next inverter, 2x. The PMOS is off
+* in idle with VDD across it (H1 low): 2.2/0.18 drives as a 1.68/0.15 at ss
+* and leaks 1.5 nA at ff, 85 C instead of 75 nA
+XB1P H1 H1N VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.18 ad=0.64 as=0.64 pd=4.98 ps=4.98
 XB1N H1 H1N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* PU1N = INV(H1): drives the 3 um BL pull-up and the 2 um SRC switch gates
+* PU1N = INV(H1): drives the 3.5 um BL pull-up and the 2 um SRC switch gates
 XC1P PU1N H1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC1N PU1N H1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * PD1 = NOR2(H1, RD): drives the 2 um BL pull-down gate; series PMOS at 2x
@@ -42,8 +44,12 @@ XD1P2 PD1 H1 D1M VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.28 pd=4.5
 XD1N1 PD1 H1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XD1N2 PD1 RD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * BL1 pull-up: raises 16 cells' bitline (about 20 fF) and feeds the write
-* current of the selected access (W/L 5.6) with little drop (WRITE1 speed)
-XO1P BL1 PU1N VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* current of the selected access (W/L 5.6) with little drop (WRITE1 speed).
+* Off in idle with VDD across it (BL1 held at 0): 3.5/0.18 leaks 1 nA at
+* ff, 85 C instead of 130 nA for a 3.0/0.15 and has 0.85 of its drive at
+* ss, which leaves WRITE1 as it was; 4.0 um gave no faster flip, and its
+* larger drain slowed the read by 50 ps
+XO1P BL1 PU1N VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.18 ad=1.02 as=1.02 pd=7.58 ps=7.58
 * BL1 pull-down: 2.4x the cell access, so the bitline stays near 0 while
 * WRITE0 pulls a stored '1' down through the access
 XO1N BL1 PD1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -59,7 +65,7 @@ XA2P3 H2N D1N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 XA2N1 H2N WE1 A2X VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.18 pd=3.1 ps=1.54
 XA2N2 A2X D2 A2Y VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.18 as=0.18 pd=1.54 ps=1.54
 XA2N3 A2Y D1N VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.18 as=0.37 pd=1.54 ps=3.1
-XB2P H2 H2N VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XB2P H2 H2N VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.18 ad=0.64 as=0.64 pd=4.98 ps=4.98
 XB2N H2 H2N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XC2P PU2N H2 VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC2N PU2N H2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -67,7 +73,7 @@ XD2P1 D2M RD VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.28 as=0.58 pd=2.2
 XD2P2 PD2 H2 D2M VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.28 pd=4.58 ps=2.28
 XD2N1 PD2 H2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XD2N2 PD2 RD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XO2P BL2 PU2N VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XO2P BL2 PU2N VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.18 ad=1.02 as=1.02 pd=7.58 ps=7.58
 XO2N BL2 PD2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS2N SRC2 PU2N VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends write_driver

@@ -45,24 +45,26 @@ def col_nets(c):
     return [f"BL1_{c}", f"BL2_{c}", f"SRC1_{c}", f"SRC2_{c}", f"SL_{c}", f"SLB_{c}"]
 
 
-def periphery(lines):
-    """Column and word periphery shared by marta and marta_crit."""
+def periphery(lines, supply=None):
+    """Column and word periphery shared by marta and marta_crit. supply maps a
+    block type (pb, sl, wd, rd, wl) to its own supply node; VDD otherwise."""
+    vdd = {k: (supply or {}).get(k, "VDD") for k in ("pb", "sl", "wd", "rd", "wl")}
     lines.append("* ---- periphery: PRE_N buffer, per column and per word drivers ----")
     lines.append("* PRE_N buffer: an sl_driver chain (IN = PRE_N, INB tied low) drives the")
     lines.append("* 16 precharge gates and their wire; its SLB side is idle")
-    lines.append(f"XPB PRE_N {VSS} PREB PREX VDD {VSS} sl_driver")
+    lines.append(f"XPB PRE_N {VSS} PREB PREX {vdd['pb']} {VSS} sl_driver")
     lines.append(f"CPREB PREB {VSS} {COL_UM * WIRE:.1f}f $ PRE_N spine along the 16 rows: {COL_UM:.0f} um x {WIRE} fF/um")
     for c in range(N):
         b1, b2, s1, s2, sl, slb = col_nets(c)
-        lines.append(f"XSL{c} SLD_{c} SLBD_{c} {sl} {slb} VDD {VSS} sl_driver")
-        lines.append(f"XWD{c} WE0 WE1 RD D1_{c} D2_{c} {b1} {b2} {s1} {s2} VDD {VSS} write_driver")
-        lines.append(f"XRA{c} BLPRE_N {b1} Q1_{c} VDD {VSS} bl_read")
-        lines.append(f"XRB{c} BLPRE_N {b2} Q2_{c} VDD {VSS} bl_read")
+        lines.append(f"XSL{c} SLD_{c} SLBD_{c} {sl} {slb} {vdd['sl']} {VSS} sl_driver")
+        lines.append(f"XWD{c} WE0 WE1 RD D1_{c} D2_{c} {b1} {b2} {s1} {s2} {vdd['wd']} {VSS} write_driver")
+        lines.append(f"XRA{c} BLPRE_N {b1} Q1_{c} {vdd['rd']} {VSS} bl_read")
+        lines.append(f"XRB{c} BLPRE_N {b2} Q2_{c} {vdd['rd']} {VSS} bl_read")
         wire = COL_UM * WIRE
         for net in (b1, b2, s1, s2, sl, slb):
             lines.append(f"CW{net} {net} {VSS} {wire:.1f}f $ column wire {COL_UM:.0f} um x {WIRE} fF/um")
     for w in range(N):
-        lines.append(f"XWL{w} WL_IN_{w} RD WE0 WE1 WL_{w} VDD {VSS} wl_driver")
+        lines.append(f"XWL{w} WL_IN_{w} RD WE0 WE1 WL_{w} {vdd['wl']} {VSS} wl_driver")
 
 
 def row_instance(w, name):

@@ -1,157 +1,166 @@
-# Writes benches/power.sp, or with the argument "array" cells/marta_array.spice, to standard output (make decks).
-import sys, random
-N = 16
-# ---------------- marta_array ----------------
-A = []
-A += ["* marta_array: the 16 x 16 MARTA ternary CAM array with its search periphery:",
-"* 16 words (marta_row), 16 searchline drivers (sl_driver) and the PRE_N buffer.",
-"* Not a subcircuit: this file is .included once at the top level of a deck and",
-"* its port nets are top-level nodes, because its 130 ports exceed what one",
-"* ngspice subcircuit call carries safely (above 100 nodes a node named like a",
-"* .param, such as vdd, was joined to a stray node '{vdd}', measured; at 100 nodes",
-"* too when it is the last node, so the words' supply is the node xa_vdd). Instance",
-"* names start with XA so that paths read like those of a subcircuit XA.",
-"* Port nets (the deck drives or loads them):",
-"*   bl1_k bl2_k src1_k src2_k, k = 0..15   column write/read nets",
-"*   sld_k, slbd_k                          key inputs: key 1 -> sld, key 0 -> slbd,",
-"*                                          don't-care -> neither; both low while",
-"*                                          PRE_N is low",
-"*   wl_r, r = 0..15                        wordlines",
-"*   pre_n                                  low = precharge, also idle (DR-5)",
-"*   match_r                                1 = hit",
-"*   vdd, and ground node 0",
-"* Inner nets: xa_sl_k, xa_slb_k (searchlines), xa_preb (buffered PRE_N).",
-"* PRE_N buffer: an sl_driver instance (IN = PRE_N, INB tied to ground; its SLB",
-"* output stays low and is unused). Its stage-2 inverter (nfet 1.5 um, pfet",
-"* 3.0 um) drives the 16 precharge gates (2.15 fF each by gate charge at tt,",
-"* 34 fF) plus the PRE_N column wire (14 fF), 48 fF: 0.21 ns at ss, 1.6 V, 0 C",
-"* from the pin (search bench), at the 0.2 ns budget, so no new cell is needed.",
-"* Column wires (estimated): each of BL1, BL2, SRC1, SRC2, SL, SLB and PRE_N runs",
-"* 16 cells x 4.5 um = 72 um at 0.2 fF/um = 14 fF. Matchline and wordline wires",
-"* are inside mlseg8."]
-A.append("* ---- searchline drivers ----")
-for k in range(N):
-    A.append(f"XAD{k} sld_{k} slbd_{k} xa_sl_{k} xa_slb_{k} vdd 0 sl_driver")
-A.append("* ---- PRE_N buffer ----")
-A.append("XAPB pre_n 0 xa_preb xa_pbx vdd 0 sl_driver")
-A.append("* the words' supply node is named apart from the vdd parameter (see above);")
-A.append("* the zero-volt source joins it to vdd")
-A.append("VAVDD vdd xa_vdd 0")
-A.append("* ---- words (100 nodes a call) ----")
-for r in range(N):
-    A.append(f"XAR{r}")
-    for k in range(N):
-        A.append(f"+ bl1_{k} bl2_{k} src1_{k} src2_{k} xa_sl_{k} xa_slb_{k}")
-    A.append(f"+ wl_{r} xa_preb match_{r} xa_vdd marta_row")
-A.append("* ---- column wires: 72 um x 0.2 fF/um each ----")
-for k in range(N):
-    for n in ("bl1_", "bl2_", "src1_", "src2_", "xa_sl_", "xa_slb_"):
-        A.append(f"CAW{n}{k} {n}{k} 0 14f")
-A.append("CAWPRE xa_preb 0 14f")
-if sys.argv[1:] == ["array"]:
-    from deckio import emit
-    emit(A, "gen_power.py array")
-    sys.exit(0)
-# ---------------- power bench ----------------
-rng = random.Random(2026)
-words = ["".join(rng.choice("01X") for _ in range(N)) for _ in range(N)]
-T = 10.0; tpre = 1.2; t0 = 1.0; NS = 16; TIDLE = 8.0
-def matches(w, key): return all(c == "X" or c == b for c, b in zip(w, key))
-keys = []; hits = []
-for s in range(NS):
-    while True:
-        h = rng.randrange(N)
-        key = "".join(c if c != "X" else rng.choice("01") for c in words[h])
-        if sum(matches(w, key) for w in words) == 1: break
-    keys.append(key); hits.append(h)
-def pwls(pts):
-    return " ".join(f"{a:.2f}n {{{'vdd' if b else 0}}}".replace("{0}", "0") for a, b in pts)
-L = ["power: MARTA 16 x 16 array, 16 searches at 10 ns (100 M searches/s), supply power",
-"* marta_array from .ic states. Stored pattern and keys drawn once with Python's",
-"* random.Random(2026) and written here; each key hits exactly one word (one hit",
-"* in sixteen), its masked symbols' key bits random, all 16 key bits specified.",
-"* Stored words (symbol 0 first):"]
-for r, w in enumerate(words): L.append(f"*   word {r:2d}: {w}")
-L.append("* Keys (search s: key, hit word):")
-for s in range(NS): L.append(f"*   {s:2d}: {keys[s]}  word {hits[s]}")
-L += [f"* Each search: PRE_N low for t_pre = {tpre} ns, then PRE_N high with the key for the",
-f"* rest of the {T} ns cycle. supply_mw: average power from VDD over the 16 cycles.",
-f"* Then idle (PRE_N low, SLD = SLBD = 0, DR-5) for {TIDLE} ns; idle_ua: the VDD current",
-"* averaged over its last 4 ns (from the transient, not from .op).",
-"* Pins driven by PWL sources, 100 ps edges, through 200 ohm.",
-".include $ROOT/cells/mlseg8.spice",
-".include $ROOT/cells/marta_row.spice",
-".include $ROOT/cells/marta_array.spice",
-"Vdd vdd 0 {vdd}",
-"* the array is a top-level fragment: its port nets are the nodes named below"]
-pts = [(0,0), (t0-0.5,0), (t0-0.4,1)]
-for s in range(NS):
-    ts = t0 + s*T
-    pts += [(ts,1),(ts+0.1,0),(ts+tpre,0),(ts+tpre+0.1,1)]
-te = t0 + NS*T
-pts += [(te,1),(te+0.1,0)]
-L.append("Vpre pre_pin 0 pwl(" + pwls(pts) + ")")
-L.append("Rpre pre_pin pre_n 200")
-for k in range(N):
-    pa = [(0,0),(0.2,0)]; pb = [(0,0),(0.2,0)]
-    for s in range(NS):
-        ts = t0 + s*T
-        tgt = pa if keys[s][k] == "1" else pb
-        tgt += [(ts+tpre,0),(ts+tpre+0.1,1),(ts+T,1),(ts+T+0.1,0)]
-    L.append(f"Vsd{k} sld{k}p 0 pwl(" + pwls(pa) + ")")
-    L.append(f"Vsb{k} slbd{k}p 0 pwl(" + pwls(pb) + ")")
-    L.append(f"Rsd{k} sld{k}p sld_{k} 200")
-    L.append(f"Rsb{k} slbd{k}p slbd_{k} 200")
-L.append("* idle write drivers hold BL and SRC at 0 (about 2 kohm each); wordline")
-L.append("* drivers hold WL at 0 (200 ohm)")
-for k in range(N):
-    for n in ("bl1", "bl2", "src1", "src2"):
-        L.append(f"R{n}{k} {n}_{k} 0 2k")
-for r in range(N):
-    L.append(f"Rwl{r} wl_{r} 0 200")
-L.append("* MATCH loads: the next stage's input (a minimum inverter) plus 10 um of wire")
-for r in range(N):
-    L.append(f"XLN{r} mb{r} match_{r} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42")
-    L.append(f"XLP{r} mb{r} match_{r} vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26")
-    L.append(f"CMA{r} match_{r} 0 2f")
-L.append("* ---- stored states (encoding (S1,S2): 0 = (1,0), 1 = (0,1), X = (0,0)); idle:")
-L.append("* matchlines precharged, MATCH high ----")
-for r, w in enumerate(words):
-    for k, c in enumerate(w):
-        seg = "xa" if k < 8 else "xb"; j = k % 8
-        s1, s2 = {"0": (1,0), "1": (0,1), "X": (0,0)}[c]
-        p = f"xar{r}.{seg}.xc{j}"
-        L.append((f".ic v({p}.s1)={{{'vdd' if s1 else 0}}} v({p}.s1b)={{{0 if s1 else 'vdd'}}} v({p}.s2)={{{'vdd' if s2 else 0}}} v({p}.s2b)={{{0 if s2 else 'vdd'}}}").replace("{0}", "0"))
-    L.append(f".ic v(xar{r}.ml)={{vdd}} v(match_{r})={{vdd}}")
-tend = te + TIDLE
-L.append(".control")
-L.append("set num_threads=1")
-L.append("save v(vdd) i(vdd) " + " ".join(f"v(match_{r})" for r in range(N)))
-L.append(f"tran 20p {tend:.1f}n 0 100p")
-L.append("let vd = v(vdd)[0]")
-L.append("let ia = 0")
-L.append("let ii = 0")
-L.append(f"meas tran ia avg i(vdd) from={t0}n to={te}n")
-L.append(f"meas tran ii avg i(vdd) from={tend-4:.1f}n to={tend:.1f}n")
-L.append("let supply_mw = -ia*vd*1e3")
-L.append("let idle_ua = -ii*1e6")
-L.append("let energy_pj = -ia*vd*10e-9*1e12")
-L.append("echo \"supply_mw = $&supply_mw\"")
-L.append("echo \"idle_ua = $&idle_ua\"")
-L.append("echo \"energy_per_search_pj = $&energy_pj\"")
-L.append("* function check: at 3 ns after each PRE_N fall, only the hit word's MATCH is high")
-L.append("let search_err = 0")
-L.append("let mv = 0")
-for s in range(NS):
-    ts = t0 + s*T + 3.0
-    for r in range(N):
-        L.append(f"meas tran mv find v(match_{r}) at={ts:.2f}n")
-        if r == hits[s]:
-            L.append("if mv < 0.9*vd\n  let search_err = search_err + 1\nend")
-        else:
-            L.append("if mv > 0.1*vd\n  let search_err = search_err + 1\nend")
-L.append("echo \"search_err = $&search_err\"")
-L.append(".endc")
-L.append(".end")
+# Supply power bench of the whole macro
+import random
+from gen_netlists import N, PINS
 from deckio import emit
-emit(L, "gen_power.py")
+
+T = 10.0            # ns a search (100 M searches/s)
+TPRE = 1.2          # ns of PRE_N low at the start of each search
+T0 = 1.0            # first PRE_N falling edge
+NS = 16             # searches in the window
+R_PIN = 200
+CODE = {"0": (1, 0), "1": (0, 1), "X": (0, 0)}
+
+
+def matches(word, key):
+    return all(c == "X" or c == b for c, b in zip(word, key))
+
+
+def pattern():
+    """Stored words and NS + 1 keys, each key hitting exactly one word."""
+    rng = random.Random(2026)
+    words = ["".join(rng.choice("01X") for _ in range(N)) for _ in range(N)]
+    keys, hits = [], []
+    for _ in range(NS + 1):
+        while True:
+            h = rng.randrange(N)
+            key = "".join(c if c != "X" else rng.choice("01") for c in words[h])
+            if sum(matches(w, key) for w in words) == 1:
+                break
+        keys.append(key)
+        hits.append(h)
+    return words, keys, hits
+
+
+def pwl(points):
+    return " ".join(f"{t:.2f}n {'{vdd}' if v else '0'}" for t, v in points)
+
+
+def deck():
+    words, keys, hits = pattern()
+    fall = [T0 + s * T for s in range(NS + 2)]
+    rise = [f + TPRE for f in fall]
+    t_end = rise[NS + 1] + 0.5
+    L = ["power: MARTA supply power, whole 16 x 16 macro, 100 M searches/s"]
+    L.append(f"""* The whole macro (cells/marta.spice) with every block on transistors; the
+* write drivers, wordline drivers and bitline read circuits sit at their idle
+* inputs (WL_IN, RD, WE0, WE1, D1, D2 low, BLPRE_N high). Stored words and
+* keys are drawn once with Python's random.Random(2026) and written below;
+* every key hits exactly one word (one hit in 16), its masked symbols' key
+* bits random.
+* Search s starts at {T0} + {T:.0f}*s ns with PRE_N low for {TPRE} ns, then PRE_N
+* rises with the key for the rest of the cycle. Search 0 only makes misses
+* for the next precharge to recharge. The window is the {NS} whole cycles from
+* the PRE_N fall of search 1 (it recharges search 0's misses) to that of
+* search {NS + 1}, so it holds {NS} recharges and {NS} evaluations. As a check, the
+* same power is taken over the window from the key edge of search 1 to that
+* of search {NS + 1}, which holds the recharge of search {NS}'s misses.
+* supply_mw: mean VDD power over the window; search_pj: its energy a
+* search; bit_fj: that over the 256 ternary cells searched.
+* Pins through {R_PIN} ohm, 100 ps edges. MATCH and Q drive a minimum inverter
+* on its own supply (the next stage) plus 2 fF of wire.
+* Stored words (symbol 0 first):""")
+    for r, w in enumerate(words):
+        L.append(f"*   word {r:2d}: {w}")
+    L.append("* Keys (search s: key, hit word):")
+    for s in range(NS + 1):
+        L.append(f"*   {s:2d}: {keys[s]}  word {hits[s]}")
+    L.append(".include $ROOT/cells/mlseg8.spice")
+    L.append(".include $ROOT/cells/marta.spice")
+    L.append("Vdd vdd 0 {vdd}")
+    L.append("Vload vload 0 {vdd}")
+
+    L.append("* ---- PRE_N: low in idle and for the precharge of each search ----")
+    pts = [(0, 0)]
+    for s in range(NS + 1):
+        pts += [(rise[s] - 0.1, 0), (rise[s], 1), (fall[s + 1] - 0.1, 1), (fall[s + 1], 0)]
+    L.append("Vpre pre_pin 0 pwl(" + pwl(pts) + ")")
+    L.append(f"Rpre pre_pin PRE_N {R_PIN}")
+
+    L.append("* ---- key pins: key 1 on SLD, key 0 on SLBD, both low while PRE_N is low ----")
+    for c in range(N):
+        sld, slbd = [(0, 0)], [(0, 0)]
+        for s in range(NS + 1):
+            on = sld if keys[s][c] == "1" else slbd
+            on += [(rise[s] - 0.1, 0), (rise[s], 1), (fall[s + 1] - 0.1, 1), (fall[s + 1], 0)]
+        L.append(f"Vsd{c} sld{c}_pin 0 pwl(" + pwl(sld) + ")")
+        L.append(f"Vsb{c} slbd{c}_pin 0 pwl(" + pwl(slbd) + ")")
+        L.append(f"Rsd{c} sld{c}_pin SLD_{c} {R_PIN}")
+        L.append(f"Rsb{c} slbd{c}_pin SLBD_{c} {R_PIN}")
+
+    L.append("* ---- write, wordline and read pins at their idle levels ----")
+    L.append("Vlo pin_lo 0 0")
+    L.append("Vhi pin_hi 0 {vdd}")
+    held = [p for p in PINS if p.startswith(("WL_IN", "D1_", "D2_")) or p in ("RD", "WE0", "WE1")]
+    for p in held:
+        L.append(f"R{p} pin_lo {p} {R_PIN}")
+    L.append(f"RBLPRE_N pin_hi BLPRE_N {R_PIN}")
+
+    L.append("* ---- next stage of every output: a minimum inverter and 2 fF ----")
+    for p in PINS:
+        if p.startswith(("MATCH", "Q1", "Q2")):
+            L.append(f"XLN{p} nx_{p} {p} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42")
+            L.append(f"XLP{p} nx_{p} {p} vload vload sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26")
+            L.append(f"CL{p} {p} 0 2f")
+
+    L.append("* ---- stored states; matchlines precharged ----")
+    probes = []
+    for r, w in enumerate(words):
+        for c, sym in enumerate(w):
+            s1, s2 = CODE[sym]
+            p = f"xr{r}{'a' if c < 8 else 'b'}.xc{c % 8}"
+            probes.append((p, s1, s2))
+            v = lambda b: "{vdd}" if b else "0"
+            L.append(f".ic v({p}.s1)={v(s1)} v({p}.s1b)={v(1 - s1)} v({p}.s2)={v(s2)} v({p}.s2b)={v(1 - s2)}")
+        L.append(f".ic v(ML_{r})={{vdd}} v(MATCH_{r})={{vdd}}")
+
+    L.append(".control")
+    L.append("set num_threads=1")
+    saves = ["v(vdd)", "i(vdd)", "v(pre_n)"] + [f"v(match_{r})" for r in range(N)]
+    for p, _, _ in probes:
+        saves += [f"v({p}.s1)", f"v({p}.s2)"]
+    for i in range(0, len(saves), 12):
+        L.append("save " + " ".join(saves[i:i + 12]))
+    L.append(f"echo \"power: {NS + 1} searches of the whole macro\"")
+    L.append(f"tran 20p {t_end:.1f}n 0 100p")
+    L.append("let nl = length(v(vdd)) - 1")
+    L.append("let vd = v(vdd)[nl]")
+
+    L.append("* average the supply power over the window and the check window")
+    L.append("let ia = 0")
+    L.append("let ib = 0")
+    L.append(f"meas tran ia avg i(vdd) from={fall[1]:.2f}n to={fall[NS + 1]:.2f}n")
+    L.append(f"meas tran ib avg i(vdd) from={rise[1]:.2f}n to={rise[NS + 1]:.2f}n")
+    L.append("let supply_mw = -ia*vd*1e3")
+    L.append("let check_window_mw = -ib*vd*1e3")
+    L.append(f"let search_pj = -ia*vd*{T}e-9*1e12")
+    L.append(f"let bit_fj = search_pj*1e3/{N * N}")
+
+    L.append("* check each search 3 ns after its PRE_N fall: only the hit word's MATCH high")
+    L.append("let search_err = 0")
+    L.append("let mv = 0")
+    for s in range(NS + 1):
+        ts = fall[s] + 3.0
+        for r in range(N):
+            L.append(f"meas tran mv find v(match_{r}) at={ts:.2f}n")
+            if r == hits[s]:
+                L.append("if mv < 0.9*vd\n  let search_err = search_err + 1\nend")
+            else:
+                L.append("if mv > 0.1*vd\n  let search_err = search_err + 1\nend")
+
+    L.append("* check the stored states at the end")
+    L.append("let state_errors = 0")
+    for p, s1, s2 in probes:
+        L.append(f"let state_errors = state_errors + (abs(v({p}.s1)[nl] - {s1}*vd) gt 0.1*vd)"
+                 f" + (abs(v({p}.s2)[nl] - {s2}*vd) gt 0.1*vd)")
+    L.append("if (search_err > 0) | (state_errors > 0)")
+    L.append("  let supply_mw = 1e3")
+    L.append("end")
+    for name in ("search_err", "state_errors", "supply_mw", "check_window_mw", "search_pj", "bit_fj"):
+        L.append(f"echo \"{name} = $&{name}\"")
+    L.append(".endc")
+    L.append(".end")
+    return L
+
+
+if __name__ == "__main__":
+    emit(deck(), "gen_power.py")

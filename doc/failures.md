@@ -111,3 +111,35 @@ from `signoff sim` runs named beside them.
 18. **A check line that starts with 'error' voids a signoff run.** The macro
     deck printed 'error: ...' for each mismatch, which signoff reads as an
     ngspice error. Fix: such lines start with 'mismatch:'.
+
+## Idle current (idle bench) and the power bench
+
+19. **The periphery drew 1000 times the cells' idle current.** The first
+    idle run of the whole macro gave 21.27 uA at ff, 1.95 V, 85 C: cells
+    0.017 uA, sense amplifiers 2.08, searchline drivers 4.11, PRE_N buffer
+    0.26, wordline drivers 5.54, write drivers 6.58, bitline read 2.70
+    (`signoff sim signoff/marta.toml idle --corner ff`, schematic, first-cut
+    blocks). Cause: every PMOS that is off in idle with VDD across it was a
+    0.15 um pfet_01v8, which leaks 35 to 50 nA/um at ff, 85 C. At 0.18 um
+    the same device leaks 0.1 to 2.5 nA/um and at 0.2 um below 0.2 nA/um,
+    for 0.73 and 0.63 of the drive at ss, 0 C (`python3 tools/pfet_sweep.py
+    ff 1.95 85`, single devices). Fix: those PMOS at L = 0.18 (0.2 and 0.25
+    where speed does not matter), widened to keep their drive; 0.237 uA at
+    ff.
+20. **The longer sense-amplifier PMOS slowed the miss by 70 ps.** With the
+    SA PMOS at 2.0/0.18, equal in drive at ss to the old 1.5/0.15, the
+    search latency at ss, 0 C went from 2.12 to 2.19 ns (search bench).
+    Cause: the higher threshold lowers the SA trip by 35 to 50 mV (DC sweep
+    of the SA inverter), and the PMOS works near threshold while ML falls
+    through the trip, so equal on-current does not give equal speed; a
+    third series NMOS won back only 10 ps. Fix: SA PMOS 3.0/0.18 and output
+    NMOS 1.26 um: 2.16 ns.
+21. **The longer WE and ANY inverter PMOS slowed WRITE0.** At 1.26/0.2 they
+    cost WRITE0 20 ps at ss, 0 and 85 C (2.35 ns against 2.33, write bench).
+    Cause: their gates hang on the NOR gates' 0.42 um pull-downs. Fix:
+    1.26/0.18: 2.33 ns again.
+22. **Wider drains on the bitline slowed the read.** The BL pull-up at
+    4.0/0.18 and the precharge at 1.5/0.2 took the read access at ss, 0 C
+    from 7.58 to 7.73 ns (read bench). Cause: the added drain junction and
+    overlap on a bitline that a read-level cell discharges with a few uA.
+    Fix: pull-up 3.5/0.18 and precharge 1.0/0.2: 7.63 ns.
