@@ -37,7 +37,7 @@ XE4 WEN WE1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 * hangs on the NOR's 0.42 um pull-downs: at L = 0.2 it cost WRITE0 20 ps
 XF1 WE WEN VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.37 as=0.37 pd=3.1 ps=3.1
 XF2 WE WEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* WRN = NAND3(WL_IN, WE, BOFN): drives the 5.5 um pull-up gate, 2x; three
+* WRN = NAND3(WL_IN, WE, BOFN): drives the 4.5 um pull-up gate, 2x; three
 * series NMOS at 3x
 XG1 WRN WL_IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XG2 WRN WE VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
@@ -47,12 +47,13 @@ XG4 G3X WE G4X VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.35 as=0.35 pd=2.8 
 XG6 G4X BOFN VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.35 as=0.73 pd=2.8 ps=5.62
 * ---- WRITE1 boost timing ----
 * XA = NAND2(WL_IN, WE1); BA = INV(XA): minimum gates, they drive only the
-* delay line and BOFN
+* delay line and BOFN. BA rests low: its PMOS is 0.18 um long, 0.6 nA at
+* ff, 85 C instead of 3.6 nA
 XBA1 XA WL_IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XBA2 XA WE1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XBA3 XA WL_IN BAX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.7
 XBA4 BAX WE1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.7 ps=1.42
-XBA5 BA XA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBA5 BA XA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XBA6 BA XA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * delay line BA -> BD: four inverters of L = 0.5 um, so the kick waits for
 * WL to reach VDD (the pull-up's rise slows with the same slow devices)
@@ -70,12 +71,15 @@ XBO2 BOFN BD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 XBO3 BOFN BA BOX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.12
 XBO4 BOX BD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.12 ps=2.26
 * kick driver BOFN -> BST: three inverters tapered 1x, 2x, 4x into the
-* boost capacitor's plate, two stages behind the pull-up's release
-XK3P K1 BOFN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* boost capacitor's plate, two stages behind the pull-up's release. K1 and
+* BST rest low, so the first and last PMOS are off in idle with VDD across
+* them: 1.26/0.18 and 4.6/0.18 drive as 0.84/0.15 and 3.36/0.15 at ss and
+* leak 2.5 and 0.6 nA at ff, 85 C instead of 35 and 146 nA
+XK3P K1 BOFN VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.37 as=0.37 pd=3.1 ps=3.1
 XK3N K1 BOFN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XK4P K2 K1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XK4N K2 K1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XK5P BST K2 VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+XK5P BST K2 VDD VDD sky130_fd_pr__pfet_01v8 w=4.6 l=0.18 ad=1.33 as=1.33 pd=9.78 ps=9.78
 XK5N BST K2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 * boost capacitor: NMOS gate on WL, source and drain on BST; inverted while
 * WL is at VDD, about 20 fF against about 150 fF on WL
@@ -105,9 +109,10 @@ XH4 H3X ANY VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.24 as=0.49 pd=1.9
 XK1 RG ENN VDD VDD sky130_fd_pr__pfet_01v8 w=5.5 l=0.18 ad=1.6 as=1.6 pd=11.58 ps=11.58
 XK2 RG ENN VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 * WL pull-up for writes: about 60 fF of wordline to VDD in about 0.3 ns at
-* ss. Off in idle with VDD across it (WL low): 5.5/0.18 drives as a 4.0/0.15
-* at ss and leaks 0.7 nA at ff, 85 C instead of 140 nA
-XWP WL WRN VDD VDD sky130_fd_pr__pfet_01v8 w=5.5 l=0.18 ad=1.6 as=1.6 pd=11.58 ps=11.58
+* ss. Off in idle with VDD across it (WL low), so L = 0.18: 0.6 nA at ff,
+* 85 C instead of 140 nA for a 4.0/0.15. W = 4.5 keeps WRN's load, and with
+* it the pull-up's release at the end of WRITE0 (5.5 um cost 40 ps there)
+XWP WL WRN VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 ad=1.31 as=1.31 pd=9.58 ps=9.58
 * WL pull-down: the falling WL ends a write before the bitlines return (DR-3)
 XWN WL ENN VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * read-level follower: L = 1.0 for the lowest Vt; W = 20 um, so that the
