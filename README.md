@@ -73,8 +73,34 @@ of 14 zeros and an X (met); the riders' margin to their trip, 0.2 V budget
 (missed: -0.027 V at ss, 0 C, pending); a hit holds over 10 us with PRE_N
 high (met); a '1' read holds over 1 us at ff (met).
 
-Other figures of the same run: idle current of the array at tt 0.69 uA; the
-sense amplifier of each word leaks 70 nA at ff, 85 C, 800 times a cell.
+### Idle current
+
+In idle (PRE_N low, searchlines at mask, WL low, bitlines and SRC held at 0,
+BLPRE_N high) the macro draws 0.285 uA at ff, 1.95 V, 85 C, against the
+project's row of 2.56 uA (10 nA a cell, the periphery shared over the 256
+cells). The idle bench holds the whole macro at its idle inputs, puts each
+block type on its own supply ammeter and averages over 150 to 250 ns of the
+transient. Figures are schematic, from `signoff sim signoff/marta.toml idle
+--corner ff` and `--corner tt` on this tree; "before" is the same bench on
+the blocks before the idle rework (and before the boosted write path).
+
+| block type | count | ff before | ff now | tt before | tt now |
+|---|---|---|---|---|---|
+| cells (with their matchline current) | 256 | 0.017 uA | 0.017 uA | 3.9 nA | 3.8 nA |
+| sense amplifiers (ml_sense) | 32 | 2.08 uA | 0.045 uA | 11.6 nA | 0.32 nA |
+| searchline drivers | 16 | 4.11 uA | 0.018 uA | 17.5 nA | 0.17 nA |
+| PRE_N buffer | 1 | 0.26 uA | 0.001 uA | 1.1 nA | 0.01 nA |
+| wordline drivers | 16 | 5.54 uA | 0.128 uA | 22.6 nA | 0.95 nA |
+| write drivers | 16 | 6.58 uA | 0.070 uA | 30.2 nA | 0.55 nA |
+| bitline read | 32 | 2.70 uA | 0.005 uA | 18.1 nA | 0.26 nA |
+| macro | | 21.27 uA | 0.285 uA | 105 nA | 6.1 nA |
+
+The periphery's idle current came from PMOS that are off in idle with VDD
+across them. In this kit a 0.15 um pfet_01v8 leaks 35 to 50 nA/um at ff,
+85 C, and a 0.18 um one 0.1 to 2.5 nA/um for 0.73 of the drive at ss, 0 C
+(`python3 tools/pfet_sweep.py ff 1.95 85`). Every such PMOS is therefore
+0.18 um long (0.2 or 0.25 um where its speed does not matter) and widened
+to keep its drive; the devices that are on in idle keep 0.15 um.
 
 CPU time per bench (DR-8), from the CI log of the same tree on a clean clone
 (`CI=true HOME=<empty> bash .ci/run`, 2026-12-22: 11 min 7 s on 8 cores,
@@ -121,11 +147,14 @@ Within the budget of 300 CPU-minutes a run and 20 minutes a bench run.
   `wl_driver`, `bl_read`, and the bench reference `tcam6t_ref`. Levels above,
   included by the decks: `mlseg8` (8 cells and their sense amplifier, the
   core to be drawn), `marta_row` (two mlseg8), `marta_col` (the critical
-  column), and, generated, `marta_array` (16 x 16 with the search periphery),
-  `marta_crit` (critical row and column, the rest as loads derived from the
-  cell's own capacitance) and `marta` (the whole macro).
+  column), and, generated, `marta_crit` (critical row and column, the rest
+  as loads derived from the cell's own capacitance) and `marta` (the whole
+  macro, used by the power and idle benches).
 - `benches/`: plain ngspice decks, one a bench; most are written by the
   generators in `tools/` and say so in their first lines.
+- `tools/pfet_sweep.py`: off leakage and drive of pfet_01v8 against length
+  and width at one corner (`python3 tools/pfet_sweep.py ff 1.95 85`), the
+  table behind the lengths of the idle-off PMOS.
 - `signoff/`: `marta.toml` (benches, cells, the project's own rows), the
   locked limits copied from the project's lock, and `pending`.
 - `doc/`: `review.md` (the design review's findings DR-1 to DR-9 and the runs
@@ -134,5 +163,5 @@ Within the budget of 300 CPU-minutes a run and 20 minutes a bench run.
 
 In an ngspice 45 subcircuit call of 100 or more nodes the supply node vdd
 in the 100th place or later is left unconnected without a message
-(doc/failures.md, item 17), so the 135-pin macro and the array are netlist
-fragments at the deck's top level, not subcircuits.
+(doc/failures.md, item 17), so the 135-pin macro is a netlist fragment at
+the deck's top level, not a subcircuit.

@@ -143,3 +143,11 @@ from `signoff sim` runs named beside them.
     from 7.58 to 7.73 ns (read bench). Cause: the added drain junction and
     overlap on a bitline that a read-level cell discharges with a few uA.
     Fix: pull-up 3.5/0.18 and precharge 1.0/0.2: 7.63 ns.
+23. **The WRITE1 boost brought the idle current back over the row.** With
+    the boost path of wl_driver as it came from main, the macro drew
+    2.96 uA at ff (wordline drivers 2.80 uA; idle bench, merged tree with
+    the boost PMOS at 0.15 um). Cause: the kick driver rests with K1 and
+    BST low and BA low, so three more 0.15 um PMOS (3.36, 0.84 and 0.42 um
+    wide) sit off with VDD across them in each of the 16 drivers. Fix: the
+    same rule, 4.6/0.18, 1.26/0.18 and 0.42/0.18 (the fault patch of the
+    kick driver follows the new line): 0.285 uA.
