@@ -86,9 +86,10 @@ def deck():
 * 0 by the write drivers), BLPRE_N high. Every pin sits at its idle level
 * through {R_PIN} ohm; MATCH and Q carry {C_OUT} fF of next stage.
 * The periphery is that of cells/marta.spice (tools/gen_netlists.py), each
-* block type on its own supply. The words are mlseg8 written out element by
-* element, so that the 256 cells and the 32 sense amplifiers have supplies of
-* their own; each word's sense amplifiers reach ML through an ammeter (VML),
+* block type on its own supply. The words are the schematic of mlseg8
+* written out element by element, so that the 256 cells and the 32 sense
+* amplifiers have supplies of their own (the extracted segment has one);
+* each word's sense amplifiers reach ML through an ammeter (VML),
 * and the matchline current (compare-stack leakage fed by the precharge) is
 * booked to the cells, as the leak bench does.
 * Stored word w, column c: symbol "01X"[(w + c) mod 3], set by .ic and

@@ -64,7 +64,6 @@ def deck():
     L.append("* Keys (search s: key, hit word):")
     for s in range(NS + 1):
         L.append(f"*   {s:2d}: {keys[s]}  word {hits[s]}")
-    L.append(".include $ROOT/cells/mlseg8.spice")
     L.append(".include $ROOT/cells/marta.spice")
     L.append("Vdd vdd 0 {vdd}")
     L.append("Vload vload 0 {vdd}")
@@ -107,17 +106,17 @@ def deck():
     for r, w in enumerate(words):
         for c, sym in enumerate(w):
             s1, s2 = CODE[sym]
-            p = f"xr{r}{'a' if c < 8 else 'b'}.xc{c % 8}"
+            p = f"xr{r}{'a' if c < 8 else 'b'}.xc{c % 8}_"
             probes.append((p, s1, s2))
             v = lambda b: "{vdd}" if b else "0"
-            L.append(f".ic v({p}.s1)={v(s1)} v({p}.s1b)={v(1 - s1)} v({p}.s2)={v(s2)} v({p}.s2b)={v(1 - s2)}")
+            L.append(f".ic v({p}s1)={v(s1)} v({p}s1b)={v(1 - s1)} v({p}s2)={v(s2)} v({p}s2b)={v(1 - s2)}")
         L.append(f".ic v(ML_{r})={{vdd}} v(MATCH_{r})={{vdd}}")
 
     L.append(".control")
     L.append("set num_threads=1")
     saves = ["v(vdd)", "i(vdd)", "v(pre_n)"] + [f"v(match_{r})" for r in range(N)]
     for p, _, _ in probes:
-        saves += [f"v({p}.s1)", f"v({p}.s2)"]
+        saves += [f"v({p}s1)", f"v({p}s2)"]
     for i in range(0, len(saves), 12):
         L.append("save " + " ".join(saves[i:i + 12]))
     L.append(f"echo \"power: {NS + 1} searches of the whole macro\"")
@@ -150,8 +149,8 @@ def deck():
     L.append("* check the stored states at the end")
     L.append("let state_errors = 0")
     for p, s1, s2 in probes:
-        L.append(f"let state_errors = state_errors + (abs(v({p}.s1)[nl] - {s1}*vd) gt 0.1*vd)"
-                 f" + (abs(v({p}.s2)[nl] - {s2}*vd) gt 0.1*vd)")
+        L.append(f"let state_errors = state_errors + (abs(v({p}s1)[nl] - {s1}*vd) gt 0.1*vd)"
+                 f" + (abs(v({p}s2)[nl] - {s2}*vd) gt 0.1*vd)")
     L.append("if (search_err > 0) | (state_errors > 0)")
     L.append("  let supply_mw = 1e3")
     L.append("end")

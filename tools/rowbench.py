@@ -19,12 +19,14 @@ def pwls(pts):
 
 
 def cells(word=WORD):
-    """(probe prefix, S1, S2) of every cell of the word."""
+    """(probe prefix, S1, S2) of every cell of the word. mlseg8 is simulated as
+    extracted from its layout, a flat netlist in which cell k's node s1 is
+    named xck_s1."""
     out = []
     for k, c in enumerate(word):
         seg = "xa" if k < 8 else "xb"
         s1, s2 = CODE[c]
-        out.append((f"xr.{seg}.xc{k % 8}", s1, s2))
+        out.append((f"xr.{seg}.xc{k % 8}_", s1, s2))
     return out
 
 
@@ -33,8 +35,10 @@ def fixture(L, cyc, t0, T, tpre, pre_leave, sl_start, word=WORD):
     cycle i starts at t0 + i*T with PRE_N low for tpre; PRE_N leaves its idle
     low level at t0 - pre_leave; the key pins start low until sl_start."""
     n = len(cyc)
-    L.append(".include $ROOT/cells/mlseg8.spice")
     L.append(".include $ROOT/cells/marta_row.spice")
+    L.append("* the searchline drivers and the PRE_N buffer are schematic fixture cells in")
+    L.append("* signoff/mlseg8.toml; signoff/marta.toml lists sl_driver and drops this copy")
+    L.append(".include $ROOT/cells/sl_driver.spice")
     L.append("Vdd vdd 0 {vdd}")
     L.append("* ---- PRE_N pin and buffer (an sl_driver: IN = PRE_N, INB tied low) ----")
     pts = [(0, 0), (t0 - pre_leave, 0), (t0 - pre_leave + 0.1, 1)]
@@ -46,8 +50,8 @@ def fixture(L, cyc, t0, T, tpre, pre_leave, sl_start, word=WORD):
     L.append("XPB pren 0 preb pbx vdd 0 sl_driver")
     L.append("* PRE_N load of the other 15 rows: 15 precharge gates (pfet W = 2.0 L = 0.15,")
     L.append("* 2.15 fF each by gate charge at tt) = 32 fF, plus the PRE_N wire, 16 rows x")
-    L.append("* 4.5 um = 72 um x 0.2 fF/um = 14 fF: 46 fF")
-    L.append("CPRE preb 0 46f")
+    L.append("* 6.76 um = 108 um x 0.2 fF/um = 22 fF: 54 fF")
+    L.append("CPRE preb 0 54f")
     L.append("* ---- searchline drivers, one per column ----")
     for k in range(16):
         ptsA = [(0, 0), (sl_start, 0)]
@@ -65,18 +69,18 @@ def fixture(L, cyc, t0, T, tpre, pre_leave, sl_start, word=WORD):
         L.append(f"XD{k} sld{k} slbd{k} sl{k} slb{k} vdd 0 sl_driver")
     L.append("* Searchline loads of the other 15 rows: 15 compare gates (nfet W = 0.65")
     L.append("* L = 0.15, 0.64 fF each by gate charge at tt, worst stored state) = 9.6 fF;")
-    L.append("* column wire 16 x 4.5 um = 72 um x 0.2 fF/um = 14 fF: 24 fF a line")
+    L.append("* column wire 16 x 6.76 um = 108 um x 0.2 fF/um = 22 fF: 32 fF a line")
     for k in range(16):
-        L.append(f"CSL{k} sl{k} 0 24f")
-        L.append(f"CSLB{k} slb{k} 0 24f")
+        L.append(f"CSL{k} sl{k} 0 32f")
+        L.append(f"CSLB{k} slb{k} 0 32f")
     L.append("* ---- bitlines and SRC held at 0 by the idle write drivers (about 2 kohm")
-    L.append("* on-resistance each), wordline held at 0 by its driver; column wire 72 um x")
-    L.append("* 0.2 fF/um = 14 fF plus 15 access or driver junctions (about 0.3 fF each) ----")
+    L.append("* on-resistance each), wordline held at 0 by its driver; column wire 108 um x")
+    L.append("* 0.2 fF/um = 22 fF plus 15 access or driver junctions (about 0.3 fF each) ----")
     L.append("Rwl wl 0 200")
     for k in range(16):
         for net in ("bl1", "bl2", "src1", "src2"):
             L.append(f"R{net}{k} {net}_{k} 0 2k")
-            L.append(f"C{net}{k} {net}_{k} 0 19f")
+            L.append(f"C{net}{k} {net}_{k} 0 27f")
     L.append("* ---- the word ----")
     pins = [f"bl1_{k} bl2_{k} src1_{k} src2_{k} sl{k} slb{k}" for k in range(16)]
     L.append("XR " + pins[0])
@@ -93,13 +97,13 @@ def fixture(L, cyc, t0, T, tpre, pre_leave, sl_start, word=WORD):
     L.append("CMA match 0 2f")
     L.append("* ---- stored states (encoding (S1,S2): 0 = (1,0), 1 = (0,1), X = (0,0)) ----")
     for p, s1, s2 in cells(word):
-        L.append((f".ic v({p}.s1)={{{'vdd' if s1 else 0}}} v({p}.s1b)={{{0 if s1 else 'vdd'}}} "
-                  f"v({p}.s2)={{{'vdd' if s2 else 0}}} v({p}.s2b)={{{0 if s2 else 'vdd'}}}").replace("{0}", "0"))
+        L.append((f".ic v({p}s1)={{{'vdd' if s1 else 0}}} v({p}s1b)={{{0 if s1 else 'vdd'}}} "
+                  f"v({p}s2)={{{'vdd' if s2 else 0}}} v({p}s2b)={{{0 if s2 else 'vdd'}}}").replace("{0}", "0"))
 
 
 def save_cells(L, word=WORD):
     for p, _, _ in cells(word):
-        L.append(f"save v({p}.s1) v({p}.s2)")
+        L.append(f"save v({p}s1) v({p}s2)")
 
 
 def state_check(L, whole_run, word=WORD):
@@ -107,7 +111,7 @@ def state_check(L, whole_run, word=WORD):
     over the whole run (whole_run) or at its last point (index ie)."""
     for pre, s1, s2 in cells(word):
         for nm, s in (("s1", s1), ("s2", s2)):
-            v = f"v({pre}.{nm})"
+            v = f"v({pre}{nm})"
             if whole_run:
                 probe = f"vecmin({v})" if s else f"vecmax({v})"
             else:
