@@ -9,9 +9,9 @@
 *   keeper is off and the SA draws no current; only its gates load ML.
 * ML load of a 16-cell word: 32 compare drains, 96 um of wire (19 fF) and two
 * SA inputs (the second segment's precharge is off but its SA stays on ML).
-* SA trip, measured by a DC sweep of the SA inverter: 0.93 V at tt
-* (0.52 VDD); 0.81 V at ss, 0 C; 0.78 V at sf, 85 C; 0.89 V at fs, 0 C;
-* 1.10 V at ff (35-50 mV below the first cut's 0.15 um PMOS). The nfet's high Vt
+* SA trip, measured by a DC sweep of the SA inverter: 0.92 V at tt
+* (0.51 VDD); 0.80 V at ss, 0 C; 0.77 V at sf, 85 C; 0.88 V at fs, 0 C;
+* 1.07 V at ff (35-50 mV below the first cut's 0.15 um PMOS). The nfet's high Vt
 * at ss (0.8 V at L = 0.15) keeps any inverter's trip near mid-rail; the
 * stacked pull-down buys 0.04 to 0.08 V over a single device.
 * Junction areas: contacted diffusion 0.29 um long, as = ad = W*0.29,
@@ -30,11 +30,11 @@ XMKP ML SAO VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.0 ad=0.12 as=0.12 pd=1.42
 * SA inverter, skewed to trip high: a wide PMOS against two minimum NMOS in
 * series, so a falling ML is caught early while the trip stays well above the
 * hit word's charge-sharing droop (ML at least 1.44 V at 1.6 V). The PMOS is
-* off in idle with VDD across it (ML high, SAO low), so L = 0.18: 1.2 nA at
+* off in idle with VDD across it (ML high, SAO low), so L = 0.18: 1.4 nA at
 * ff, 85 C against 71 nA for the first cut's 1.5/0.15. Its higher threshold
-* lowers the trip by 35-50 mV; W = 3.0 wins back part of the 70 ps that this
-* cost the miss at ss
-XSAP SAO ML VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* lowers the trip by 35-50 mV and costs the miss 70 ps at ss; 2.0 um is as
+* wide as the drawn segment's two fingers go under the n-tap
+XSAP SAO ML VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSAN1 SAO ML NSA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.70
 XSAN2 NSA ML NSF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.06 pd=0.70 ps=0.70
 * SA foot: enable, 2x the stack devices so that it adds little to the
@@ -45,9 +45,11 @@ XSAF NSF SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.
 * enabled it is off with VDD across it on a hit
 XSAH SAO SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * output inverter: MATCH = not SAO; the NMOS pulls MATCH low on a miss, the
-* latency edge, and drives a pin or encoder input of a few fF; 1.26 um
-* takes back 10 ps of the slower SA PMOS
-XOUN MATCH SAO VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+* latency edge, and drives a pin or encoder input of a few fF. It shares its
+* gate line with the output PMOS in the drawn segment, so it takes the same
+* L = 0.18 (0.89 of the drive of a 0.84/0.15 at ss; a wider one breaks the
+* drawn segment's poly contact spacing)
+XOUN MATCH SAO VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * output PMOS: the hit edge. It is off with VDD across it in the held-off
 * second segment (SAO high, MATCHB low), so 1.7/0.18 keeps the drive of a
 * 1.26/0.15 (P/N = 1.5) at ss with 1.5 nA of leakage at ff, 85 C
