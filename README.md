@@ -77,7 +77,7 @@ high (met); a '1' read holds over 1 us at ff (met).
 ### Idle current
 
 In idle (PRE_N low, searchlines at mask, WL low, bitlines and SRC held at 0,
-BLPRE_N high) the macro draws 0.285 uA at ff, 1.95 V, 85 C, against the
+BLPRE_N high) the macro draws 0.282 uA at ff, 1.95 V, 85 C, against the
 project's row of 2.56 uA (10 nA a cell, the periphery shared over the 256
 cells). The idle bench holds the whole macro at its idle inputs, puts each
 block type on its own supply ammeter and averages over 150 to 250 ns of the
@@ -88,20 +88,34 @@ the blocks before the idle rework (and before the boosted write path).
 | block type | count | ff before | ff now | tt before | tt now |
 |---|---|---|---|---|---|
 | cells (with their matchline current) | 256 | 0.017 uA | 0.017 uA | 3.9 nA | 3.8 nA |
-| sense amplifiers (ml_sense) | 32 | 2.08 uA | 0.045 uA | 11.6 nA | 0.32 nA |
+| sense amplifiers (ml_sense) | 32 | 2.08 uA | 0.048 uA | 11.6 nA | 0.31 nA |
 | searchline drivers | 16 | 4.11 uA | 0.018 uA | 17.5 nA | 0.17 nA |
 | PRE_N buffer | 1 | 0.26 uA | 0.001 uA | 1.1 nA | 0.01 nA |
-| wordline drivers | 16 | 5.54 uA | 0.128 uA | 22.6 nA | 0.95 nA |
+| wordline drivers | 16 | 5.54 uA | 0.123 uA | 22.6 nA | 0.93 nA |
 | write drivers | 16 | 6.58 uA | 0.070 uA | 30.2 nA | 0.55 nA |
 | bitline read | 32 | 2.70 uA | 0.005 uA | 18.1 nA | 0.26 nA |
-| macro | | 21.27 uA | 0.285 uA | 105 nA | 6.1 nA |
+| macro | | 21.27 uA | 0.282 uA | 105 nA | 6.0 nA |
 
 The periphery's idle current came from PMOS that are off in idle with VDD
 across them. In this kit a 0.15 um pfet_01v8 leaks 35 to 50 nA/um at ff,
 85 C, and a 0.18 um one 0.1 to 2.5 nA/um for 0.73 of the drive at ss, 0 C
 (`python3 tools/pfet_sweep.py ff 1.95 85`). Every such PMOS is therefore
 0.18 um long (0.2 or 0.25 um where its speed does not matter) and widened
-to keep its drive; the devices that are on in idle keep 0.15 um.
+to keep its drive; the kick driver of the wordline boost hangs from a
+header that is off in idle. The longer sense amplifier PMOS lowers its trip
+and costs the miss about 65 ps: 2.36 ns at ss, 0 C on the extracted
+segment (`signoff sim signoff/marta.toml search --corner ss`). The drawn
+segment carries the new sense amplifier sizes.
+
+### Supply power
+
+The power bench runs the whole macro (cells/marta.spice, every block on
+transistors, the drawn segments as extracted) through a warm-up search and
+16 searches at 100 M searches/s. Its window is the 16 whole cycles from the
+precharge that recharges the warm-up's misses, so it holds 16 recharges and
+16 evaluations. At tt it gives 0.790 mW (0.790 mW over the window shifted to
+the key edges), 7.90 pJ a search and 30.9 fJ a ternary cell searched
+(`signoff sim signoff/marta.toml power --corner tt`, extracted segments).
 
 CPU time per bench (DR-8), from the CI log of the same tree on a clean clone
 (`CI=true HOME=<empty> bash .ci/run`, 2026-12-22: 11 min 7 s on 8 cores,

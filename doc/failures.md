@@ -209,12 +209,17 @@ WE1) unless the entry names the reworked bench.
     ff.
 31. **The longer sense-amplifier PMOS slowed the miss by 70 ps.** With the
     SA PMOS at 2.0/0.18, equal in drive at ss to the old 1.5/0.15, the
-    search latency at ss, 0 C went from 2.12 to 2.19 ns (search bench).
-    Cause: the higher threshold lowers the SA trip by 35 to 50 mV (DC sweep
-    of the SA inverter), and the PMOS works near threshold while ML falls
-    through the trip, so equal on-current does not give equal speed; a
-    third series NMOS won back only 10 ps. Fix: SA PMOS 3.0/0.18 and output
-    NMOS 1.26 um: 2.16 ns.
+    search latency at ss, 0 C went from 2.12 to 2.19 ns (search bench,
+    schematic segment). Cause: the higher threshold lowers the SA trip by 35
+    to 50 mV (DC sweep of the SA inverter), and the PMOS works near
+    threshold while ML falls through the trip, so equal on-current does not
+    give equal speed. A third series NMOS won back 10 ps, a 3.0 um PMOS and
+    a 1.26 um output NMOS 35 ps, but neither fits the drawn segment: its SA
+    PMOS are two fingers under the n-tap, and a wider output NMOS breaks
+    licon.14 (Magic). Kept: SA PMOS 2.0/0.18, output inverter 0.84/0.18 and
+    1.7/0.18 (its two devices share one gate line, so one length); 2.364 ns
+    at ss, 0 C on the extracted segment, against 2.298 ns with the first
+    sizes (`signoff sim signoff/marta.toml search --corner ss`).
 32. **The longer WE and ANY inverter PMOS slowed WRITE0.** At 1.26/0.2 they
     cost WRITE0 20 ps at ss, 0 and 85 C (2.35 ns against 2.33, write bench).
     Cause: their gates hang on the NOR gates' 0.42 um pull-downs. Fix:
@@ -225,10 +230,18 @@ WE1) unless the entry names the reworked bench.
     overlap on a bitline that a read-level cell discharges with a few uA.
     Fix: pull-up 3.5/0.18 and precharge 1.0/0.2: 7.63 ns.
 34. **The WRITE1 boost brought the idle current back over the row.** With
-    the boost path of wl_driver as it came from main, the macro drew
-    2.96 uA at ff (wordline drivers 2.80 uA; idle bench, merged tree with
-    the boost PMOS at 0.15 um). Cause: the kick driver rests with K1 and
-    BST low and BA low, so three more 0.15 um PMOS (3.36, 0.84 and 0.42 um
-    wide) sit off with VDD across them in each of the 16 drivers. Fix: the
-    same rule, 4.6/0.18, 1.26/0.18 and 0.42/0.18 (the fault patch of the
-    kick driver follows the new line): 0.285 uA.
+    the boost path of wl_driver as it first came from main, the macro drew
+    2.96 uA at ff (wordline drivers 2.80 uA; idle bench on the merged tree).
+    Cause: the kick driver rests with K1, BST and BA low, so three more
+    0.15 um PMOS (3.36, 0.84 and 0.42 um wide) sit off with VDD across them
+    in each of the 16 drivers. Fix: 0.18 um devices brought it to 0.285 uA;
+    main's own fix, taken in the merge, hangs the kick driver's PMOS from a
+    header and draws BA's PMOS 0.5 um long: 0.282 uA (wordline drivers
+    0.123 uA).
+35. **The power bench neared its 20-minute limit.** On the whole macro with
+    the drawn segments extracted it took 1109 s at tt (`signoff sim
+    signoff/marta.toml power --corner tt`, 0.790 mW). Cause: some 6,000
+    devices on ngspice's default sparse solver. Fix: `.option klu` in the
+    deck; the same deck run by hand with KLU took 879 s and gave the same
+    figures (0.790289 mW). A 200 ps maximum step saved only another 100 s
+    and moved the figure by 0.2 %, so the step stays at 100 ps.
