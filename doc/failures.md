@@ -192,3 +192,56 @@ WE1) unless the entry names the reworked bench.
     fixture; signoff/marta.toml lists sl_driver and drops that copy. The
     whole run then passed (SIGNOFF PASS, worst 2.216 ns at ss, 0 C,
     extracted).
+
+## Idle current (idle bench) and the power bench
+
+30. **The periphery drew 1000 times the cells' idle current.** The first
+    idle run of the whole macro gave 21.27 uA at ff, 1.95 V, 85 C: cells
+    0.017 uA, sense amplifiers 2.08, searchline drivers 4.11, PRE_N buffer
+    0.26, wordline drivers 5.54, write drivers 6.58, bitline read 2.70
+    (`signoff sim signoff/marta.toml idle --corner ff`, schematic, first-cut
+    blocks). Cause: every PMOS that is off in idle with VDD across it was a
+    0.15 um pfet_01v8, which leaks 35 to 50 nA/um at ff, 85 C. At 0.18 um
+    the same device leaks 0.1 to 2.5 nA/um and at 0.2 um below 0.2 nA/um,
+    for 0.73 and 0.63 of the drive at ss, 0 C (`python3 tools/pfet_sweep.py
+    ff 1.95 85`, single devices). Fix: those PMOS at L = 0.18 (0.2 and 0.25
+    where speed does not matter), widened to keep their drive; 0.237 uA at
+    ff.
+31. **The longer sense-amplifier PMOS slowed the miss by 70 ps.** With the
+    SA PMOS at 2.0/0.18, equal in drive at ss to the old 1.5/0.15, the
+    search latency at ss, 0 C went from 2.12 to 2.19 ns (search bench,
+    schematic segment). Cause: the higher threshold lowers the SA trip by 35
+    to 50 mV (DC sweep of the SA inverter), and the PMOS works near
+    threshold while ML falls through the trip, so equal on-current does not
+    give equal speed. A third series NMOS won back 10 ps, a 3.0 um PMOS and
+    a 1.26 um output NMOS 35 ps, but neither fits the drawn segment: its SA
+    PMOS are two fingers under the n-tap, and a wider output NMOS breaks
+    licon.14 (Magic). Kept: SA PMOS 2.0/0.18, output inverter 0.84/0.18 and
+    1.7/0.18 (its two devices share one gate line, so one length); 2.364 ns
+    at ss, 0 C on the extracted segment, against 2.298 ns with the first
+    sizes (`signoff sim signoff/marta.toml search --corner ss`).
+32. **The longer WE and ANY inverter PMOS slowed WRITE0.** At 1.26/0.2 they
+    cost WRITE0 20 ps at ss, 0 and 85 C (2.35 ns against 2.33, write bench).
+    Cause: their gates hang on the NOR gates' 0.42 um pull-downs. Fix:
+    1.26/0.18: 2.33 ns again.
+33. **Wider drains on the bitline slowed the read.** The BL pull-up at
+    4.0/0.18 and the precharge at 1.5/0.2 took the read access at ss, 0 C
+    from 7.58 to 7.73 ns (read bench). Cause: the added drain junction and
+    overlap on a bitline that a read-level cell discharges with a few uA.
+    Fix: pull-up 3.5/0.18 and precharge 1.0/0.2: 7.63 ns.
+34. **The WRITE1 boost brought the idle current back over the row.** With
+    the boost path of wl_driver as it first came from main, the macro drew
+    2.96 uA at ff (wordline drivers 2.80 uA; idle bench on the merged tree).
+    Cause: the kick driver rests with K1, BST and BA low, so three more
+    0.15 um PMOS (3.36, 0.84 and 0.42 um wide) sit off with VDD across them
+    in each of the 16 drivers. Fix: 0.18 um devices brought it to 0.285 uA;
+    main's own fix, taken in the merge, hangs the kick driver's PMOS from a
+    header and draws BA's PMOS 0.5 um long: 0.282 uA (wordline drivers
+    0.123 uA).
+35. **The power bench neared its 20-minute limit.** On the whole macro with
+    the drawn segments extracted it took 1109 s at tt (`signoff sim
+    signoff/marta.toml power --corner tt`, 0.790 mW). Cause: some 6,000
+    devices on ngspice's default sparse solver. Fix: `.option klu` in the
+    deck; the same deck run by hand with KLU took 879 s and gave the same
+    figures (0.790289 mW). A 200 ps maximum step saved only another 100 s
+    and moved the figure by 0.2 %, so the step stays at 100 ps.
