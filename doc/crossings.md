@@ -11,15 +11,15 @@ every cell undisturbed.
 
 | bench | corner | VDD (V) | temp (C) | passes | figures |
 |---|---|---|---|---|---|
-| search | ss | 1.95 | 0 | yes | latency_ns 1.94, hold_ok 1 |
-| search | ff | 1.6 | 85 | yes | latency_ns 1.9, hold_ok 1 |
-| search | fs | 1.95 | 0 | yes | latency_ns 1.82, hold_ok 1 |
-| search | sf | 1.95 | 85 | yes | latency_ns 1.83, hold_ok 1 |
-| write | ss | 1.95 | 0 | yes | write_ok 1, flip2_ns 1.3, rider1_margin 0.486, rider2_margin 0.598 |
-| write | ff | 1.6 | 85 | yes | write_ok 1, flip2_ns 1.62, rider1_margin 0.42, rider2_margin 0.509 |
-| write | fs | 1.95 | 0 | yes | write_ok 1, flip2_ns 1.27, rider1_margin 0.525, rider2_margin 0.63 |
-| write | sf | 1.95 | 85 | yes | write_ok 1, flip2_ns 0.796, rider1_margin 0.509, rider2_margin 0.61 |
-| read | ss | 1.95 | 0 | yes | read_ok 1, access_ns 4.84, read_disturb_margin 0.424 |
-| read | ff | 1.6 | 85 | yes | read_ok 1, access_ns 5.23, read_disturb_margin 0.387 |
-| read | fs | 1.95 | 0 | yes | read_ok 1, access_ns 4.63, read_disturb_margin 0.494 |
-| read | sf | 1.95 | 85 | yes | read_ok 1, access_ns 4.14, read_disturb_margin 0.212 |
+| search | ss | 1.95 | 0 | yes | latency_ns 1.97, hold_ok 1 |
+| search | ff | 1.6 | 85 | yes | latency_ns 1.97, hold_ok 1 |
+| search | fs | 1.95 | 0 | yes | latency_ns 1.86, hold_ok 1 |
+| search | sf | 1.95 | 85 | yes | latency_ns 1.87, hold_ok 1 |
+| write | ss | 1.95 | 0 | yes | write_ok 1, flip2_ns 1.33, rider1_margin 0.486, rider2_margin 0.598 |
+| write | ff | 1.6 | 85 | yes | write_ok 1, flip2_ns 1.65, rider1_margin 0.418, rider2_margin 0.507 |
+| write | fs | 1.95 | 0 | yes | write_ok 1, flip2_ns 1.29, rider1_margin 0.524, rider2_margin 0.629 |
+| write | sf | 1.95 | 85 | yes | write_ok 1, flip2_ns 0.824, rider1_margin 0.506, rider2_margin 0.607 |
+| read | ss | 1.95 | 0 | yes | read_ok 1, access_ns 4.86, read_disturb_margin 0.426 |
+| read | ff | 1.6 | 85 | yes | read_ok 1, access_ns 5.28, read_disturb_margin 0.387 |
+| read | fs | 1.95 | 0 | yes | read_ok 1, access_ns 4.64, read_disturb_margin 0.495 |
+| read | sf | 1.95 | 85 | yes | read_ok 1, access_ns 4.16, read_disturb_margin 0.213 |
