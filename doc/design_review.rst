@@ -106,7 +106,7 @@ the figures quoted from it are in the README's results.
        (doc/architecture.md); three sizing-only attempts are in
        doc/failures.md (19 to 21).
      - Rows write1, write_flip (flip within 75% of WE1), mc_write,
-       mc_fs_write. Met (flip 2.8 ns at fs, 0 C).
+       mc_fs_write. Met (flip 2.76 ns at fs, 0 C).
    * - RV-2
      - With one rider, the rider charges up to its own trip (-0.027 V at
        ss, 0 C).
@@ -124,8 +124,8 @@ the figures quoted from it are in the README's results.
      - high (product)
      - Idle-off PMOS made long or stacked, idle levels chosen for the
        macro.
-     - Idle bench and its project row idle_current. See the README for its
-       figure and status.
+     - Idle bench and its project row idle_current (at most 2.56 uA). Met:
+       0.282 uA at ff, 1.95 V, 85 C, against 21.3 uA before.
    * - RV-5
      - The second segment's sense amplifier stays powered on ML.
      - medium
@@ -155,7 +155,7 @@ the figures quoted from it are in the README's results.
      - WR-2's fix and a pull-down of 1.26/0.5; project rows mc_fs_write and
        mc_fs_column_hold (200 samples at fs, 0 C).
      - mc_fs_write, mc_fs_column_hold, mc_write. Met in the CI run (worst
-       flip of 40 samples at fs, 0 C: 3.3 ns of the 6 ns WE1).
+       flip of its 200 samples at fs, 0 C: 4.20 ns of the 6 ns WE1).
    * - WR-2
      - The always-on read bleed (0.42/16) drains 2.6 uA from the boosted
        wordline; WL sags 0.12 V over the pulse at fs, 0 C.
@@ -191,7 +191,7 @@ the figures quoted from it are in the README's results.
      - medium
      - A header gated by WL_IN and WE1 together; idle-off PMOS of the boost
        path lengthened.
-     - Idle bench (wordline drivers). See the README.
+     - Idle bench: wordline drivers 0.123 uA for all 16 at ff. Met.
    * - WR-7
      - The architecture page gave a 6 ns WE1 while the benches used 9 ns,
        and the write bench ran no other-word WRITE0 or search.

@@ -8,15 +8,16 @@ ternary cell of Mohan and Sachdev ("Novel ternary storage cells and techniques
 for leakage reduction in ternary CAM", sections II.D and III): two 5T half
 cells whose storage pull-ups are fed from the other half, so that a stored 0
 or 1 loses a PMOS leakage path and the unused fourth state cannot be held.
-WRITE1 floats the column's driver source SRC; reading back runs only in test,
+WRITE1 floats the column's driver source SRC and boosts the selected
+wordline above VDD; reading back runs only in test,
 with the wordline at VDD minus an NMOS threshold. Supply 1.6 to 1.95 V,
 0 to 85 C, no trim.
 
-This is the first cut: every block on transistors, working at the typical
-corner and, for the main function, at every corner; the open points are
-listed in `signoff/pending`. The core (mlseg8) is drawn by a klayout.db
-script and judged on its extracted layout; the model and the test sequencer
-are not built yet.
+Every block is on transistors and meets its rows at every corner, at 0 and
+85 C and under mismatch; the matchline segment (mlseg8) is drawn by a
+klayout.db script and judged on its extracted layout. The timed model and
+the test sequencer are not built yet; they and every other open point are
+listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -30,6 +31,7 @@ are not built yet.
                  wl_driver            second precharge/SA off)    (PRE_N buffer: an sl_driver)
                             |  BL1, BL2, SRC1, SRC2 (columns)
  D1, D2, WE0, WE1, RD -> [ column write drivers + SRC float switches x16 ]    write_driver
+                                     (WE1 boosts the selected WL above VDD: wl_driver)
  BLPRE_N -------->  [ bitline precharge + read inverters x32 ] -> Q1, Q2   bl_read
 
  TEST, CLK, RST_N -> [ marta_seq, SystemVerilog ] -> DONE, PASS, FAIL_ADDR[3:0]   (not built yet)
@@ -40,39 +42,113 @@ drives SLB, a don't-care drives neither.
 
 ## Results
 
-Every figure below is a **schematic** figure (junction areas and estimated
-wire loads; nothing is extracted yet), from the run
-`signoff run signoff/marta.toml` of 2026-12-22 on this tree (1230 ngspice
-runs, in the CI run named below; `make test` repeats it). Corners: tt 1.8 V 27 C; ss 1.6 V 0 C; sf
-1.6 V 0 C; fs 1.6 V 85 C; ff 1.95 V 85 C; rows marked "0/85" also run at both
+Figures come from the CI run of this tree on a clean clone
+(`CI=true HOME=<empty> bash .ci/run` on commit aad4923, 2026-12-23: 17 min
+on 8 cores, exit 0; `signoff run signoff/marta.toml` SIGNOFF OPEN with only
+the pending rows failing, `signoff run signoff/mlseg8.toml` SIGNOFF PASS).
+The search latency is simulated on two **extracted** segments (mlseg8 as
+drawn) with the rest schematic, in both configurations; every other figure
+is a **schematic** figure (junction areas, wire loads estimated from the
+drawn pitch). No figure comes from a model yet. Corners: tt 1.8 V 27 C;
+ss 1.6 V 0 C; ff 1.95 V 85 C; sf (fast NMOS, slow PMOS) 1.6 V 85 C; fs
+(slow NMOS, fast PMOS) 1.6 V 0 C; rows marked "0/85" run at both
 temperature ends at each corner.
 
 | row (specification) | limit | worst figure | where | status |
 |---|---|---|---|---|
-| search latency, one-symbol miss (0/85) | <= 3.0 ns | 2.26 ns | ss, 0 C | met (extracted segments, `signoff run signoff/mlseg8.toml`, see Layout) |
-| WRITE0 cycle (0/85) | <= 2.0 ns | 2.33 ns | ss, 85 C | **missed**; no figure at fs, 0 C (pending) |
-| WRITE1 cycle, SRC floated (0/85) | <= 10 ns | no figure | fs, 0 C | **missed**: half 2 does not flip in the 9 ns WE1; 9.95 ns at ss, 0 C (pending) |
-| mismatch: hold failures (200 samples, ss, 0/85) | 0 | 0 | | met |
-| mismatch: failed or disturbing reads | 0 | 0 | | met |
-| mismatch: WRITE0 or WRITE1 failures | 0 | 51 of 400 runs | ss, 0 C | **missed** (pending) |
-| mismatch: wrong hit or miss | 0 | 0 | | met |
-| mismatch: unselected cells flipped by a WRITE1 | 0 | 0 | | met |
-| hold noise margin, mean - 3 sigma | >= 100 mV | 574.5 mV | ss, 0 C | met |
-| hold noise margin, mean - 4 sigma (goal) | >= 100 mV | 569.7 mV | ss, 0 C | met (sigma 4.8 mV) |
-| leakage per cell, worst state, searchlines at mask | <= 10 nA | 0.085 nA | ff | met |
-| supply power, 100 M searches/s, one hit in 16 | <= 1.0 mW | 0.594 mW | tt | met |
+| search latency, one-symbol miss (0/85) | <= 3.0 ns | 2.364 ns | ss, 0 C | met (extracted segments) |
+| WRITE0 cycle (0/85) | <= 2.0 ns | 1.8 ns (column ready at 1.37 ns) | every corner | met (schematic) |
+| WRITE1 cycle, SRC floated (0/85) | <= 10 ns | 7.0 ns (column ready at 6.43 ns) | every corner | met (schematic) |
+| mismatch: hold failures (200 samples, ss, 0/85) | 0 | 0 of 400 | | met (schematic) |
+| mismatch: failed or disturbing reads | 0 | 0 of 400 | | met (schematic) |
+| mismatch: WRITE0 or WRITE1 failures | 0 | 0 of 400 | | met (schematic) |
+| mismatch: wrong hit or miss | 0 | 0 of 400 | | met (schematic) |
+| mismatch: unselected cells flipped by a WRITE1 | 0 | 0 of 400 | | met (schematic) |
+| hold noise margin, mean - 3 sigma | >= 100 mV | 589.0 mV | ss, 0 C | met (schematic) |
+| hold noise margin, mean - 4 sigma (goal) | >= 100 mV | 584.2 mV | ss, 0 C | met (schematic; sigma 4.8 mV) |
+| leakage per cell, worst state, searchlines at mask | <= 10 nA | 0.085 nA | ff | met (schematic) |
+| supply power, 100 M searches/s, one hit in 16 | <= 1.0 mW | 0.790 mW | tt | met (schematic cells, extracted segments) |
 | model latency error against extracted | <= 15 % | | | not built (pending) |
-| function at tt (macro errors) | 0 | 0 of 356 checks | tt | met |
-| function at every corner | 0 | 0 of 356 checks | tt ss sf fs ff | met |
+| function at tt (macro errors) | 0 | 0 of 356 checks | tt | met (schematic, extracted segments) |
+| function at every corner | 0 | 0 of 356 checks | tt ss ff sf fs | met (schematic, extracted segments) |
 | sequencer on the model, replay, logic bench, reset, flow | | | | not built (pending) |
-| stretch: leakage over a 6T-based cell | <= 0.8 | 0.24 | ff | met |
-| stretch: tester read-back access (0/85) | <= 15 ns | 7.58 ns | ss, 0 C | met |
+| stretch: leakage over a 6T-based cell | <= 0.8 | 0.576 | ff | met (schematic) |
+| stretch: tester read-back access (0/85) | <= 15 ns | 8.68 ns | ss, 0 C | met (schematic) |
 
-The project's own rows, from the second review of the plan
-(`doc/design_review.rst`): a WRITE1 disturbs no unselected cell of a column
-of 14 zeros and an X (met); the riders' margin to their trip, 0.2 V budget
-(missed: -0.027 V at ss, 0 C, pending); a hit holds over 10 us with PRE_N
-high (met); a '1' read holds over 1 us at ff (met).
+The project's own rows (doc/design_review.rst), same run:
+
+| row | limit | worst figure | where | status |
+|---|---|---|---|---|
+| case1_column_hold: no unselected cell flips in either WRITE1 (0/85) | 1 | 1 | | met |
+| case1_margin_half1: riders' peak below their trip, one rider on SRC1 (0/85) | >= 0.2 V | 0.311 V | sf, 0 C | met |
+| case1_margin_half2: the same, fifteen riders on SRC2 (0/85) | >= 0.2 V | 0.383 V | sf, 0 C | met |
+| column_hold_peak: every unselected node on its side of the trip through the run (0/85) | 1 | 1 | | met |
+| write_flip: the selected cell flips within 75% of WE1 (0/85) | <= 0.75 | 0.49 (2.94 ns of 6.0 ns) | ss, 0 C | met |
+| mc_fs_write, mc_fs_column_hold: mismatch at fs, 0 C, 200 samples | 0 | 0 and 0 | fs | met (worst flip 4.20 ns) |
+| case2_ml_hold: a hit's matchline holds 10 us with PRE_N high (0/85) | 1 | 1 | | met |
+| case2_bl_hold: a '1' read holds over 1 us | 1 | 1 | ff | met |
+| idle_current: the whole macro in idle | <= 2.56 uA | 0.282 uA | ff | met (6.0 nA at tt) |
+
+Outside CI, recorded from the same tree: `make riders` (doc/rider_sweep.md)
+writes with 1, 8 and 15 riders on either SRC at fs and ss, 0 C, flip 2.2 to
+2.5 ns, rider margins 0.37 V or more; `make crossings` (doc/crossings.md)
+passes search, write and read at ss 1.95 V 0 C, ff 1.6 V 85 C, fs 1.95 V 0 C
+and sf 1.95 V 85 C. Both are schematic runs of `signoff sim` with the drawn
+segment extracted.
+
+## Datasheet notes
+
+### Timing of a write
+
+| pulse or rule | value |
+|---|---|
+| WE0 pulse | 1.2 ns; WRITE0 cycle 1.8 ns |
+| WE1 pulse | 6.0 ns; WRITE1 cycle 7.0 ns |
+| WL_IN rises after the mode pin | 0.1 ns |
+| t_wlo, WL_IN falls before WE0, WE1 or RD | 0.3 ns |
+| D1, D2 set before WE1 / held after it | 0.5 ns / 0.3 ns |
+| D1 = D2 = 1 | written as X (refused by the write driver) |
+
+The write bench runs WRITE0, WRITE1, a WRITE0 of another word of the same
+column and two searches of the written word (a hit and a miss) back to back
+at these cycles, and gives the cycle figures only when every operation is
+right, the shared lines (WL, SRC1, SRC2, BL1, BL2) are back within 10% of
+their idle rails before the next one, and every cell still holds 100 ns
+later.
+
+### The boosted WRITE1 wordline
+
+In WE1 only, once WL has reached VDD, the wordline driver releases its
+pull-up and a capacitor lifts WL by about 0.13 VDD for the rest of the pulse:
+1.82 V at ss and fs, 1.6 V; 2.07 V at tt, 1.8 V; 2.26 V at ff, 1.95 V, 85 C
+(schematic, write bench). Above about 1.75 V of supply the boosted level
+exceeds the 1.95 V that the kit's models cover for the access gates of the
+selected row. The stress lasts one WE1 pulse per table update; it is listed
+in `signoff/pending` (wordline-boost-stress) for the owner. Reads and WRITE0
+are never boosted. doc/architecture.md explains why the boost is needed: at
+1.6 V, slow NMOS, 0 C an NMOS-passed '1' sits at the SkB inverter's trip.
+
+### SRC in WRITE1
+
+The SRC switch of the written half opens in WE1 (SRC floats), but an
+always-on weak foot (NMOS 0.42/1.0 per half column) stays on SRC and bounds
+it: SRC peaks at 0.10 to 0.28 V whatever the number of riders, and the
+riders (unselected halves storing 0) stay at least 0.31 V below their trip
+(sf, 0 C). With the boost, the float shortens the flip by about 0.6 ns. The
+foot draws current only during WE1.
+
+### Leakage against the 6T-based cells
+
+| reference | ff, 1.95 V, 85 C | tt, 1.8 V, 27 C |
+|---|---|---|
+| tcam6t_ref: 6T topology at the PC cell's lengths (the stretch row) | 0.576 | 0.925 |
+| tcam6t_min: conventional minimum-length 6T | 0.009 | 0.326 |
+
+PC cell leakage over the reference cell's, mean over the three stored
+states, each cell at its own least-leakage bitline level (leak bench; ff
+from the CI run, tt from `signoff sim signoff/marta.toml leak --corner tt`).
+The first ratio compares topologies, the second what the PC cell saves
+against the present tiles.
 
 ### Idle current
 
@@ -81,9 +157,9 @@ BLPRE_N high) the macro draws 0.282 uA at ff, 1.95 V, 85 C, against the
 project's row of 2.56 uA (10 nA a cell, the periphery shared over the 256
 cells). The idle bench holds the whole macro at its idle inputs, puts each
 block type on its own supply ammeter and averages over 150 to 250 ns of the
-transient. Figures are schematic, from `signoff sim signoff/marta.toml idle
---corner ff` and `--corner tt` on this tree; "before" is the same bench on
-the blocks before the idle rework (and before the boosted write path).
+transient. Figures are schematic, from the CI run above ("now") and from
+the same bench on the blocks before the idle rework ("before", a `signoff
+sim` run of the first cut's blocks, before the boosted write path).
 
 | block type | count | ff before | ff now | tt before | tt now |
 |---|---|---|---|---|---|
@@ -103,9 +179,8 @@ across them. In this kit a 0.15 um pfet_01v8 leaks 35 to 50 nA/um at ff,
 0.18 um long (0.2 or 0.25 um where its speed does not matter) and widened
 to keep its drive; the kick driver of the wordline boost hangs from a
 header that is off in idle. The longer sense amplifier PMOS lowers its trip
-and costs the miss about 65 ps: 2.36 ns at ss, 0 C on the extracted
-segment (`signoff sim signoff/marta.toml search --corner ss`). The drawn
-segment carries the new sense amplifier sizes.
+and costs the miss about 65 ps: 2.364 ns at ss, 0 C on the extracted
+segment (CI run). The drawn segment carries the new sense amplifier sizes.
 
 ### Supply power
 
@@ -113,30 +188,31 @@ The power bench runs the whole macro (cells/marta.spice, every block on
 transistors, the drawn segments as extracted) through a warm-up search and
 16 searches at 100 M searches/s. Its window is the 16 whole cycles from the
 precharge that recharges the warm-up's misses, so it holds 16 recharges and
-16 evaluations. At tt it gives 0.790 mW (0.790 mW over the window shifted to
-the key edges), 7.90 pJ a search and 30.9 fJ a ternary cell searched
-(`signoff sim signoff/marta.toml power --corner tt`, extracted segments).
+16 evaluations. At tt it gives 0.790 mW, 7.90 pJ a search and 30.9 fJ a
+ternary cell searched (CI run; schematic blocks, extracted segments).
 
-CPU time per bench (DR-8), from the CI log of the same tree on a clean clone
-(`CI=true HOME=<empty> bash .ci/run`, 2026-12-22: 11 min 7 s on 8 cores,
-SIGNOFF OPEN, exit 0); `make test` prints it from the run folders, each run
-being one single-thread ngspice:
+### CPU time
+
+CPU time per bench (DR-8), from the CI run above; `make test` prints it
+from the run folders, each run being one single-thread ngspice:
 
 | bench | runs | CPU minutes | longest run |
 |---|---|---|---|
-| search | 10 | 2.2 | 15 s |
-| write | 10 | 0.8 | 6 s |
+| search | 10 | 3.1 | 22 s |
+| write | 10 | 2.0 | 15 s |
 | read | 2 | 0.1 | 2 s |
 | rdhold | 1 | 0.1 | 3 s |
-| mc | 400 | 13.5 | 3.3 s |
-| mcsearch | 400 | 15.0 | 3.9 s |
-| snm | 400 | 8.2 | 2.2 s |
-| leak | 1 | 0.1 | 6 s |
-| power | 1 | 5.7 | 340 s |
-| macro | 5 | 29.3 | 360 s |
-| all | 1230 | 74.7 | 360 s |
+| mc | 600 | 25.6 | 4.1 s |
+| mcsearch | 400 | 19.8 | 5.2 s |
+| snm | 400 | 6.6 | 1.7 s |
+| leak | 1 | 0.1 | 7 s |
+| idle | 2 | 6.4 | 211 s |
+| power | 1 | 5.0 | 300 s |
+| macro | 5 | 35.1 | 435 s |
+| all | 1432 | 103.7 | 435 s |
 
-Within the budget of 300 CPU-minutes a run and 20 minutes a bench run.
+Within the budget of 300 CPU-minutes a run and 20 minutes a bench run; the
+whole CI run took 17 minutes on 8 cores.
 
 ## Layout
 
@@ -157,32 +233,38 @@ Device sizes are the tables at the top of the script. `make plot` writes
 
 ![mlseg8](doc/mlseg8_layout.png)
 
-Figures from `signoff run signoff/mlseg8.toml` (SIGNOFF PASS: DRC in the
-kit's KLayout deck and Magic's full rules, LVS, extraction with capacitance
-only, the search row at every corner, and the planted layout fault):
+Figures from `signoff run signoff/mlseg8.toml` in the CI run above (SIGNOFF
+PASS: DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction
+with capacitance only, the search row at every corner and both temperatures,
+and the planted layout fault caught by LVS); all extracted:
 
 | figure | value |
 |---|---|
 | cell (pitch of the 16 x 16 array) | 4.800 um x 6.760 um |
-| segment, 8 cells and sense amplifier | 45.92 um x 6.760 um |
-| mlseg8.area_um2 | 341.6 um2 |
-| mlseg8.wiring_fF (every net of the segment) | 120.4 fF |
-| ML wiring of one segment | 11.7 fF |
-| search latency, worst (ss, 0 C), extracted | 2.26 ns |
-| search latency, best (ff, 0 C), extracted | 1.69 ns |
+| segment, 8 cells and sense amplifier | 46.04 um x 6.760 um |
+| mlseg8.area_um2 | 342.5 um2 |
+| mlseg8.wiring_fF (every net of the segment) | 120.6 fF |
+| ML wiring of one segment (summed from the extracted netlist) | 11.7 fF |
+| WL wiring of one segment | 11.6 fF |
+| search latency, worst (ss, 0 C) | 2.364 ns |
+| search latency, best (ff, 0 C) | 1.732 ns |
 
-The row pitch is 6.76 um, against the 4.5 um that the column benches
-assume for their column wire loads (72 um for 16 rows); the drawn column is
-108 um long.
+The column benches take their column wire loads from the drawn row height:
+16 rows of 6.76 um, 108 um of wire a column.
 
 ## Commands
 
-    make demo    # the main job: the macro at tt writes a ternary pattern,
-                 # searches it with masks and don't-cares, reads it back,
-                 # and prints what it found against what it expected
+    make demo    # the main job (about 7 minutes): the macro at tt writes a
+                 # ternary pattern, searches it with masks and don't-cares,
+                 # reads it back, and prints what it found against what it
+                 # expected
     make test    # what CI runs (.ci/run): rebuilds and checks the generated
                  # decks, runs signoff on every configuration in signoff/,
                  # prints the time per bench and signoff/pending
+
+Outside CI: `make riders` (the WRITE1 rider sweep), `make crossings`
+(process, supply and temperature crossings), `make gds` and `make plot`
+(the drawn segment and its picture).
 
 ## Tools
 
@@ -197,9 +279,10 @@ assume for their column wire loads (72 um for 16 rows); the drawn column is
 
 - `cells/`: one block a file, hand-written SPICE with the reason for each
   size beside the device: `pc_cell`, `sl_driver`, `ml_sense`, `write_driver`,
-  `wl_driver`, `bl_read`, and the bench reference `tcam6t_ref`. Levels above,
-  included by the decks: `mlseg8` (8 cells and their sense amplifier, the
-  core to be drawn), `marta_row` (two mlseg8), `marta_col` (the critical
+  `wl_driver`, `bl_read`, and the bench references `tcam6t_ref` and
+  `tcam6t_min`. Levels above: `mlseg8` (8 cells and their sense amplifier,
+  the drawn core, simulated as extracted once its layout is built),
+  `marta_row` (two mlseg8), `marta_col` (the critical
   column), and, generated, `marta_crit` (critical row and column, the rest
   as loads derived from the cell's own capacitance) and `marta` (the whole
   macro, used by the power and idle benches).
@@ -211,10 +294,14 @@ assume for their column wire loads (72 um for 16 rows); the drawn column is
 - `signoff/`: `marta.toml` (benches, cells, the project's own rows), the
   locked limits copied from the project's lock, and `pending`.
 - `layout/`: `mlseg8.py` (the drawn segment) and `plot_layout.py` (its
-  picture). `tests/faults/`: the planted layout fault.
-- `doc/`: `review.md` (the design review's findings DR-1 to DR-9 and the runs
-  that show them), `design_review.rst` (the second review's cases),
-  `failures.md` (each design failure, its cause and its fix).
+  picture). `tests/faults/`: the planted faults (fault-circuit-1 in the
+  wordline boost, fault-layout in the segment), each a patch that signoff
+  applies to a copy.
+- `doc/`: `architecture.md` (the write path after the first cut's review),
+  `design_review.rst` (every review finding with its fix and the test that
+  covers it), `failures.md` (each design failure, its cause and its fix, and
+  each attempt at a missed row), `rider_sweep.md` and `crossings.md`
+  (generated by `make riders` and `make crossings`).
 
 In an ngspice 45 subcircuit call of 100 or more nodes the supply node vdd
 in the 100th place or later is left unconnected without a message
