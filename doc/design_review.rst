@@ -10,9 +10,8 @@ and the review of the write-path change (WR-1 onwards, held on
 doc/architecture.md by a reviewer who had no part in the change). Figures are
 schematic figures unless marked extracted. "CI run" is the whole
 ``signoff run`` of signoff/marta.toml and signoff/mlseg8.toml in ``.ci/run``
-on the commit that closes the issue "Close corners and mismatch on the write
-path and the idle periphery, then draw and extract the matchline segment";
-the figures quoted from it are in the README's results.
+on a clean clone of commit aad4923 (2026-12-23); the figures quoted from it
+are in the README's results.
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +52,7 @@ the figures quoted from it are in the README's results.
      - high
      - Read follower 20/1.0 with its body on WL; a bleed that fixes the
        level, now gated by RD (WR-2 below, failure 23).
-     - Read bench (overdrive 0.28 V at ss, 0 C; read_access 7.7 ns), rdhold
+     - Read bench (overdrive 0.28 V at ss, 0 C; read_access 8.7 ns), rdhold
        at ff, mc_read. Met.
    * - DR-5
      - With PRE_N high after a search a hit's matchline floats into the
