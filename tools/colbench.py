@@ -1,6 +1,8 @@
 # Shared pieces of the column benches (write, read, mc): pin sources, the column fixture, the trip replica.
 import sys
 VD="{vdd}"
+# stored symbol -> (S1, S2)
+ENC={"0":(1,0),"1":(0,1),"X":(0,0)}
 def pwl(name, node, edges, init=0):
     # edges: list of (t_ns, level 0/1); 100 ps edges
     pts=[(0.0, init)]
@@ -67,12 +69,18 @@ def fixture(pins, states, wl_pins=None, search=False):
     ml=" ".join((["ml0"] if search else ["ml"]) + ["ml"]*15)
     L.append(f"XCOL we0 we1 rd d1 d2 blpre_n q1 q2 sl slb {wl} {ml} vdd 0 marta_col")
     L.append("* stored states: row 0 (selected) and the column's other cells")
-    enc={"0":(1,0),"1":(0,1),"X":(0,0)}
     for i,sym in enumerate(states):
-        a,b=enc[sym]
+        a,b=ENC[sym]
         v=lambda x: VD if x else "0"
         L.append(f".ic v(xcol.xc{i}.s1)={v(a)} v(xcol.xc{i}.s1b)={v(1-a)} v(xcol.xc{i}.s2)={v(b)} v(xcol.xc{i}.s2b)={v(1-b)}")
     return "\n".join(L)
+
+def flip_time(name, skb, t_from, t_to):
+    """Control lines that time a WRITE1 flip: tf<name> is the first time after
+    t_from (ns) that the written half's SkB node is below VDD/2, before t_to."""
+    return (f"let f{name} = (v({skb}) lt hv) and (time ge {t_from}e-9) and (time lt {t_to}e-9)\n"
+            f"let tf{name} = (vecmin(time + (1 - f{name})) - {t_from}e-9)*1e9")
+
 
 def cell_device(name):
     """The instance line of one pc_cell device (e.g. XMP1), as the cell has it."""

@@ -43,20 +43,19 @@ let lo = 0.1*vd
 let hi = 0.9*vd
 let hv = 0.5*vd\nlet wl = 0.25*vd\nlet wh = 0.75*vd""")
 
-enc={"0":(1,0),"1":(0,1),"X":(0,0)}
 cnt=[0]
 def m(node,t):
     cnt[0]+=1; n=f"m{cnt[0]}"
     L.append(f"meas tran {n} find v({node}) at={t:.3f}n")
     return n
 def wrong_state(i,sym,t):
-    a,b=enc[sym]
+    a,b=ENC[sym]
     n1=m(f"xcol.xc{i}.s1",t); n2=m(f"xcol.xc{i}.s2",t)
     c1 = f"({n1} lt hv)" if a else f"({n1} gt hv)"
     c2 = f"({n2} lt hv)" if b else f"({n2} gt hv)"
     return f"({c1} or {c2})"
 def wrong_write(sym,t):
-    a,b=enc[sym]
+    a,b=ENC[sym]
     n1=m("xcol.xc0.s1",t); n1b=m("xcol.xc0.s1b",t); n2=m("xcol.xc0.s2",t); n2b=m("xcol.xc0.s2b",t)
     c=[]
     c.append(f"({n1} lt wh)" if a else f"({n1} gt wl)")
@@ -88,11 +87,9 @@ L.append(f"let d2 = (({s2r} gt wh) and (e2 eq 0)) or (({s2r} lt wl) and (e2 eq 1
 L.append("let rf = rf + (d1 or d2)")
 for i,sym in list(enumerate(states))[1:]:
     L.append(f"let rf = rf + {wrong_state(i,sym,tend-0.05)}")
-L.append(f"""let fa = (v(xcol.xc0.s1b) lt hv) and (time ge {ta}e-9) and (time lt {tb}e-9)
-let fc = (v(xcol.xc0.s2b) lt hv) and (time ge {tc}e-9) and (time lt {td}e-9)
-let tfa = (vecmin(time + (1 - fa)) - {ta}e-9)*1e9
-let tfc = (vecmin(time + (1 - fc)) - {tc}e-9)*1e9
-let flip = (tfa + tfc + abs(tfa - tfc))/2
+L.append(flip_time("a", "xcol.xc0.s1b", ta, tb))
+L.append(flip_time("c", "xcol.xc0.s2b", tc, td))
+L.append(f"""let flip = (tfa + tfc + abs(tfa - tfc))/2
 echo "flip_max_ns = $&flip"
 """)
 L.append("""echo "hold_fail = $&hf"

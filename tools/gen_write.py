@@ -18,11 +18,13 @@ riders = int(args.get("riders", 15))
 # column data: row 0 is written; rows 13 and 14 get the other word's WRITE0s;
 # row 15 stores X. With the default, rows 1-14 store '0' (second review,
 # case 1): one rider on SRC1 (row 15) and fifteen on SRC2.
-states = ["1"] + ["0"] * 14 + ["X"]
-if riders != 15:
-    # rows that store '1' (S2 = 1) do not ride on SRC2
-    ones = 15 - riders
-    states = ["1"] + ["1"] * ones + ["0"] * (14 - ones) + ["X"]
+# Rows that store '1' (S2 = 1) do not ride on SRC2.
+ones = 15 - riders
+states = ["1"] + ["1"] * ones + ["0"] * (14 - ones) + ["X"]
+
+# each write: the row it selects and the state it leaves there
+WRITES = {"w0_row0": (0, "X"), "w0_row13": (13, "X"), "w0_row14": (14, "X"),
+          "w1_half1": (0, "0"), "w1_half2": (0, "1")}
 
 # operation list: (kind, start) in order, back to back at the stated cycles
 ops = []
@@ -39,7 +41,7 @@ we0 = []; we1 = []; d1 = []; d2 = []
 pre = []; sld = []; slbd = []
 for kind, ts in ops:
     if kind.startswith("w0"):
-        row = {"w0_row0": 0, "w0_row13": 13, "w0_row14": 14}[kind]
+        row = WRITES[kind][0]
         we0 += [(ts, 1), (ts + W0, 0)]
         wl_edges[row] += [(ts + TWLI, 1), (ts + W0 - TWLO, 0)]
     elif kind.startswith("w1"):
@@ -79,7 +81,6 @@ L.append(f"""* then {HOLD:.0f} ns of idle. WL_IN rises {TWLI} ns after the mode 
 L.append(fixture(pins, states, wl_pins={0: "wl_in", 13: "wl_in13", 14: "wl_in14"}, search=True))
 L.append(trip_replica(tend))
 
-enc = {"0": (1, 0), "1": (0, 1), "X": (0, 0)}
 cells = " ".join(f"xcol.xc{i}.s1 xcol.xc{i}.s2" for i in range(16))
 L.append(f"""
 .control
@@ -111,7 +112,7 @@ def low_at(node, time_ns):
 def state_wrong(row, sym, time_ns, full=False):
     """1 when a row's cell is not in state sym at time_ns: past 25/75% of the
     rails on the S nodes (regeneration still running), or within 10% with full."""
-    a, b = enc[sym]
+    a, b = ENC[sym]
     low, high = ("lo", "hi") if full else ("ql", "qh")
     c = []
     for bit, node in ((a, f"xcol.xc{row}.s1"), (b, f"xcol.xc{row}.s2")):
@@ -120,16 +121,11 @@ def state_wrong(row, sym, time_ns, full=False):
 
 # expected states after each operation
 state = list(states)
-end_of = {}
-checks = []
 for i, (kind, ts) in enumerate(ops):
     tnext = ops[i + 1][1] if i + 1 < len(ops) else ts + TS
-    if kind.startswith("w"):
-        if kind == "w0_row0": state[0] = "X"
-        if kind == "w0_row13": state[13] = "X"
-        if kind == "w0_row14": state[14] = "X"
-        if kind == "w1_half1": state[0] = "0"
-        if kind == "w1_half2": state[0] = "1"
+    if kind in WRITES:
+        row, sym = WRITES[kind]
+        state[row] = sym
         # shared lines ready before the next operation
         L.append(f"let lastbusy = vecmax(busy * (time ge {ts}e-9) * (time lt {tnext}e-9) * time)")
         L.append(f"let ready = (lastbusy - {ts}e-9)*1e9")
@@ -154,19 +150,17 @@ for row in range(16):
 # flips and riders
 w1 = {k: ts for k, ts in ops if k.startswith("w1")}
 ta, tb = w1["w1_half1"], w1["w1_half2"]
-L.append(f"""let fa = (v(xcol.xc0.s1b) lt hv) and (time ge {ta}e-9) and (time lt {ta + C1}e-9)
-let fb = (v(xcol.xc0.s2b) lt hv) and (time ge {tb}e-9) and (time lt {tb + C1}e-9)
-let tfa = (vecmin(time + (1 - fa)) - {ta}e-9)*1e9
-let tfb = (vecmin(time + (1 - fb)) - {tb}e-9)*1e9
-let tff = (tfa + tfb + abs(tfa - tfb))/2
+L.append(flip_time("a", "xcol.xc0.s1b", ta, ta + C1))
+L.append(flip_time("b", "xcol.xc0.s2b", tb, tb + C1))
+L.append(f"""let tff = (tfa + tfb + abs(tfa - tfb))/2
 let frac = tff/{W1}
 let wa = (time ge {ta}e-9) and (time lt {ta + C1}e-9)
 let wb = (time ge {tb}e-9) and (time lt {tb + C1}e-9)
 let srca = vecmax(v(xcol.src1) * wa)
 let srcb = vecmax(v(xcol.src2) * wb)""")
 # riders: unselected halves storing 0 on the floated SRC; the peak over each WRITE1
-ride1 = [r for r in range(1, 16) if enc[states[r]][0] == 0]
-ride2 = [r for r in range(1, 16) if enc[states[r]][1] == 0]
+ride1 = [r for r in range(1, 16) if ENC[states[r]][0] == 0]
+ride2 = [r for r in range(1, 16) if ENC[states[r]][1] == 0]
 L.append("let rda = 0")
 for r in ride1:
     L.append(f"let x = vecmax(v(xcol.xc{r}.s1) * wa)\nlet rda = (rda + x + abs(rda - x))/2")
@@ -175,20 +169,20 @@ for r in ride2:
     L.append(f"let x = vecmax(v(xcol.xc{r}.s2) * wb)\nlet rdb = (rdb + x + abs(rdb - x))/2")
 # the column at the riders' peak: every unselected node stays on its side of
 # the trip through the whole run (rows 13 and 14 until their own WRITE0)
-own_w0 = {14: ops[2][1], 13: ops[7][1]}
+own_w0 = {WRITES[k][0]: ts for k, ts in ops if k in ("w0_row13", "w0_row14")}
 L.append("let peakbad = 0")
 for r in range(1, 16):
     window = f"(time lt {own_w0[r]}e-9)" if r in own_w0 else "1"
     for half in (1, 2):
         node = f"v(xcol.xc{r}.s{half})"
-        if enc[states[r]][half - 1]:
+        if ENC[states[r]][half - 1]:
             L.append(f"let peakbad = peakbad + (vecmin({node} * {window} + vd * (1 - {window})) lt tripv)")
         else:
             L.append(f"let peakbad = peakbad + (vecmax({node} * {window}) gt tripv)")
 L.append(f"""let colhold = 1
 let nend = length(time) - 1""")
 for r in range(1, 16):
-    a, b = enc[state[r]]
+    a, b = ENC[state[r]]
     L.append(f"let colhold = colhold and ((v(xcol.xc{r}.s1)[nend] gt hv) eq {a}) and ((v(xcol.xc{r}.s2)[nend] gt hv) eq {b})")
 L.append(f"""let peakok = peakbad eq 0
 let wok = (nok eq 0) and (holdbad eq 0)

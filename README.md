@@ -90,8 +90,8 @@ The project's own rows (doc/design_review.rst), same run:
 | idle_current: the whole macro in idle | <= 2.56 uA | 0.282 uA | ff | met (6.0 nA at tt) |
 
 Outside CI, recorded from the same tree: `make riders` (doc/rider_sweep.md)
-writes with 1, 8 and 15 riders on either SRC at fs and ss, 0 C, flip 2.2 to
-2.5 ns, rider margins 0.37 V or more; `make crossings` (doc/crossings.md)
+writes with 1, 8 and 15 riders on either SRC at fs and ss, 0 C, flip 2.56 to
+2.94 ns, rider margins 0.369 V or more; `make crossings` (doc/crossings.md)
 passes search, write and read at ss 1.95 V 0 C, ff 1.6 V 85 C, fs 1.95 V 0 C
 and sf 1.95 V 85 C. Both are schematic runs of `signoff sim` with the drawn
 segment extracted.
