@@ -82,7 +82,7 @@ These keep every pin rule below with at least one full cycle of margin.
 | WL_IN high in WRITE1 | >= t_w1min (model) |
 | PRE_N low before the key edge | >= t_premin (model) |
 | SLD, SLBD at 0 while PRE_N is low | |
-| BLPRE_N low | >= t_blpmin (model); BLPRE_N high before WL_IN rises |
+| BLPRE_N low | only while RD is high, for >= t_blpmin (model); BLPRE_N high before WL_IN rises |
 | D1 = D2 = 1 in WRITE1 | refused: that symbol becomes X |
 
 A WL_IN with no mode pin high leaves the word untouched (the wordline
