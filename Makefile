@@ -27,7 +27,8 @@ GENERATED := \
   benches/rdhold.sp:gen_read.py:hold \
   benches/mc.sp:gen_mc.py: \
   benches/leak.sp:gen_leak.py: \
-  benches/idle.sp:gen_idle.py:
+  benches/idle.sp:gen_idle.py: \
+  tests/cases/seq_vectors.txt:record_vectors.py:
 
 decks:
 	@set -e; for g in $(GENERATED); do IFS=: read f s a <<< "$$g"; \
