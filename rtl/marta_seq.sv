@@ -66,18 +66,22 @@ module marta_seq (
   // TEST synchroniser
   // mode selects the macro pins. run follows it a cycle later and is the
   // asynchronous reset of every run register, so RST_N low or TEST low
-  // clears the run without a gate in front of any flip-flop.
-  logic test_meta, mode, run;
+  // clears the run without a gate in front of any flip-flop. run is fed
+  // through shadow, a copy of mode, to keep mode's load off its path;
+  // RST_N in shadow's input only keeps synthesis from merging the two.
+  logic test_meta, mode, shadow, run;
 
   always_ff @(posedge CLK or negedge RST_N)
     if (!RST_N) begin
       test_meta <= 1'b0;
       mode <= 1'b0;
+      shadow <= 1'b0;
       run <= 1'b0;
     end else begin
       test_meta <= TEST;
       mode <= test_meta;
-      run <= mode;
+      shadow <= test_meta && RST_N;
+      run <= shadow;
     end
 
   // Timing rules of the logic below
@@ -89,7 +93,7 @@ module marta_seq (
   // its first bit from started.
 
   // Step rings, words and word class
-  logic started, last_write, last_read, rotate, rotate_class;
+  logic started, last_write, last_read, rotate, rotate_class, class_write, class_read;
   logic [9:0] write_step;
   logic [2:0] search_step;
   logic [9:1] read_step;
@@ -106,6 +110,8 @@ module marta_seq (
       last_read <= 1'b0;
       rotate <= 1'b0;
       rotate_class <= 1'b0;
+      class_write <= 1'b0;
+      class_read <= 1'b0;
       write_step <= '0;
       search_step <= '0;
       read_step <= '0;
@@ -127,7 +133,9 @@ module marta_seq (
 
       // Step to the next word after step 9; words 15 and 0 share a class
       rotate <= write_step[8] || read_step[8];
-      rotate_class <= (write_step[8] || read_step[8]) && !word[15];
+      class_write <= write_step[7] && !word[15];
+      class_read <= read_step[7] && !word[15];
+      rotate_class <= class_write || class_read;
       word[0] <= !started || (rotate ? word[15] : word[0]);
       word[15:1] <= rotate ? word[14:0] : word[15:1];
       word_class[0] <= !started || (rotate_class ? word_class[2] : word_class[0]);
@@ -313,10 +321,11 @@ module marta_seq (
     word_sampled <= word;
   end
 
-  // Reduce to the words that differed, in three short stages
+  // Reduce to the words that differed, in short stages
   logic search_valid, read_valid;
-  logic [15:0] search_vector, search_vector_c, read_word_b, read_word_c, candidate;
+  logic [15:0] search_vector, search_vector_c, search_vector_d, read_word_b, read_word_c, candidate;
   logic [3:0] search_groups;
+  logic [1:0] search_halves;
   logic [7:0] read_groups;
   logic search_any, read_any, candidate_any;
 
@@ -326,6 +335,7 @@ module marta_seq (
       read_valid <= 1'b0;
       search_vector <= '0;
       search_groups <= '0;
+      search_halves <= '0;
       read_groups <= '0;
       search_any <= 1'b0;
       read_any <= 1'b0;
@@ -336,7 +346,8 @@ module marta_seq (
       search_vector <= search_differs & {16{search_valid}};
       for (int g = 0; g < 4; g++) search_groups[g] <= search_valid && (|search_differs[4 * g +: 4]);
       for (int g = 0; g < 8; g++) read_groups[g] <= read_valid && (|read_differs[4 * g +: 4]);
-      search_any <= |search_groups;
+      search_halves <= {|search_groups[3:2], |search_groups[1:0]};
+      search_any <= |search_halves;
       read_any <= |read_groups;
       candidate_any <= search_any || read_any;
     end
@@ -345,7 +356,8 @@ module marta_seq (
     read_word_b <= word_sampled;
     read_word_c <= read_word_b;
     search_vector_c <= search_vector;
-    candidate <= search_vector_c | (read_word_c & {16{read_any}});
+    search_vector_d <= search_vector_c;
+    candidate <= search_vector_d | (read_word_c & {16{read_any}});
   end
 
   // First failure
