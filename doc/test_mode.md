@@ -104,3 +104,47 @@ PRE_N, MATCH_5, Q2_15). Times are those of the CLK edges in the model run.
 The replay bench applies the pin lines as PWL sources with 0.1 ns edges
 through 200 ohm and checks each expect line at its time against 0.9 VDD
 and 0.1 VDD.
+
+## Running the test
+
+Raise TEST and hold it. The sequencer samples TEST through two flip-flops,
+takes the macro's pins at the second rising edge and starts the first write
+three edges later. It writes all 16 words, runs 20 searches, reads every word
+back and then raises DONE. PASS is high when every sampled MATCH, Q1 and Q2
+bit was as expected (an unknown bit counts as a difference). Otherwise
+FAIL_ADDR holds the first word in test order whose result differed: the word
+being read, or for a search the lowest word whose MATCH bit differed.
+Searches come before reads, so a search failure is reported ahead of any
+read failure. DONE, PASS and FAIL_ADDR hold for as long as TEST stays high.
+
+Drop TEST to end the run. The pins return to the lookup engine two edges
+later and DONE, PASS and FAIL_ADDR clear one edge after that. A run that is
+cut short this way leaves no result, and the next rise of TEST starts a new
+run from the first write.
+
+| part of the run | CLK cycles |
+|---|---|
+| TEST high to the first pin change (WE0 of word 0) | 5 |
+| writes, words 0 to 15 | 160 |
+| searches | 60 |
+| read burst, RD high | 145 |
+| RD low to DONE | 7 |
+| TEST high to DONE | 377 (754 ns) |
+
+Word w, column c stores symbol (w + c) mod 3, with 0 for '0', 1 for '1' and
+2 for X. Every word and every column therefore holds all three symbols, and
+words w and w + 3 hold the same pattern. The keys are listed with column 0
+first.
+
+| keys | key | words that hit |
+|---|---|---|
+| 0 to 15 | word k's symbols, with '1' at its masks for odd k and '0' for even k | every word of k's class (w mod 3 = k mod 3) |
+| 16 | all don't-care | all 16 |
+| 17 | '1' in column 0, don't-care elsewhere | w mod 3 = 1 or 2 |
+| 18 | '0' in column 15, don't-care elsewhere | w mod 3 = 0 or 2 |
+| 19 | word 1's symbols in columns 0 to 7 with '0' at its masks, don't-care in 8 to 15 | w mod 3 = 1 |
+
+Keys k and k + 3 differ only at the masks of their class, and key 19 differs
+from key 1 only at word 1's masks, so every mask is searched with both '0' and
+'1'. Keys 17 and 18 make a one-symbol miss in every word that holds the other
+symbol in that column.
