@@ -30,21 +30,24 @@ module marta_model (
   // block figures at vdd_ref and temp_ref: ns, fF, uA, V
   real vdd_ref = 1.8, temp_ref = 27.0;
   real t_pbf = 0.166, t_pbr = 0.150, t_sl = 0.134;
-  real c_ml = 60.0, i_pre = 150.0, i_stack = 70.0, v_sa = 0.92;
+  real c_ml = 60.0, i_pre = 150.0, i_pre90 = 120.0, i_stack = 70.0, v_sa = 0.92;
   real t_sar = 0.15, t_saf = 0.12;
   real t_wl0 = 0.25, t_wl1 = 0.25, c_s = 3.0, i_w0 = 40.0, i_w1 = 8.0, v_sw = 0.65;
   real t_wlr = 0.4, c_bl = 25.0, i_rd = 10.0, v_rd = 1.2, t_rdo = 0.1, i_blp = 150.0;
 
-  // idle current of one block: ln(I / nA) = a + b dV + c dT + d dV dT,
+  // idle current of one block:
+  // ln(I / nA) = a + b dV + c dT + d dV dT + e dT^2 + f dV dT^2,
   // dV = VDD - 1.8 V, dT = TEMP - 27 C
   localparam int NBLK = 8;
-  string BLOCK_NAME [NBLK] = '{"cell", "sl_driver", "pre_buffer", "ml_sense_on",
-                               "ml_sense_off", "write_driver", "wl_driver", "bl_read"};
+  // blocks: cell, sl_driver, pre_buffer, ml_sense_on, ml_sense_off,
+  // write_driver, wl_driver, bl_read
   integer BLOCK_COUNT [NBLK] = '{256, 16, 1, 16, 16, 16, 16, 32};
   real idle_a [NBLK] = '{-1.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
   real idle_b [NBLK] = '{8.0, 8.0, 8.0, 8.0, 8.0, 8.0, 8.0, 8.0};
   real idle_c [NBLK] = '{0.04, 0.04, 0.04, 0.04, 0.04, 0.04, 0.04, 0.04};
   real idle_d [NBLK] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
+  real idle_e [NBLK] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
+  real idle_f [NBLK] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
 
   // stored state: {S1, S2} of word w, column c at mem[16*w + c]
   logic [1:0] mem [0:255];
@@ -88,7 +91,7 @@ module marta_model (
   endfunction
 
   function real t_pre_min();
-    t_pre_min = t_pbf + c_ml * 0.9 * VDD / i_pre;
+    t_pre_min = t_pbf + c_ml * 0.9 * VDD / i_pre90;
   endfunction
 
   function real t_w0_min();
@@ -108,11 +111,13 @@ module marta_model (
   endfunction
 
   function real idle_ua(input real v, input real t);
-    real sum;
+    real sum, dv, dt;
     sum = 0.0;
+    dv = v - 1.8;
+    dt = t - 27.0;
     for (int b = 0; b < NBLK; b++)
-      sum += BLOCK_COUNT[b] * $exp(idle_a[b] + idle_b[b] * (v - 1.8) + idle_c[b] * (t - 27.0)
-                                   + idle_d[b] * (v - 1.8) * (t - 27.0));
+      sum += BLOCK_COUNT[b] * $exp(idle_a[b] + idle_b[b] * dv + idle_c[b] * dt + idle_d[b] * dv * dt
+                                   + idle_e[b] * dt * dt + idle_f[b] * dv * dt * dt);
     idle_ua = sum / 1000.0;
   endfunction
 
@@ -128,44 +133,61 @@ module marta_model (
     for (int c = 0; c < 16; c++) mem[16 * w + c] = 2'bxx;
   endtask
 
-  // parameter file
+  // parameter file: "name value" lines. Names are read into a vector, not a
+  // string, because Icarus compares string variables wrongly
   task load_params();
-    string path, name;
+    reg [8*512-1:0] path;
+    reg [8*32-1:0] name;
     integer fd, n;
     real value;
     if (!$value$plusargs("marta_params=%s", path)) return;
     fd = $fopen(path, "r");
-    if (fd == 0) $fatal(1, "marta_model: cannot open %s", path);
+    if (fd == 0) $fatal(1, "marta_model: cannot open the parameter file");
     while (!$feof(fd)) begin
+      name = 0;
       n = $fscanf(fd, "%s %f\n", name, value);
       if (n == 2) set_param(name, value);
-      else if (n > 0) $fatal(1, "marta_model: unreadable line in %s", path);
+      else if (n > 0) $fatal(1, "marta_model: unreadable line in the parameter file");
     end
     $fclose(fd);
   endtask
 
-  task set_param(input string name, input real value);
-    integer b;
+  task set_param(input reg [8*32-1:0] name, input real value);
     case (name)
       "vdd_ref": vdd_ref = value;   "temp_ref": temp_ref = value;
       "t_pbf": t_pbf = value;       "t_pbr": t_pbr = value;       "t_sl": t_sl = value;
       "c_ml": c_ml = value;         "i_pre": i_pre = value;       "i_stack": i_stack = value;
+      "i_pre90": i_pre90 = value;
       "v_sa": v_sa = value;         "t_sar": t_sar = value;       "t_saf": t_saf = value;
       "t_wl0": t_wl0 = value;       "t_wl1": t_wl1 = value;       "c_s": c_s = value;
       "i_w0": i_w0 = value;         "i_w1": i_w1 = value;         "v_sw": v_sw = value;
       "t_wlr": t_wlr = value;       "c_bl": c_bl = value;         "i_rd": i_rd = value;
       "v_rd": v_rd = value;         "t_rdo": t_rdo = value;       "i_blp": i_blp = value;
-      default: begin
-        // idle fit: idle_<a|b|c|d>_<block>
-        b = -1;
-        for (int k = 0; k < NBLK; k++) begin
-          if (name == {"idle_a_", BLOCK_NAME[k]}) begin idle_a[k] = value; b = k; end
-          if (name == {"idle_b_", BLOCK_NAME[k]}) begin idle_b[k] = value; b = k; end
-          if (name == {"idle_c_", BLOCK_NAME[k]}) begin idle_c[k] = value; b = k; end
-          if (name == {"idle_d_", BLOCK_NAME[k]}) begin idle_d[k] = value; b = k; end
-        end
-        if (b < 0) $fatal(1, "marta_model: unknown parameter %s", name);
-      end
+      "idle_a_cell": idle_a[0] = value;   "idle_b_cell": idle_b[0] = value;
+      "idle_c_cell": idle_c[0] = value;   "idle_d_cell": idle_d[0] = value;
+      "idle_e_cell": idle_e[0] = value;   "idle_f_cell": idle_f[0] = value;
+      "idle_a_sl_driver": idle_a[1] = value;   "idle_b_sl_driver": idle_b[1] = value;
+      "idle_c_sl_driver": idle_c[1] = value;   "idle_d_sl_driver": idle_d[1] = value;
+      "idle_e_sl_driver": idle_e[1] = value;   "idle_f_sl_driver": idle_f[1] = value;
+      "idle_a_pre_buffer": idle_a[2] = value;   "idle_b_pre_buffer": idle_b[2] = value;
+      "idle_c_pre_buffer": idle_c[2] = value;   "idle_d_pre_buffer": idle_d[2] = value;
+      "idle_e_pre_buffer": idle_e[2] = value;   "idle_f_pre_buffer": idle_f[2] = value;
+      "idle_a_ml_sense_on": idle_a[3] = value;   "idle_b_ml_sense_on": idle_b[3] = value;
+      "idle_c_ml_sense_on": idle_c[3] = value;   "idle_d_ml_sense_on": idle_d[3] = value;
+      "idle_e_ml_sense_on": idle_e[3] = value;   "idle_f_ml_sense_on": idle_f[3] = value;
+      "idle_a_ml_sense_off": idle_a[4] = value;   "idle_b_ml_sense_off": idle_b[4] = value;
+      "idle_c_ml_sense_off": idle_c[4] = value;   "idle_d_ml_sense_off": idle_d[4] = value;
+      "idle_e_ml_sense_off": idle_e[4] = value;   "idle_f_ml_sense_off": idle_f[4] = value;
+      "idle_a_write_driver": idle_a[5] = value;   "idle_b_write_driver": idle_b[5] = value;
+      "idle_c_write_driver": idle_c[5] = value;   "idle_d_write_driver": idle_d[5] = value;
+      "idle_e_write_driver": idle_e[5] = value;   "idle_f_write_driver": idle_f[5] = value;
+      "idle_a_wl_driver": idle_a[6] = value;   "idle_b_wl_driver": idle_b[6] = value;
+      "idle_c_wl_driver": idle_c[6] = value;   "idle_d_wl_driver": idle_d[6] = value;
+      "idle_e_wl_driver": idle_e[6] = value;   "idle_f_wl_driver": idle_f[6] = value;
+      "idle_a_bl_read": idle_a[7] = value;   "idle_b_bl_read": idle_b[7] = value;
+      "idle_c_bl_read": idle_c[7] = value;   "idle_d_bl_read": idle_d[7] = value;
+      "idle_e_bl_read": idle_e[7] = value;   "idle_f_bl_read": idle_f[7] = value;
+      default: $fatal(1, "marta_model: unknown parameter %0s", name);
     endcase
   endtask
 

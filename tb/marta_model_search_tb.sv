@@ -93,6 +93,11 @@ module marta_model_search_tb;
     $display("hit_ns = %0.4f", lat_b);
     $display("latency_ns = %0.4f", latency);
     $display("idle_ua = %0.5f", idd);
+    $display("t_w0min_ns = %0.4f", dut.t_w0_min());
+    $display("t_w1min_ns = %0.4f", dut.t_w1_min());
+    $display("t_premin_ns = %0.4f", dut.t_pre_min());
+    $display("t_access_ns = %0.4f", dut.t_access());
+    $display("t_blpmin_ns = %0.4f", dut.t_blp_min());
     $display("rule_errors = %0d", dut.rule_errors);
     $finish;
   end
