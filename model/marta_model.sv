@@ -27,13 +27,22 @@ module marta_model (
   localparam real T_DHOLD = 0.3;
   localparam real T_SETTLE = 0.001;
 
-  // block figures at vdd_ref and temp_ref: ns, fF, uA, V
+  // pulse widths verified on transistors at every corner: a pulse must meet
+  // both these and the block equations below
+  localparam real T_W0_PIN = 0.8;    // WL_IN high in WRITE0
+  localparam real T_W1_PIN = 5.6;    // WL_IN high in WRITE1
+  localparam real T_PRE_PIN = 1.0;   // PRE_N low before the key edge
+  localparam real T_BLP_PIN = 2.0;   // BLPRE_N low
+
+  // block figures at vdd_ref and temp_ref: ns, fF, uA, V. The built-in values
+  // are the model bench's at tt, 1.8 V, 27 C; a parameter file replaces them
   real vdd_ref = 1.8, temp_ref = 27.0;
-  real t_pbf = 0.166, t_pbr = 0.150, t_sl = 0.134;
-  real c_ml = 60.0, i_pre = 150.0, i_pre90 = 120.0, i_stack = 70.0, v_sa = 0.92;
-  real t_sar = 0.15, t_saf = 0.12;
-  real t_wl0 = 0.25, t_wl1 = 0.25, c_s = 3.0, i_w0 = 40.0, i_w1 = 8.0, v_sw = 0.65;
-  real t_wlr = 0.4, c_bl = 25.0, i_rd = 10.0, v_rd = 1.2, t_rdo = 0.1, i_blp = 150.0;
+  real t_pbf = 0.1669, t_pbr = 0.172, t_sl = 0.1244;
+  real c_ml = 47.38, i_pre = 330, i_pre90 = 255.7, i_stack = 167.9, v_sa = 0.9245;
+  real t_sar = 0.2753, t_saf = 0.2201;
+  real t_wl0 = 0.1407, t_wl1 = 0.1408, c_s = 10.34, c_src = 182.1;
+  real i_w0 = 366.5, i_w1 = 318.4, v_sw = 0.6817;
+  real t_wlr = 0.2139, c_bl = 43.37, i_rd = 23.51, v_rd = 0.9423, t_rdo = 0.6723, i_blp = 93.26;
 
   // idle current of one block:
   // ln(I / nA) = a + b dV + c dT + d dV dT + e dT^2 + f dV dT^2,
@@ -42,12 +51,12 @@ module marta_model (
   // blocks: cell, sl_driver, pre_buffer, ml_sense_on, ml_sense_off,
   // write_driver, wl_driver, bl_read
   integer BLOCK_COUNT [NBLK] = '{256, 16, 1, 16, 16, 16, 16, 32};
-  real idle_a [NBLK] = '{-1.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
-  real idle_b [NBLK] = '{8.0, 8.0, 8.0, 8.0, 8.0, 8.0, 8.0, 8.0};
-  real idle_c [NBLK] = '{0.04, 0.04, 0.04, 0.04, 0.04, 0.04, 0.04, 0.04};
-  real idle_d [NBLK] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
-  real idle_e [NBLK] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
-  real idle_f [NBLK] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
+  real idle_a [NBLK] = '{-4.22027, -4.5368, -4.5368, -4.76218, -4.51931, -3.36728, -2.81929, -4.8515};
+  real idle_b [NBLK] = '{0.99987, 1.41437, 1.41437, 1.7682, 1.07123, 1.27304, 1.11087, 1.0836};
+  real idle_c [NBLK] = '{0.00406851, 0.0201034, 0.0201034, 0.0180748, 0.0175871, 0.0180169, 0.0211434, 0.00690808};
+  real idle_d [NBLK] = '{-0.00187972, -0.00399709, -0.00399727, -0.00584152, 0.00198266, -0.00124908, -0.00540804, -0.00236021};
+  real idle_e [NBLK] = '{0.000154207, 0.000527406, 0.000527406, 0.000508652, 0.000479337, 0.000495809, 0.000488747, 0.000317698};
+  real idle_f [NBLK] = '{-6.42834e-05, -4.67569e-05, -4.67544e-05, -7.91591e-05, -2.3417e-05, -3.88529e-05, -3.26107e-05, -7.99139e-05};
 
   // stored state: {S1, S2} of word w, column c at mem[16*w + c]
   logic [1:0] mem [0:255];
@@ -90,16 +99,21 @@ module marta_model (
     t_hit = t_pbf + c_ml * v_sa / i_pre + t_sar;
   endfunction
 
+  function real at_least(input real a, input real b);
+    at_least = a > b ? a : b;
+  endfunction
+
   function real t_pre_min();
-    t_pre_min = t_pbf + c_ml * 0.9 * VDD / i_pre90;
+    t_pre_min = at_least(T_PRE_PIN, t_pbf + c_ml * 0.9 * VDD / i_pre90);
   endfunction
 
   function real t_w0_min();
-    t_w0_min = t_wl0 + c_s * 0.5 * VDD / i_w0;
+    t_w0_min = at_least(T_W0_PIN, t_wl0 + c_s * 0.5 * VDD / i_w0);
   endfunction
 
+  // the selected node climbs with the riders on its SRC until SkB trips
   function real t_w1_min();
-    t_w1_min = t_wl1 + c_s * v_sw / i_w1;
+    t_w1_min = at_least(T_W1_PIN, t_wl1 + (c_s + c_src) * v_sw / i_w1);
   endfunction
 
   function real t_access();
@@ -107,7 +121,7 @@ module marta_model (
   endfunction
 
   function real t_blp_min();
-    t_blp_min = c_bl * 0.9 * VDD / i_blp;
+    t_blp_min = at_least(T_BLP_PIN, c_bl * 0.9 * VDD / i_blp);
   endfunction
 
   function real idle_ua(input real v, input real t);
@@ -160,6 +174,7 @@ module marta_model (
       "i_pre90": i_pre90 = value;
       "v_sa": v_sa = value;         "t_sar": t_sar = value;       "t_saf": t_saf = value;
       "t_wl0": t_wl0 = value;       "t_wl1": t_wl1 = value;       "c_s": c_s = value;
+      "c_src": c_src = value;
       "i_w0": i_w0 = value;         "i_w1": i_w1 = value;         "v_sw": v_sw = value;
       "t_wlr": t_wlr = value;       "c_bl": c_bl = value;         "i_rd": i_rd = value;
       "v_rd": v_rd = value;         "t_rdo": t_rdo = value;       "i_blp": i_blp = value;

@@ -193,7 +193,10 @@ def cell_figures(v_wlb, v_wlr, v_rd):
             "Vsrc1 src1 0 0", "Vsrc2 src2 0 0",
             "Vsl sl 0 0", "Vslb slb 0 0", "Vml ml 0 {vdd}",
             "Vs1b xc.s1b 0 {vdd}", "Vs2 xc.s2 0 0",
-            "XC bl1 bl2 wl src1 src2 sl slb ml vdd 0 pc_cell"]
+            "XC bl1 bl2 wl src1 src2 sl slb ml vdd 0 pc_cell",
+            "Vblp blp 0 {vdd}",
+            "XR blp bl1 q vdd 0 bl_read"]
+    # the cell's current less the bitline keeper's
     control = ["op", f"dc Vbl1 0 {VDD} 0.005", "wrdata read.dat i(Vbl1)"]
     spice("cellread", body, control, [])
     return found
@@ -495,6 +498,10 @@ def main():
     xs, ys = table("bitline.dat")
     i_blp = effective_current(xs, ys, 0.0, 0.9 * VDD) * 1e6
 
+    # a column's SRC with every other half riding on it (charge over swing at
+    # tt, from the netlist generator's per-cell figures) and its wire
+    c_src = (nl.N - 1) * nl.C_SRC0 + nl.COL_UM * nl.WIRE
+
     # slopes in V/ns: uA over fF
     rmp = ramps(i_stack / ml["c_ml"], i_pre / ml["c_ml"], i_rd / rd["c_bl"],
                 sa["v_sa"], rd["v_rd"])
@@ -503,7 +510,7 @@ def main():
               "t_pbf": drv["t_pbf"], "t_pbr": drv["t_pbr"], "t_sl": drv["t_sl"],
               "c_ml": ml["c_ml"], "i_pre": i_pre, "i_pre90": i_pre90, "i_stack": i_stack,
               "v_sa": sa["v_sa"], "t_sar": rmp["t_sar"], "t_saf": rmp["t_saf"],
-              "t_wl0": wl["t_wl0"], "t_wl1": wl["t_wl1"], "c_s": cell["c_s"],
+              "t_wl0": wl["t_wl0"], "t_wl1": wl["t_wl1"], "c_s": cell["c_s"], "c_src": c_src,
               "i_w0": i_w0, "i_w1": i_w1, "v_sw": cell["v_sw"],
               "t_wlr": wl["t_wlr"], "c_bl": rd["c_bl"], "i_rd": i_rd, "v_rd": rd["v_rd"],
               "t_rdo": rmp["t_rdo"], "i_blp": i_blp}
