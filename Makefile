@@ -8,7 +8,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all decks gds plot demo test check-generated signoff times pending riders crossings clean
+.PHONY: all decks gds plot plots datasheet demo test check-generated signoff times pending riders crossings clean
 
 all: decks gds
 
@@ -74,6 +74,14 @@ riders:
 # temperature (doc/crossings.md)
 crossings: gds
 	$(PYTHON) tools/crossings.py
+
+# outside CI: the datasheet's waveforms and idle curve (needs matplotlib),
+# and its electrical table from the last 'make test'
+plots: gds
+	$(PYTHON) tools/plots.py
+
+datasheet:
+	$(PYTHON) tools/datasheet_tables.py
 
 test: signoff times pending
 

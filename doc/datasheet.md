@@ -1,0 +1,231 @@
+# MARTA datasheet
+
+MARTA is a 16-word by 16-symbol ternary CAM macro for SKY130 (nfet_01v8 and
+pfet_01v8 only), built for the lookup engine of a packet-forwarding router.
+A search compares a 16-symbol key against every word in one cycle and raises
+the MATCH line of each word that agrees. Each symbol stores 0, 1 or X (mask),
+and each key symbol is 0, 1 or don't-care. The storage is the PMOS-coupled
+ternary cell, which holds a stored 0 or 1 with one PMOS leakage path fewer
+than a pair of 6T cells, so idle tables cost little static power. The table
+is written by the host and read back only by the production tester, through
+a test sequencer that runs from one pin.
+
+Supply 1.6 to 1.95 V, 0 to 85 C, no trim.
+
+## Block diagram
+
+```
+                     SLD[15:0]  SLBD[15:0]
+                            |
+                 [ searchline drivers x16 ]
+                            |  SL, SLB
+ WL_IN[15:0] -> [ wordline ] --WL-->  [ 16 words x 16 PC cells ] --ML--> [ precharge + SA ] -> MATCH[15:0]
+ RD WE0 WE1 -> [ drivers x16]        (a word = two segments       ^ PRE_N
+                                      of 8 cells, mlseg8)
+                            |  BL1, BL2, SRC1, SRC2
+ D1, D2, WE0, WE1, RD -> [ column write drivers + SRC float switches x16 ]
+ BLPRE_N ---------->  [ bitline precharge + read inverters x32 ] -> Q1, Q2
+
+ TEST, CLK, RST_N -> [ marta_seq ] -> DONE, PASS, FAIL_ADDR[3:0]
+                      (owns the control pins while TEST is high)
+```
+
+## Pins of the macro
+
+| pin | dir | width | function |
+|---|---|---|---|
+| WL_IN | in | 16 | word select, one-hot, inside a mode pin |
+| WE0 | in | 1 | WRITE0 mode: the selected word becomes all X |
+| WE1 | in | 1 | WRITE1 mode: halves with Dk = 1 are set |
+| RD | in | 1 | read mode (test only): bitlines released |
+| D1, D2 | in | 16 each | write data a column, codes below |
+| SLD, SLBD | in | 16 each | search key a column, codes below |
+| PRE_N | in | 1 | low: matchlines precharged (idle level); rising edge starts a search |
+| BLPRE_N | in | 1 | low: bitlines precharged (read only) |
+| MATCH | out | 16 | 1 when the word agrees with the key |
+| Q1, Q2 | out | 16 each | stored (S1, S2) of the read word |
+| VDD, VSS | supply | | 1.6 to 1.95 V |
+
+| symbol | stored (S1, S2) and (D1, D2) | key (SLD, SLBD) |
+|---|---|---|
+| 0 | (1, 0) | (0, 1) |
+| 1 | (0, 1) | (1, 0) |
+| X (mask, don't-care) | (0, 0) | (0, 0) |
+
+D1 = D2 = 1 is refused by the write driver and leaves the symbol at X on
+transistors; the model gives an unknown cell.
+
+In idle, hold PRE_N low, BLPRE_N high and every other input low. The
+matchlines are then held at VDD, the searchlines at mask and the bitlines
+and SRC nodes at 0.
+
+## Operations
+
+### Search
+
+Drive the key on SLD/SLBD with the rising edge of PRE_N, after PRE_N has been
+low for at least t_pre. MATCH is valid t_search after the falling edge of
+PRE_N that began the cycle and stays valid while PRE_N is high, for as long as
+you like (a keeper holds a hit; shown for 10 us on transistors). Return the
+key to 0 with the next falling edge of PRE_N.
+
+### Write
+
+A word is written in two steps. WRITE0 (WE0 high, then WL_IN of the word)
+clears the word to X. WRITE1 (D1, D2 set, then WE1 high, then WL_IN) sets
+every half whose data bit is 1. During WRITE1 the half's SRC node floats on
+a weak foot and the selected wordline is lifted about 0.13 VDD above VDD.
+Other words of the column hold.
+
+### Read (test only)
+
+Raise RD, pulse BLPRE_N low to precharge the bitlines, then raise WL_IN of
+the word. Q1 and Q2 show the stored halves t_acc later and hold while WL_IN
+stays high (a bitline keeper holds a 1; shown for 1 us). Lower WL_IN before
+RD.
+
+## Timing
+
+Pulse widths and pin rules, verified on transistors at every corner (write,
+read and macro benches):
+
+| parameter | symbol | min | unit |
+|---|---|---|---|
+| WE0 pulse (WRITE0 cycle 1.8 ns) | t_we0 | 1.2 | ns |
+| WE1 pulse (WRITE1 cycle 7.0 ns) | t_we1 | 6.0 | ns |
+| WL_IN high in WRITE0 | t_w0 | 0.8 | ns |
+| WL_IN high in WRITE1 | t_w1 | 5.6 | ns |
+| WL_IN rises after its mode pin | t_mode | 0.1 | ns |
+| WL_IN falls before its mode pin | t_wlo | 0.3 | ns |
+| D1, D2 set before WE1 rises | t_dset | 0.5 | ns |
+| D1, D2 held after WE1 falls | t_dhold | 0.3 | ns |
+| PRE_N low before the key edge | t_pre | 1.0 | ns |
+| BLPRE_N low | t_blp | 2.0 | ns |
+| read: Q sampled after WL_IN rises | t_acc | 12.0 | ns |
+
+Only one of WE0, WE1 and RD may be high at a time, with at most one WL_IN
+high. A WL_IN raised with no mode pin leaves its word untouched. BLPRE_N may
+go low only while RD is high, and must be high again before WL_IN rises.
+
+Characterised times (maximum over the corners and both temperature ends):
+
+| parameter | max | unit | source |
+|---|---|---|---|
+| search latency t_search, PRE_N falling to MATCH valid, t_pre = 1.2 ns | 2.364 | ns | extracted segments, ss, 0 C |
+| WRITE0 cycle, start to column ready | 1.8 | ns | schematic |
+| WRITE1 cycle, start to column ready | 7.0 | ns | schematic |
+| WRITE1 flip, WE1 rising to the cell flipped | 2.94 (4.20 under mismatch at fs, 0 C) | ns | schematic |
+| read access, BLPRE_N falling to Q valid | 8.68 | ns | schematic, ss, 0 C |
+
+## Electrical characteristics
+
+<!-- electrical table: written by tools/datasheet_tables.py from the last signoff run -->
+<!-- end of electrical table -->
+
+Sources: extracted means the matchline segments are simulated as extracted
+from their drawn layout (capacitance only) with the other blocks as
+schematics; schematic means every block as a schematic with junction areas
+and estimated wire loads; model means the timed model in Icarus with
+parameters from block simulations at the same corner.
+
+### Write window against the number of riders
+
+In WRITE1 the unselected halves of the column that store 0 ride on the
+floating SRC node. The table is the rider sweep (`make riders`, schematic
+write bench with the drawn segment extracted), from doc/rider_sweep.md.
+
+| corner, 0 C | riders on SRC1 / SRC2 | flip half 1 / half 2 | rider margin SRC1 / SRC2 | column ready |
+|---|---|---|---|---|
+| fs | 15 / 1 | 2.76 / 2.61 ns | 0.496 / 0.434 V | 6.38 ns |
+| fs | 8 / 8 | 2.66 / 2.66 ns | 0.466 / 0.466 V | 6.38 ns |
+| fs | 1 / 15 | 2.56 / 2.76 ns | 0.429 / 0.496 V | 6.38 ns |
+| ss | 15 / 1 | 2.94 / 2.84 ns | 0.435 / 0.373 V | 6.43 ns |
+| ss | 8 / 8 | 2.89 / 2.89 ns | 0.403 / 0.404 V | 6.43 ns |
+| ss | 1 / 15 | 2.84 / 2.94 ns | 0.369 / 0.436 V | 6.43 ns |
+
+The flip stays within half of the 6.0 ns WE1 pulse whatever the number of
+riders, and the riders stay at least 0.369 V below their trip.
+
+### Idle current against supply and temperature
+
+![idle current](idle_vs_temp.png)
+
+The curves are the model's idle current of the whole macro (the sum over the
+block types of count times a fitted block current) with parameters from the
+model bench at tt and at ff. The points are the whole macro on transistors
+(idle bench, schematic). Made by `make plots`.
+
+## Waveforms
+
+![search](search_tt.png)
+
+A one-symbol miss after a miss, then a hit, on the two extracted segments of
+one word at tt (search bench).
+
+![write1](write1_tt.png)
+
+WRITE1 of half 1 of the critical column at tt (write bench, schematic). S1
+climbs through the access device while SRC1 floats on its foot, S1B trips,
+and the boosted wordline completes the level.
+
+![layout](mlseg8_layout.png)
+
+The drawn matchline segment: eight cells in mirrored pairs with the
+precharge and sense amplifier at the end, 46.04 x 6.76 um.
+
+## Timed model
+
+`model/marta_model.sv` has the macro's pins plus `VDD` and `TEMP` (real
+inputs) and `IDD_UA` (real output, idle current of the macro in uA). Use it
+with `timescale 1ns/1ps` in Icarus (`iverilog -g2012`).
+
+| behaviour | model |
+|---|---|
+| search | MATCH unknown from the precharge start, 1 after t_hit; a miss goes unknown t_sl after the key edge and 0 after t_eval(n) for n conducting stacks |
+| write | the word changes when WL_IN falls, if the pulse met its minimum |
+| read | Q unknown from the wordline rise, valid after t_access |
+| broken rule or short pulse | the cells or outputs concerned become unknown and `rule_errors` counts it |
+
+The equations, in ns with fF, uA and V:
+
+| time | equation |
+|---|---|
+| t_eval(n) | max(t_sl, t_pbr) + c_ml (VDD - v_sa) / (n i_stack) + t_saf |
+| t_hit | t_pbf + c_ml v_sa / i_pre + t_sar |
+| t_pre min | max(1.0, t_pbf + 0.9 c_ml VDD / i_pre90) |
+| t_w0 min | max(0.8, t_wl0 + 0.5 c_s VDD / i_w0) |
+| t_w1 min | max(5.6, t_wl1 + (c_s + c_src) v_sw / i_w1) |
+| t_access | t_wlr + c_bl (VDD - v_rd) / i_rd + t_rdo |
+| t_blp min | max(2.0, 0.9 c_bl VDD / i_blp) |
+| idle current | sum over blocks of count x exp(a + b dV + c dT + d dV dT + e dT^2 + f dV dT^2) |
+
+Every current is the constant current that moves the node's capacitance over
+its swing in the same time as the swept device current. The built-in values
+are those of tt, 1.8 V, 27 C. For another corner, pass the parameter file
+that the model bench writes in its run folder (`+marta_params=FILE`). The
+timing equations hold at the file's supply and temperature; the idle current
+follows `VDD` and `TEMP` over the whole range.
+
+The model bench (`signoff sim signoff/marta.toml model --corner C`) measures
+every parameter at corner C from the blocks (the matchline capacitance on the
+extracted segments), runs the model, and compares its search latency with
+the extracted segments simulated in the same run.
+
+## Test mode
+
+The sequencer `rtl/marta_seq.sv` runs the production test from one pin. Its
+pins, its timing at a 500 MHz clock and the recorded-vector format are in
+doc/test_mode.md. Raise TEST and wait for DONE: PASS then tells whether
+every result agreed, and FAIL_ADDR names the first word that did not. The
+recorded vectors of a sequencer run drive the transistor macro in the replay
+bench at ss and ff.
+
+## Limits of use
+
+- The WRITE1 wordline boost reaches 2.26 V at ff, 1.95 V, 85 C (2.07 V at tt,
+  1.8 V), above the 1.95 V range of the kit's models for the access gates of
+  the selected row, for one WE1 pulse per table update. It is an open item.
+- In WRITE1 the floated SRC node keeps an always-on weak foot (NMOS 0.42/1.0
+  a half column): SRC is released to the foot, not left without any path.
+- Reads are for test only: the read-level wordline and the skewed read
+  inverter trade speed for a small cell.
