@@ -245,3 +245,30 @@ WE1) unless the entry names the reworked bench.
     deck; the same deck run by hand with KLU took 879 s and gave the same
     figures (0.790289 mW). A 200 ps maximum step saved only another 100 s
     and moved the figure by 0.2 %, so the step stays at 100 ps.
+36. **The model's idle current was 58% high at tt.** Fitted per block as
+    ln I = a + b dV + c dT + d dV dT through 1.6 and 1.95 V at 0 and 85 C,
+    the model gave 9.54 nA at tt, 1.8 V, 27 C against 6.02 nA for the whole
+    macro on transistors (model bench, `signoff sim signoff/marta.toml model
+    --corner tt`). The same fixtures simulated at 1.8 V, 27 C summed to
+    6.02 nA, so the blocks were right and the interpolation wrong. Cause: a
+    block's idle current is a floor (junction and gate leakage) plus a
+    subthreshold part that only dominates when hot, so ln I bends over
+    temperature. Fix: a third fit temperature (40 C, no corner's) and
+    ln I quadratic in temperature: 6.01 nA at tt (0.2%), 0.28177 against
+    0.28179 uA at ff.
+37. **The model's WRITE1 minimum pulse was 0.16 ns at tt.** From the access
+    current charging the storage node alone, against a flip of 2.6 to
+    2.9 ns on transistors. Cause: until SkB falls, the node climbs together
+    with SRC, which carries the column's riders (182 fF). Fix: the riders'
+    capacitance in the equation, and every pulse minimum at least the width
+    verified on transistors (WL_IN 5.6 ns in WRITE1, 0.8 ns in WRITE0,
+    PRE_N low 1.0 ns, BLPRE_N low 2.0 ns).
+38. **The model read its parameter file wrongly without failing.** Names
+    held in SystemVerilog string variables compared wrongly in Icarus 13;
+    vvp printed "VVP ERROR" lines, kept the built-in values and exited with
+    0, so the first model bench runs reported the built-in figures.
+    Likewise $isunknown on a two-bit vector returned true for 2'b00 and
+    wrote an unknown into every WRITE1 cell. Cause: Icarus's support for
+    string methods and $isunknown. Fix: names read into bit vectors,
+    unknowns tested with a reduction XOR, and the model bench fails on any
+    VVP ERROR or FATAL line.
