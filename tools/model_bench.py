@@ -295,23 +295,27 @@ def bitline():
 
 def ramps(fall_slope, rise_slope, read_slope, v_sa, v_rd):
     """Sense amplifier and read output delays on matchline and bitline ramps of
-    the slopes that the stacks, the precharge and the read current give."""
-    tf = VDD / fall_slope
-    tr = VDD / rise_slope
-    tb = VDD / read_slope
+    the slopes that the stacks, the precharge and the read current give. The
+    10 ohm in series keeps ngspice's step from collapsing at a ramp's corner
+    (seen at ss, 85 C)."""
+    tf = round(VDD / fall_slope, 3)
+    tr = round(VDD / rise_slope, 3)
+    tb = round(VDD / read_slope, 3)
+    end = round(4 + tf + tr + tb, 3)
     body = ["Vdd vdd 0 {vdd}",
             "Vpre pre 0 {vdd}", "Vsae sae 0 {vdd}",
-            f"Vml ml 0 pwl(0 {{vdd}} 1n {{vdd}} {1 + tf:.4f}n 0 {2 + tf:.4f}n 0 {2 + tf + tr:.4f}n {{vdd}})",
+            f"Vml mlr 0 pwl(0 {{vdd}} 1n {{vdd}} {1 + tf:.3f}n 0 {2 + tf:.3f}n 0 {2 + tf + tr:.3f}n {{vdd}} {end:.3f}n {{vdd}})",
+            "Rml mlr ml 10",
             "XS pre ml match sae vdd 0 ml_sense",
             "XLN matchb match 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42",
             "XLP matchb match vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26",
             "CMA match 0 2f",
             "Vblp blp 0 {vdd}",
-            f"Vbl bl 0 pwl(0 {{vdd}} 1n {{vdd}} {1 + tb:.4f}n 0)",
+            f"Vbl blr 0 pwl(0 {{vdd}} 1n {{vdd}} {1 + tb:.3f}n 0 {end:.3f}n 0)",
+            "Rbl blr bl 10",
             "XR blp bl q vdd 0 bl_read",
             f"CQ q 0 {C_OUT}f"]
-    end = 4 + tf + tr + tb
-    control = [f"tran 2p {end:.3f}n",
+    control = [f"tran 5p {end:.3f}n",
                "let vd = v(vdd)[0]",
                "let v1 = 0.1*vd",
                "let v9 = 0.9*vd",
