@@ -210,7 +210,8 @@ module marta_model (
   // latest generation reach the pin (Icarus drops automatic variables of a
   // returned task under fork/join_none, so delayed nonblocking writes are used)
   logic [33:0] match_event [0:15];
-  logic [34:0] q_event [0:15];
+  logic [33:0] q1_event [0:15];
+  logic [33:0] q2_event [0:15];
   logic [15:0] event_count = 16'd0;
 
   function logic [1:0] encode(input logic v);
@@ -228,7 +229,8 @@ module marta_model (
 
   task set_q(input integer c, input integer half, input logic v, input real delay);
     event_count = event_count + 16'd1;
-    q_event[c] <= #(delay > 0.0 ? delay : 0.0) {event_count, q_gen[c][15:0], half == 1, encode(v)};
+    if (half == 1) q1_event[c] <= #(delay > 0.0 ? delay : 0.0) {event_count, q_gen[c][15:0], encode(v)};
+    else q2_event[c] <= #(delay > 0.0 ? delay : 0.0) {event_count, q_gen[c][15:0], encode(v)};
   endtask
 
   genvar ge;
@@ -236,11 +238,10 @@ module marta_model (
     for (ge = 0; ge < 16; ge++) begin : deliver
       always @(match_event[ge])
         if (match_event[ge][17:2] == match_gen[ge][15:0]) match_q[ge] = decode(match_event[ge][1:0]);
-      always @(q_event[ge])
-        if (q_event[ge][18:3] == q_gen[ge][15:0]) begin
-          if (q_event[ge][2]) q1_q[ge] = decode(q_event[ge][1:0]);
-          else q2_q[ge] = decode(q_event[ge][1:0]);
-        end
+      always @(q1_event[ge])
+        if (q1_event[ge][17:2] == q_gen[ge][15:0]) q1_q[ge] = decode(q1_event[ge][1:0]);
+      always @(q2_event[ge])
+        if (q2_event[ge][17:2] == q_gen[ge][15:0]) q2_q[ge] = decode(q2_event[ge][1:0]);
     end
   endgenerate
 

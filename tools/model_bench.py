@@ -535,6 +535,10 @@ def main():
     # a pin rule that the model finds broken (a pulse shorter than its minimum)
     # leaves MATCH unknown, so the latency reads 99 ns and the row fails
 
+    # the model's own pin rules and unknowns
+    rules = icarus("model_rules", ["tb/marta_model_rules_tb.sv", "model/marta_model.sv"], plus,
+                   ["rule_test_failures", "checks"])
+
     # the sequencer on the model
     seq = icarus("model_seq", ["tb/marta_seq_tb.sv", "rtl/marta_seq.sv", "model/marta_model.sv"], plus,
                  ["readback_errors", "rule_errors", "failures"])
@@ -555,6 +559,7 @@ def main():
     print(f"latency_err_pct = {abs(err):.3f}")
     print(f"latency_signed_err_pct = {err:.3f}")
     print(f"seq_errors = {int(seq['readback_errors'] + seq['rule_errors'])}")
+    print(f"rule_test_failures = {int(rules['rule_test_failures'])}")
     print(f"idle_ua = {mod['idle_ua']:.5f}")
     for key, value in sorted(idle_points.items()):
         if key.startswith("i_"):
