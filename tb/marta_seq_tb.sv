@@ -13,7 +13,7 @@ module marta_seq_tb;
   localparam int P_WL = 0, P_RD = 16, P_WE0 = 17, P_WE1 = 18, P_D1 = 19, P_D2 = 35,
                  P_SLD = 51, P_SLBD = 67, P_PRE_N = 83, P_BLPRE_N = 84, PINS = 85;
 
-  // Clock: rising edges at even nanoseconds
+  // Clock with rising edges at even nanoseconds
   logic CLK = 1'b0;
   always begin
     #(PERIOD / 2) CLK = 1'b0;
