@@ -4,6 +4,7 @@
   python3 tools/gen_netlists.py crit  > cells/marta_crit.spice
   python3 tools/gen_netlists.py top   > cells/marta.spice
   python3 tools/gen_netlists.py macro > benches/macro.sp
+  python3 tools/gen_netlists.py macro full > build/full/macro.sp   (make full)
 
 The files carry a header saying that they are generated; 'make check-generated'
 fails when a committed copy differs from what this script writes.
@@ -153,6 +154,7 @@ if __name__ == "__main__":
         sys.stdout.write(top())
     elif what == "macro":
         import gen_macro
-        sys.stdout.write(gen_macro.deck(PINS, N))
+        full = sys.argv[2:3] == ["full"]
+        sys.stdout.write(gen_macro.deck(PINS, N, full))
     else:
-        sys.exit("usage: gen_netlists.py crit|top|macro")
+        sys.exit("usage: gen_netlists.py crit|top|macro [full]")
