@@ -2,13 +2,14 @@
 #   make demo   the main job: the macro at tt writes, searches and reads back
 #   make test   what CI runs: builds the generated decks, runs signoff on every
 #               configuration in signoff/, prints signoff/pending
+#   make full   outside CI: the macro bench and the replay on the whole macro
 SHELL := /bin/bash
 PYTHON ?= python3
 # the layout scripts need the klayout module, which the EDA python carries
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all decks gds plot demo test check-generated signoff times pending riders crossings clean
+.PHONY: all decks gds plot demo test check-generated signoff times pending riders crossings full clean
 
 all: decks gds
 
@@ -74,6 +75,12 @@ riders:
 # temperature (doc/crossings.md)
 crossings: gds
 	$(PYTHON) tools/crossings.py
+
+# outside CI: the macro bench and the replay on the whole 16 x 16 macro, at
+# the corners in FULL_CORNERS (doc/full_macro.md)
+FULL_CORNERS ?= tt
+full: gds
+	$(PYTHON) tools/full_macro.py $(FULL_CORNERS)
 
 test: signoff times pending
 
