@@ -245,3 +245,20 @@ WE1) unless the entry names the reworked bench.
     deck; the same deck run by hand with KLU took 879 s and gave the same
     figures (0.790289 mW). A 200 ps maximum step saved only another 100 s
     and moved the figure by 0.2 %, so the step stays at 100 ps.
+
+## Replay and the full-macro runs (make full)
+
+36. **The replay's summary lines voided a run.** The first replay deck, on
+    stand-in vectors at ss (`signoff sim signoff/marta.toml replay --corner
+    ss`), gave 0 errors in 149 checks, but signoff voided the run on 36
+    ngspice errors such as `&f17.: no such variable`. Cause: the summary
+    line printed a '.' for each bit that marta_crit cannot answer, and a '.'
+    right after `$&f17` is read as part of the vector's name. Fix: the bits
+    of each word or column are printed as a group, and groups are separated
+    by spaces.
+37. **make full reported a passing run as failed.** The macro bench on the
+    whole macro at tt gave 0 errors in 1376 checks (9.7 min), but the
+    script's filter for ngspice errors also matched the bench's own
+    `errors = 0` line. Fix: the filter takes "error" only as a whole word
+    at the start of a line or followed by a colon, as ngspice prints its
+    errors.
