@@ -29,7 +29,8 @@ GENERATED := \
   benches/mc.sp:gen_mc.py: \
   benches/leak.sp:gen_leak.py: \
   benches/idle.sp:gen_idle.py: \
-  tests/cases/seq_vectors.txt:record_vectors.py:
+  tests/cases/seq_vectors.txt:record_vectors.py: \
+  benches/replay.sp:gen_replay.py:
 
 decks:
 	@set -e; for g in $(GENERATED); do IFS=: read f s a <<< "$$g"; \
