@@ -146,7 +146,7 @@ def crit_answers(s):
     if s["kind"] == "search":
         if s["word"] == 0 or s["bit"] == 1 or s["col0_miss"]:
             return True, ""
-        return False, "miss decided outside column 0"
+        return False, "MATCH_w misses made outside column 0"
     if s["column"] == 0 or set(s["words"]) <= {0}:
         return True, ""
     return False, "Q of columns 1..15 in words 1..15"
@@ -211,8 +211,10 @@ def deck(vectors, full):
         L.append("* acts as a mask, so the deck checks the lines that the netlist can answer:")
         L.append("* every Q of word 0, Q1_0 and Q2_0 of every word, MATCH_0, and MATCH_w")
         L.append("* (w >= 1) where the expected bit is a hit or column 0 alone makes the miss.")
-        L.append(f"* Checked: {len(checked)} expect lines. Left out: {sum(left_out.values())}"
-                 + "".join(f", {n} {why}" for why, n in sorted(left_out.items())) + ".")
+        L.append(f"* Checked: {len(checked)} expect lines.")
+        L.append(f"* Left out: {sum(left_out.values())} expect lines, namely")
+        for why, n in sorted(left_out.items()):
+            L.append(f"*   {n} {why}")
     L.append(f"* Against the pattern that the pin lines write: {len(disagree)} expect lines"
              f" differ, {undecided} undecided.")
     L.append(f".include $ROOT/cells/{netlist}.spice")
