@@ -195,9 +195,14 @@ def deck(vectors, full):
     n_changes = sum(len(v) for v in rp.changes.values())
     L = []
     L.append(f"* replay: {netlist} on the sequencer's recorded vectors")
-    L.append(f"* Source: tests/cases/seq_vectors.txt, {len(pins)} pin lines ({n_changes} changes,")
-    L.append(f"* {rp.repeated} that repeat a level), {len(expects)} expect lines. Deck time is the")
-    L.append(f"* vectors' time less {shift:.3f} ns; mismatch lines quote the vectors' time.")
+    n_initial = sum(1 for t, *_ in pins if t == 0)
+    root = Path(__file__).resolve().parent.parent
+    source = vectors.resolve()
+    source = source.relative_to(root) if source.is_relative_to(root) else source
+    L.append(f"* Source: {source}, {len(pins)} pin lines ({n_initial} at time 0,")
+    L.append(f"* {n_changes} changes, {rp.repeated} that repeat a level), {len(expects)} expect lines.")
+    L.append(f"* Deck time is the vectors' time less {shift:.3f} ns. Mismatch lines quote the")
+    L.append("* vectors' time.")
     L.append(f"* Every input pin is a PWL source with {EDGE} ns edges through {R_PIN} ohm,")
     L.append(f"* every MATCH and Q output carries {C_OUT} fF, and each checked expect line")
     L.append("* is judged at its time against 0.9 VDD (for 1) and 0.1 VDD (for 0).")
@@ -217,6 +222,8 @@ def deck(vectors, full):
             L.append(f"*   {n} {why}")
     L.append(f"* Against the pattern that the pin lines write: {len(disagree)} expect lines"
              f" differ, {undecided} undecided.")
+    if rp.refused:
+        L.append(f"* {rp.refused} writes of a symbol with D1 = D2 = 1, decoded as X.")
     L.append(f".include $ROOT/cells/{netlist}.spice")
     L.append("Vdd vdd 0 {vdd}")
 
