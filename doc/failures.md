@@ -245,6 +245,9 @@ WE1) unless the entry names the reworked bench.
     deck; the same deck run by hand with KLU took 879 s and gave the same
     figures (0.790289 mW). A 200 ps maximum step saved only another 100 s
     and moved the figure by 0.2 %, so the step stays at 100 ps.
+
+## The timed model (model bench)
+
 36. **The model's idle current was 58% high at tt.** Fitted per block as
     ln I = a + b dV + c dT + d dV dT through 1.6 and 1.95 V at 0 and 85 C,
     the model gave 9.54 nA at tt, 1.8 V, 27 C against 6.02 nA for the whole
@@ -272,3 +275,20 @@ WE1) unless the entry names the reworked bench.
     string methods and $isunknown. Fix: names read into bit vectors,
     unknowns tested with a reduction XOR, and the model bench fails on any
     VVP ERROR or FATAL line.
+
+## Replay and the full-macro runs (make full)
+
+39. **The replay's summary lines voided a run.** The first replay deck, on
+    stand-in vectors at ss (`signoff sim signoff/marta.toml replay --corner
+    ss`), gave 0 errors in 149 checks, but signoff voided the run on 36
+    ngspice errors such as `&f17.: no such variable`. Cause: the summary
+    line printed a '.' for each bit that marta_crit cannot answer, and a '.'
+    right after `$&f17` is read as part of the vector's name. Fix: the bits
+    of each word or column are printed as a group, and groups are separated
+    by spaces.
+40. **make full reported a passing run as failed.** The macro bench on the
+    whole macro at tt gave 0 errors in 1376 checks (9.7 min), but the
+    script's filter for ngspice errors also matched the bench's own
+    `errors = 0` line. Fix: the filter takes "error" only as a whole word
+    at the start of a line or followed by a colon, as ngspice prints its
+    errors.
