@@ -128,6 +128,46 @@ schematics; schematic means every block as a schematic with junction areas
 and estimated wire loads; model means the timed model in Icarus with
 parameters from block simulations at the same corner.
 
+### Leakage against 6T-based cells
+
+| reference cell | ff, 1.95 V, 85 C | tt, 1.8 V, 27 C |
+|---|---|---|
+| tcam6t_ref: two 6T cells at the PC cell's device lengths | 0.576 | 0.925 |
+| tcam6t_min: two conventional minimum-length 6T cells | 0.009 | 0.326 |
+
+The figure is the PC cell's leakage over the reference cell's, the mean over
+the three stored states with each cell at its own least-leakage bitline
+level (leak bench, schematic). The first ratio compares topologies, the
+second what the PC cell saves against present 6T-based tiles.
+
+### Idle current by block
+
+In idle the macro draws the currents below (idle bench on the whole macro,
+each block type on its own supply, schematic). The cells' figure includes
+their matchline current, which the precharge supplies.
+
+| block type | count | ff, 1.95 V, 85 C | tt, 1.8 V, 27 C |
+|---|---|---|---|
+| cells | 256 | 0.017 uA | 3.8 nA |
+| sense amplifiers (ml_sense) | 32 | 0.048 uA | 0.31 nA |
+| searchline drivers | 16 | 0.018 uA | 0.17 nA |
+| PRE_N buffer | 1 | 0.001 uA | 0.01 nA |
+| wordline drivers | 16 | 0.123 uA | 0.93 nA |
+| write drivers | 16 | 0.070 uA | 0.55 nA |
+| bitline read | 32 | 0.005 uA | 0.26 nA |
+| macro | | 0.282 uA | 6.0 nA |
+
+Every PMOS that sits off in idle with VDD across it is at least 0.18 um
+long. In this kit a 0.15 um pfet_01v8 leaks 35 to 50 nA a micron at ff,
+85 C, so the periphery would otherwise draw about 20 uA.
+
+### Supply power
+
+At 100 M searches/s, random keys and one hit in 16, the whole macro draws
+0.790 mW at tt (7.90 pJ a search, 30.9 fJ a ternary cell searched). The
+power bench runs the whole macro with the matchline segments extracted over
+16 whole search cycles after a warm-up search.
+
 ### Write window against the number of riders
 
 In WRITE1 the unselected halves of the column that store 0 ride on the
