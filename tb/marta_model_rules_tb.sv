@@ -51,7 +51,7 @@ module marta_model_rules_tb;
   task end_read(input integer w);
     wl_in[w] = 0;
     #1 rd = 0;
-    #1;
+    #5;
   endtask
 
   function automatic logic known(input logic [1:0] s);
