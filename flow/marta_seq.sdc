@@ -31,7 +31,8 @@ set_output_delay {*}$reference -max $outside [concat $tester_out $macro_out]
 set_output_delay {*}$reference -min 0.0 [concat $tester_out $macro_out]
 
 # Treat TEST and RST_N as asynchronous, bounded by one period. TEST passes a
-# two-stage synchroniser, and while TEST is low every register loads its own
-# reset value, so RST_N may be released at any edge and needs no removal check.
+# two-stage synchroniser, and while TEST is low every register that RST_N
+# clears loads its reset value again, so RST_N may be released at any edge and
+# needs no removal check.
 set_max_delay -ignore_clock_latency $clk_period -from $tester_in
 set_false_path -hold -from $tester_in
