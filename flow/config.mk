@@ -21,6 +21,16 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.60
 
+# Slow cells
+# At ss, 1.60 V, -40 C the or3 and or4 families take 1.0 to 1.9 ns, a2111oi
+# up to 1.1 ns and mux2 0.7 to 0.8 ns into a light load, against 0.15 ns for
+# a nand2, and the resizer does not restructure them away. Keep them out of
+# synthesis and repair.
+export DONT_USE_CELLS = \
+  sky130_fd_sc_hd__or3_* sky130_fd_sc_hd__or3b_* \
+  sky130_fd_sc_hd__or4_* sky130_fd_sc_hd__or4b_* sky130_fd_sc_hd__or4bb_* \
+  sky130_fd_sc_hd__a2111oi_* sky130_fd_sc_hd__mux2_*
+
 # Buffer the ports with plain buffers. Left to itself, buffer_ports picks
 # clkdlybuf4s15_1, a delay cell that costs 0.37 ns at the slow corner.
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
@@ -41,6 +51,10 @@ FAST_RCX_RULES = $(RCX_DIR)/rules.openrcx.sky130A.min.calibre
 
 export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN = 0.05
+
+# Repair only the worst tenth of the failing endpoints after global routing.
+# Repair of all of them took six minutes on a design that missed by 0.7 ns.
+export TNS_END_PERCENT = 10
 
 # Port budgets after the tree
 # The stock repair after the tree is skipped. post_cts.tcl rereads the SDC
