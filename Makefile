@@ -8,7 +8,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all decks gds plot demo test check-generated signoff times pending riders crossings clean
+.PHONY: all decks gds plot demo test check-generated signoff times pending riders crossings flow flow-plot clean
 
 all: decks gds
 
@@ -74,6 +74,14 @@ riders:
 # temperature (doc/crossings.md)
 crossings: gds
 	$(PYTHON) tools/crossings.py
+
+# the sequencer through the stock ORFS flow, timed at the slow and fast corners
+flow:
+	tools/flow.sh
+
+# the routed sequencer's picture, from the last 'make flow'
+flow-plot:
+	$(LAYOUT_PYTHON) flow/plot_routed.py build/flow/results/sky130hd/marta_seq/base/6_final.gds doc/marta_seq_layout.png 700
 
 test: signoff times pending
 
