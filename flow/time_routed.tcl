@@ -9,12 +9,15 @@ read_db $::env(ROUTED_ODB)
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $::env(CORNER_RCX)
 
+# Read the constraints against the built tree
 set ::clock_tree_built 1
 read_sdc $::env(MARTA_SDC)
 set_propagated_clock [all_clocks]
+set sta_recovery_removal_checks_enabled 1
+
+# Set the 5% derate here as well, so that the figures never rest on the SDC
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
-set sta_recovery_removal_checks_enabled 1
 
 # Report the worst paths
 report_checks -path_delay max -group_path_count 3 -fields {fanout cap slew} -digits 3
