@@ -25,14 +25,16 @@ set_timing_derate -late 1.05
 source /opt/signoff/sdc.tcl
 set outside [expr {0.25 * $clk_period}]
 set reference [at_mean_arrival CLK]
-set_input_delay {*}$reference -max $outside [concat $tester_in $engine_in $macro_in]
-set_input_delay {*}$reference -min 0.1 [concat $tester_in $engine_in $macro_in]
+set_input_delay {*}$reference -max $outside [concat $engine_in $macro_in]
+set_input_delay {*}$reference -min 0.1 [concat $engine_in $macro_in]
 set_output_delay {*}$reference -max $outside [concat $tester_out $macro_out]
 set_output_delay {*}$reference -min 0.0 [concat $tester_out $macro_out]
 
-# Treat TEST and RST_N as asynchronous, bounded by one period. TEST passes a
-# two-stage synchroniser, and while TEST is low every register that RST_N
-# clears loads its reset value again, so RST_N may be released at any edge and
-# needs no removal check.
+# Treat TEST and RST_N as asynchronous, bounded by one period from the port
+# and so with no reference to the tree. TEST passes a two-stage synchroniser,
+# and while TEST is low every register that RST_N clears loads its reset value
+# again, so RST_N may be released at any edge and needs no removal check.
+set_input_delay -clock CLK -max $outside $tester_in
+set_input_delay -clock CLK -min 0.1 $tester_in
 set_max_delay -ignore_clock_latency $clk_period -from $tester_in
 set_false_path -hold -from $tester_in
