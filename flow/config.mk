@@ -44,6 +44,7 @@ LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
+
 # Extraction rules for the routed timing in tools/flow.sh (not used by ORFS)
 RCX_DIR = $(PDK_ROOT)/sky130A/libs.tech/openlane
 SLOW_RCX_RULES = $(RCX_DIR)/rules.openrcx.sky130A.max.calibre
