@@ -9,7 +9,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all decks gds plot plots datasheet demo test check-generated signoff times pending riders crossings full clean
+.PHONY: all decks gds plot plots datasheet demo test check-generated signoff times pending riders crossings full flow flow-plot clean
 
 all: decks gds
 
@@ -91,6 +91,14 @@ datasheet:
 FULL_CORNERS ?= tt
 full: gds
 	$(PYTHON) tools/full_macro.py $(FULL_CORNERS)
+
+# the sequencer through the stock ORFS flow, timed at the slow and fast corners
+flow:
+	tools/flow.sh
+
+# the routed sequencer's picture, from the last 'make flow'
+flow-plot:
+	$(LAYOUT_PYTHON) flow/plot_routed.py build/flow/results/sky130hd/marta_seq/base/6_final.gds doc/marta_seq_layout.png 700
 
 test: signoff times pending
 
