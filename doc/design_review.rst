@@ -6,8 +6,10 @@ fix (or the reason for none), the test or run that covers it, and its status.
 The findings come from the review of the plan (DR-1 to DR-9, in "MARTA design
 review"), the second review of the plan (cases 1 and 2), the review of the
 first cut (RV-1 to RV-7, same document, section "Review of the first cut")
-and the review of the write-path change (WR-1 onwards, held on
-doc/architecture.md by a reviewer who had no part in the change). Figures are
+the review of the write-path change (WR-1 onwards, held on
+doc/architecture.md by a reviewer who had no part in the change), and the
+findings on the test-mode contract (TM-1 onwards, doc/test_mode.md) made
+while the sequencer, its flow and the replay were built against it. Figures are
 schematic figures unless marked extracted. "CI run" is the whole
 ``signoff run`` of signoff/marta.toml and signoff/mlseg8.toml in ``.ci/run``
 on a clean clone of commit aad4923 (2026-12-23); the figures quoted from it
@@ -201,8 +203,9 @@ are in the README's results.
      - WE1 falling 0.3 ns before WL_IN (a broken pin rule) leaves the cell
        at 1.46 V and a 10.4 ns cycle at sf, 0 C.
      - low
-     - None: the pin rules forbid it; the model (next issue) gives X.
-     - Listed for the model in signoff/pending (model).
+     - None: the pin rules forbid it; the model gives X.
+     - Model rule testbench (row model_rules: RD falling before WL_IN
+       leaves the word unknown). Met.
    * - WR-9
      - With t_wlo = 0.3 ns the boosted wordline is still at 0.40 to 0.57 V
        when WE1 falls.
@@ -217,3 +220,33 @@ are in the README's results.
        its effect on the riders are stated in the datasheet, for the
        owner's ruling.
      - Rows case1_margin_half1/2 (rider margin at least 0.30 V). Met.
+   * - TM-1
+     - The contract said every macro pin comes straight from a flip-flop,
+       but each pin passes the TEST multiplexer. Its select register fans out
+       to 85 multiplexers and missed the 2.0 ns clock by 0.98 ns at the slow
+       corner (flow, ss 1.60 V -40 C, 5% derate).
+     - high
+     - Test clock 2.5 ns (400 MHz), and the select's path to the pins timed
+       over two cycles. TEST may change only while the lookup engine holds
+       its controls idle, and the sequencer's pin registers stay idle for
+       three edges after the select rises, so both multiplexer inputs are
+       steady while it moves.
+     - Rows flow_slack_slow, flow_slack_fast, flow_violations (flow bench).
+   * - TM-2
+     - The contract claimed a full cycle of margin on every pin rule, but
+       the key rises and falls on the same edge as PRE_N, against the rule
+       that SLD and SLBD stay at 0 while PRE_N is low.
+     - low
+     - None in the logic: the search bench drives the pins the same way,
+       and the model checks the rule 1 ps after an edge. The contract now
+       says so.
+     - Replay at ss and ff (row seq_replay) on the transistor macro.
+   * - TM-3
+     - Nothing said when TEST may change; a TEST edge while the lookup
+       engine drives the macro switches the pins in mid-operation.
+     - medium
+     - Rule in doc/test_mode.md and the datasheet: change TEST only with the
+       engine's controls idle.
+     - Stated; the sequencer testbench checks pass-through and the idle
+       pins around TEST edges (row logic_bench).
+

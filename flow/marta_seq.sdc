@@ -1,6 +1,6 @@
 # MARTA sequencer constraints
 
-set clk_period 2.0
+set clk_period 2.5
 create_clock -name CLK -period $clk_period [get_ports CLK]
 
 # Port groups
@@ -38,3 +38,13 @@ set_input_delay -clock CLK -max $outside $tester_in
 set_input_delay -clock CLK -min 0.1 $tester_in
 set_max_delay -ignore_clock_latency $clk_period -from $tester_in
 set_false_path -hold -from $tester_in
+
+# Give the mode select two cycles to the macro pins. mode follows TEST
+# through the synchroniser, and TEST may change only while the lookup engine
+# holds its controls idle; the sequencer's own pin registers stay idle for
+# three edges after mode rises. Both inputs of every pin multiplexer are then
+# steady while mode moves, so a pin settles by the second edge.
+set mode_reg [get_cells -quiet {mode$_DFF_PN0_}]
+if {[llength $mode_reg] != 1} { error "marta_seq.sdc: the mode register is not found" }
+set_multicycle_path -setup 2 -from $mode_reg -to $macro_out
+set_multicycle_path -hold 1 -from $mode_reg -to $macro_out

@@ -85,7 +85,7 @@ module marta_seq (
     end
 
   // Timing rules of the logic below
-  // At the slow corner a flip-flop leaves about 0.8 ns of a 2.0 ns cycle, so
+  // At the slow corner a flip-flop leaves about 1.3 ns of a 2.5 ns cycle, so
   // every register is one or two gates from its sources, no control drives
   // more than about a dozen loads, and the wide buses take their timing from
   // small registers of the word's or key's class. Every run register resets

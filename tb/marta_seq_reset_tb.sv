@@ -3,7 +3,7 @@
 
 module marta_seq_reset_tb;
 
-  localparam real PERIOD = 2.0;
+  localparam real PERIOD = 2.5;
   localparam int RUN_CYCLES = 1000;
 
   logic CLK = 1'b0;

@@ -32,7 +32,7 @@ def run(cmd, cwd=ROOT):
 def bench_run(bench, corner, extra=()):
     """Run one bench through signoff and return its run folders."""
     out = os.path.join(OUT, bench)
-    run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", out] + list(extra))
+    run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", out, "-j", "2"] + list(extra))
     folders = []
     for dirpath, _, files in os.walk(out):
         if "run.sp" in files or "command.log" in files:

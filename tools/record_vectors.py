@@ -25,7 +25,7 @@ if not os.path.isfile(vectors):
 with open(vectors) as handle:
     text = handle.read()
 lines = text.splitlines()
-if not lines or lines[0] != "# marta_seq vectors, CLK 2.0 ns":
+if not lines or lines[0] != "# marta_seq vectors, CLK 2.5 ns":
     seqtb.fail(f"{vectors} does not start with the format's header")
 
 

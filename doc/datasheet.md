@@ -254,9 +254,12 @@ the extracted segments simulated in the same run.
 ## Test mode
 
 The sequencer `rtl/marta_seq.sv` runs the production test from one pin. Its
-pins, its timing at a 500 MHz clock and the recorded-vector format are in
-doc/test_mode.md. Raise TEST and wait for DONE: PASS then tells whether
-every result agreed, and FAIL_ADDR names the first word that did not. The
+pins, its timing at a 400 MHz clock and the recorded-vector format are in
+doc/test_mode.md. Raise TEST and wait for DONE (377 cycles): PASS then
+tells whether every result agreed, and FAIL_ADDR names the first word that
+did not. Change TEST only while the lookup engine holds the macro's controls
+at their idle levels; with TEST low the engine's controls pass straight to
+the macro. The
 recorded vectors of a sequencer run drive the transistor macro in the replay
 bench at ss and ff.
 

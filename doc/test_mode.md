@@ -12,7 +12,7 @@ macro's pins and stands in for the transistors in logic simulation.
 
 | pin | dir | width | meaning |
 |---|---|---|---|
-| CLK | in | 1 | test clock, 500 MHz at most (period 2.0 ns) |
+| CLK | in | 1 | test clock, 400 MHz at most (period 2.5 ns) |
 | RST_N | in | 1 | asynchronous reset, active low |
 | TEST | in | 1 | tester pin: high runs the test once, low returns to pass-through |
 | F_WL_IN, F_D1, F_D2, F_SLD, F_SLBD | in | 16 each | lookup engine's controls (pass-through) |
@@ -24,11 +24,15 @@ macro's pins and stands in for the transistors in logic simulation.
 | PASS | out | 1 | valid with DONE: no result differed |
 | FAIL_ADDR | out | 4 | valid with DONE: first word in which a result differed (0 when PASS) |
 
-In test mode every macro pin comes straight from a flip-flop, so each pin
-changes only at a rising CLK edge. Idle levels: PRE_N low, BLPRE_N high,
-every other control low.
+In test mode every macro pin comes from a flip-flop through the multiplexer
+that TEST selects, so each pin changes only at a rising CLK edge. Idle
+levels: PRE_N low, BLPRE_N high, every other control low. Change TEST only
+while the lookup engine holds its controls at these idle levels: the
+multiplexer's select then moves while both of its inputs are idle, and its
+path to the macro pins is timed over two cycles (a multicycle path in
+flow/marta_seq.sdc).
 
-## Sequencer timing (cycles of CLK, 2.0 ns)
+## Sequencer timing (cycles of CLK, 2.5 ns)
 
 Bit c of a bus is column c (symbol c) or word c. Symbol codes on (D1, D2),
 as stored (S1, S2): '0' = (1, 0), '1' = (0, 1), X (mask) = (0, 0). Key codes
@@ -67,7 +71,11 @@ Read burst (RD high through all 16 words, 9 cycles a word):
 | 10 | BLPRE_N falls for the next word (edge 1 of the next word); after the last word, RD falls |
 
 Order of the test: the 16 writes (words 0 to 15), the searches, the 16 reads.
-These keep every pin rule below with at least one full cycle of margin.
+These keep every pin rule below with at least one full cycle of margin, except
+that the key rises and falls on the same edge as PRE_N, as the search bench
+also drives it. On transistors the key reaches the compare gates through the
+searchline drivers while PRE_N reaches the precharge through its buffer, and
+the replay checks that pairing at ss and ff.
 
 ## Pin rules (the model gives X when one is broken)
 
@@ -95,7 +103,7 @@ The sequencer bench writes every change of the macro's input pins and every
 sample that the sequencer takes, with the value that it expects, to a text
 file, one event a line:
 
-    # marta_seq vectors, CLK 2.0 ns
+    # marta_seq vectors, CLK 2.5 ns
     pin  <time_ns> <PIN> <0|1>          e.g. pin 2.000 WL_IN_3 1
     expect <time_ns> <PIN> <0|1>        e.g. expect 46.000 MATCH_5 0
 
@@ -129,7 +137,7 @@ run from the first write.
 | searches | 60 |
 | read burst, RD high | 145 |
 | RD low to DONE | 7 |
-| TEST high to DONE | 377 (754 ns) |
+| TEST high to DONE | 377 (942.5 ns) |
 
 Word w, column c stores symbol (w + c) mod 3, with 0 for '0', 1 for '1' and
 2 for X. Every word and every column therefore holds all three symbols, and
