@@ -15,9 +15,13 @@ with the wordline at VDD minus an NMOS threshold. Supply 1.6 to 1.95 V,
 
 Every block is on transistors and meets its rows at every corner, at 0 and
 85 C and under mismatch; the matchline segment (mlseg8) is drawn by a
-klayout.db script and judged on its extracted layout. The timed model and
-the test sequencer are not built yet; they and every other open point are
-listed in `signoff/pending`.
+klayout.db script and judged on its extracted layout. A timed real-number
+model (`model/marta_model.sv`) takes its parameters from block simulations
+at each corner, and a test sequencer (`rtl/marta_seq.sv`) runs the
+production test from one pin; its recorded vectors drive the transistor
+macro in the replay bench. The user guide is the datasheet,
+[doc/datasheet.md](doc/datasheet.md); every open point is listed in
+`signoff/pending`.
 
 ## Block diagram
 
@@ -34,7 +38,8 @@ listed in `signoff/pending`.
                                      (WE1 boosts the selected WL above VDD: wl_driver)
  BLPRE_N -------->  [ bitline precharge + read inverters x32 ] -> Q1, Q2   bl_read
 
- TEST, CLK, RST_N -> [ marta_seq, SystemVerilog ] -> DONE, PASS, FAIL_ADDR[3:0]   (not built yet)
+ TEST, CLK, RST_N -> [ marta_seq, SystemVerilog ] -> DONE, PASS, FAIL_ADDR[3:0]
+                      (owns the control pins while TEST is high)
 ```
 
 Encoding (S1, S2): 0 = (1, 0), 1 = (0, 1), X = (0, 0). Key 1 drives SL, key 0
