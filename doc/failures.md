@@ -292,3 +292,10 @@ WE1) unless the entry names the reworked bench.
     `errors = 0` line. Fix: the filter takes "error" only as a whole word
     at the start of a line or followed by a colon, as ngspice prints its
     errors.
+41. **The replay timed out at ss in CI.** On the 2.5 ns vectors (925 ns of
+    pins) the replay took 668 s at ss on a lightly loaded machine, but in
+    the whole CI run (commit 1efdfd4, eight benches at a time) it had not
+    finished after 20 minutes. Cause: the transient's 50 ps step limit over
+    long idle stretches. Fix: a 200 ps limit. The same deck run by hand at
+    ss took 312 s against 672 s at 50 ps (100 ps: 406 s), with 0 errors in
+    292 checks and every sampled level within 0.11 mV of the 50 ps run.
