@@ -60,8 +60,11 @@ demo: decks gds
 	signoff sim signoff/marta.toml macro --corner tt
 	@grep -E '^(op |search |read word|mismatch|checks|errors)' build/signoff/marta.sim.macro/spec/macro/tt/run.log
 
+# Six runs at a time: a whole-macro run (power, idle, model at tt) holds
+# 4.6 GB, and eight at once overran the machine's 24 GB.
+SIGNOFF_JOBS ?= 6
 signoff: check-generated gds
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run -j $(SIGNOFF_JOBS) $$c; done
 
 times:
 	@echo "== time per bench of the last signoff run (DR-8)"; $(PYTHON) tools/bench_times.py marta

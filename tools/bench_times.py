@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Time per bench of the last 'signoff run' (DR-8): for every run folder under
 build/signoff/NAME/spec/BENCH/RUN, the time from its deck being written
-(run.sp) to its log's last write (run.log). Each run is one single-thread
-ngspice process, so this is its CPU time plus any wait for a core.
+(run.sp) to its log's last write (run.log), or for a command bench from its
+command line (command.log.cmd) to its log's last write (command.log). Each
+run is one single-thread process, or a sequence of them, so this is its CPU
+time plus any wait for a core (the flow bench runs OpenROAD on two threads).
 
   python3 tools/bench_times.py [NAME]      (default: marta)
 """
@@ -20,10 +22,12 @@ for bench in sorted(os.listdir(root)):
         continue
     times = []
     for run in os.listdir(bdir):
-        sp = os.path.join(bdir, run, "run.sp")
-        log = os.path.join(bdir, run, "run.log")
-        if os.path.exists(sp) and os.path.exists(log):
-            times.append(os.path.getmtime(log) - os.path.getmtime(sp))
+        for start, end in (("run.sp", "run.log"), ("command.log.cmd", "command.log")):
+            sp = os.path.join(bdir, run, start)
+            log = os.path.join(bdir, run, end)
+            if os.path.exists(sp) and os.path.exists(log):
+                times.append(os.path.getmtime(log) - os.path.getmtime(sp))
+                break
     if not times:
         sys.exit(f"bench_times: bench {bench} has no finished run")
     rows.append((bench, len(times), sum(times), max(times)))

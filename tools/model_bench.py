@@ -15,7 +15,9 @@ import gen_search    # noqa: E402
 
 FIT_VDD = (1.6, 1.95)        # idle fit: the supply range ends
 FIT_TEMP = (0.0, 40.0, 85.0)  # the temperature range ends and a middle point (never a corner's)
-IDLE_AT = {"tt": 27.0, "ff": 85.0}   # whole-macro idle on transistors: the idle rows' corners, at their own temperature
+# whole-macro idle on transistors at tt, 27 C only: the run holds 4.6 GB, and
+# CI already runs the power and idle benches on the whole macro
+IDLE_AT = {"tt": 27.0}
 C_OUT = 10                   # fF on MATCH and Q, as in the macro bench
 LISTED = ("mlseg8", "pc_cell", "ml_sense", "sl_driver", "write_driver", "wl_driver", "bl_read")
 

@@ -299,3 +299,10 @@ WE1) unless the entry names the reworked bench.
     long idle stretches. Fix: a 200 ps limit. The same deck run by hand at
     ss took 312 s against 672 s at 50 ps (100 ps: 406 s), with 0 errors in
     292 checks and every sampled level within 0.11 mV of the 50 ps run.
+42. **Whole-macro runs were killed for memory in CI.** In the same CI run
+    the power bench and the idle bench at tt ended with exit code -9. Cause:
+    a whole-macro ngspice run holds 4.6 GB, and the model bench added three
+    of them (tt, ff and ff at 85 C) to the power and idle benches' three,
+    beside a full-macro run outside CI, on a 24 GB machine. Fix: the model
+    bench runs the whole macro at tt only (row model_idle at tt, where the
+    model interpolates), and `make test` runs signoff six runs at a time.
