@@ -12,7 +12,7 @@ findings on the test-mode contract (TM-1 onwards, doc/test_mode.md) made
 while the sequencer, its flow and the replay were built against it. Figures are
 schematic figures unless marked extracted. "CI run" is the whole
 ``signoff run`` of signoff/marta.toml and signoff/mlseg8.toml in ``.ci/run``
-on a clean clone of commit aad4923 (2026-12-23); the figures quoted from it
+on a clean clone of commit e99bece (2026-12-23); the figures quoted from it
 are in the README's results.
 
 .. list-table::
@@ -232,6 +232,7 @@ are in the README's results.
        three edges after the select rises, so both multiplexer inputs are
        steady while it moves.
      - Rows flow_slack_slow, flow_slack_fast, flow_violations (flow bench).
+       Met in the CI run: +0.068 and +0.083 ns, no violation.
    * - TM-2
      - The contract claimed a full cycle of margin on every pin rule, but
        the key rises and falls on the same edge as PRE_N, against the rule
@@ -240,7 +241,8 @@ are in the README's results.
      - None in the logic: the search bench drives the pins the same way,
        and the model checks the rule 1 ps after an edge. The contract now
        says so.
-     - Replay at ss and ff (row seq_replay) on the transistor macro.
+     - Replay at ss and ff (row seq_replay) on the transistor macro. Met:
+       0 errors in 292 checks at each.
    * - TM-3
      - Nothing said when TEST may change; a TEST edge while the lookup
        engine drives the macro switches the pins in mid-operation.

@@ -15,7 +15,7 @@ END = "<!-- end of electrical table -->"
 
 # row, parameter, source of the figure
 ROWS = [
-    ("search_latency", "Search latency, one-symbol miss", "extracted"),
+    ("search_latency", "Search latency, one-symbol miss", "extracted segments"),
     ("write0", "WRITE0 cycle", "schematic"),
     ("write1", "WRITE1 cycle", "schematic"),
     ("write_flip", "WRITE1 flip over WE1 width", "schematic"),
@@ -25,12 +25,12 @@ ROWS = [
     ("hold_snm", "Hold noise margin, mean - 3 sigma (200 samples)", "schematic"),
     ("leakage", "Leakage per cell, worst state", "schematic"),
     ("leakage_vs_6t", "Leakage over a 6T-based cell's", "schematic"),
-    ("power", "Supply power at 100 M searches/s", "extracted"),
+    ("power", "Supply power at 100 M searches/s", "schematic, extracted segments"),
     ("idle_current", "Idle current of the macro", "schematic"),
     ("model_latency", "Model search latency error", "model against extracted"),
     ("model_idle", "Model idle current error", "model against schematic"),
-    ("function", "Function errors (marta_crit)", "extracted"),
-    ("seq_replay", "Replay errors (marta_crit)", "extracted"),
+    ("function", "Function errors (marta_crit)", "schematic, extracted segments"),
+    ("seq_replay", "Replay errors (marta_crit)", "schematic, extracted segments"),
     ("seq_model", "Sequencer read-back errors on the model", "model"),
 ]
 

@@ -120,6 +120,31 @@ Characterised times (maximum over the corners and both temperature ends):
 ## Electrical characteristics
 
 <!-- electrical table: written by tools/datasheet_tables.py from the last signoff run -->
+
+From `signoff run signoff/marta.toml` on commit e99bece (`make test`). Min and max
+are over every corner and temperature that the row runs; typ is tt (at 0 and 85 C where
+the row runs both).
+
+| parameter | min | typ | max | unit | source |
+|---|---|---|---|---|---|
+| Search latency, one-symbol miss | 1.732 | 1.939 / 1.964 | 2.364 | ns | extracted segments |
+| WRITE0 cycle | 1.8 | 1.8 / 1.8 | 1.8 | ns | schematic |
+| WRITE1 cycle | 7 | 7 / 7 | 7 | ns | schematic |
+| WRITE1 flip over WE1 width | 0.1349 | 0.2502 / 0.2062 | 0.4895 |  | schematic |
+| Read access from BLPRE_N falling | 7.607 |  | 8.685 | ns | schematic |
+| Rider margin to trip, one rider | 0.3114 | 0.4355 / 0.4898 | 0.5452 | V | schematic |
+| Rider margin to trip, 15 riders | 0.3828 | 0.532 / 0.5921 | 0.6477 | V | schematic |
+| Hold noise margin, mean - 3 sigma (200 samples) | 589 |  | 621.2 | mV | schematic |
+| Leakage per cell, worst state | 0.08544 |  | 0.08544 | nA | schematic |
+| Leakage over a 6T-based cell's | 0.5756 |  | 0.5756 |  | schematic |
+| Supply power at 100 M searches/s | 0.7903 | 0.7903 | 0.7903 | mW | schematic, extracted segments |
+| Idle current of the macro | 0.006024 | 0.006024 | 0.2818 | uA | schematic |
+| Model search latency error | 4.378 | 5.773 / 5.177 | 8.463 | % | model against extracted |
+| Model idle current error | 0.206 | 0.206 | 0.206 | % | model against schematic |
+| Function errors (marta_crit) | 0 | 0 | 0 |  | schematic, extracted segments |
+| Replay errors (marta_crit) | 0 |  | 0 |  | schematic, extracted segments |
+| Sequencer read-back errors on the model | 0 |  | 0 |  | model |
+
 <!-- end of electrical table -->
 
 Sources: extracted means the matchline segments are simulated as extracted
