@@ -101,20 +101,21 @@ def simulate(bench, deck, corner, lines):
         _, status, usage = os.wait4(proc.pid, 0)
     minutes = (time.monotonic() - start) / 60
     cpu = (usage.ru_utime + usage.ru_stime) / 60
+    memory = usage.ru_maxrss / 1024 / 1024
     code = os.waitstatus_to_exitcode(status)
 
     text = (folder / "run.log").read_text(errors="replace")
     errors = re.findall(r"^errors\s*=\s*(\S+)", text, re.MULTILINE)
     checks = re.findall(r"^checks\s*=\s*(\d+)", text, re.MULTILINE)
     voiding = [line for line in text.splitlines() if ERROR_LINE.search(line)]
-    result = {"bench": bench, "corner": corner, "minutes": minutes, "cpu": cpu,
+    result = {"bench": bench, "corner": corner, "minutes": minutes, "cpu": cpu, "memory": memory,
               "errors": float(errors[-1]) if errors else None,
               "checks": int(checks[-1]) if checks else None,
               "mismatches": text.count("mismatch:"), "exit": code, "voiding": voiding[:3]}
     result["pass"] = (code == 0 and not voiding and result["errors"] == 0
                       and bool(result["checks"]))
     verdict = "pass" if result["pass"] else "FAIL"
-    print(f"full: {bench} at {corner} {verdict} in {minutes:.1f} min ({cpu:.1f} CPU-min): "
+    print(f"full: {bench} at {corner} {verdict} in {minutes:.1f} min ({cpu:.1f} CPU-min, {memory:.1f} GB): "
           f"errors = {result['errors']}, checks = {result['checks']}, ngspice exit {code}"
           + (f", {voiding[0].strip()}" if voiding else ""), flush=True)
     return result
@@ -148,11 +149,11 @@ def main():
         results = list(pool.map(lambda j: simulate(j[0], decks[j[0]], j[1], headers[j[1]]), jobs))
 
     # summary
-    lines = ["| bench | corner | errors | checks | wall min | CPU min | result |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| bench | corner | errors | checks | wall min | CPU min | peak GB | result |",
+             "|---|---|---|---|---|---|---|---|"]
     for r in results:
         lines.append(f"| {r['bench']} | {r['corner']} | {r['errors']} | {r['checks']} | "
-                     f"{r['minutes']:.1f} | {r['cpu']:.1f} | {'pass' if r['pass'] else 'FAIL'} |")
+                     f"{r['minutes']:.1f} | {r['cpu']:.1f} | {r['memory']:.1f} | {'pass' if r['pass'] else 'FAIL'} |")
     summary = BUILD / f"results_{'_'.join(opts.corners)}.md"
     summary.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
