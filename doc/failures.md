@@ -262,3 +262,10 @@ WE1) unless the entry names the reworked bench.
     `errors = 0` line. Fix: the filter takes "error" only as a whole word
     at the start of a line or followed by a colon, as ngspice prints its
     errors.
+38. **The full replays at ss and ff were killed.** In the first `make full
+    FULL_CORNERS="tt ss ff"` the kernel's out-of-memory killer stopped the
+    replay at ss after 26.9 min and the one at ff after 3.9 min (ngspice
+    exit -9), while a signoff run of the whole project shared the machine.
+    Cause: a full replay holds about 4.6 GB, as do the whole-macro benches
+    of that signoff run, on a machine of 23 GB. Fix: make full reports each
+    run's peak memory, and the full replays were rerun one at a time.
