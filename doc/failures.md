@@ -306,10 +306,11 @@ WE1) unless the entry names the reworked bench.
     beside a full-macro run outside CI, on a 24 GB machine. Fix: the model
     bench runs the whole macro at tt only (row model_idle at tt, where the
     model interpolates), and `make test` runs signoff six runs at a time.
-43. **The full replays at ss and ff were killed.** In the first `make full
-    FULL_CORNERS="tt ss ff"` the kernel's out-of-memory killer stopped the
-    replay at ss after 26.9 min and the one at ff after 3.9 min (ngspice
-    exit -9), while a signoff run of the whole project shared the machine.
-    Cause: a full replay holds about 4.6 GB, as do the whole-macro benches
-    of that signoff run, on a machine of 23 GB. Fix: make full reports each
-    run's peak memory, and is run only with no whole-macro signoff run beside it.
+43. **The first full replays at ss and ff did not finish.** In the first
+    `make full FULL_CORNERS="tt ss ff"` the replays at ss and ff ended with
+    ngspice exit -9 after 26.9 and 3.9 min. They were stopped to leave
+    memory for a whole CI run on the same machine, in which the
+    out-of-memory killer had already stopped two whole-macro benches (item
+    42). Cause: a full replay holds about 4.6 GB, as does each whole-macro
+    bench, on a machine of 23 GB. Fix: make full reports each run's peak
+    memory, and it is run with no whole-project signoff run beside it.
