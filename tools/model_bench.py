@@ -12,6 +12,7 @@ sys.path.insert(0, HERE)
 import gen_idle      # noqa: E402
 import gen_netlists as nl   # noqa: E402
 import gen_search    # noqa: E402
+import icarus as icarus_bench   # noqa: E402
 
 FIT_VDD = (1.6, 1.95)        # idle fit: the supply range ends
 FIT_TEMP = (0.0, 40.0, 85.0)  # the temperature range ends and a middle point (never a corner's)
@@ -454,20 +455,8 @@ def macro_idle():
 # ---- the model in Icarus ------------------------------------------------------
 
 def icarus(name, sources, plusargs, wanted):
-    exe = os.path.join(RUN, f"{name}.vvp")
-    say(f"iverilog {name}")
-    comp = subprocess.run(["iverilog", "-g2012", "-o", exe] + [os.path.join(ROOT, s) for s in sources],
-                          capture_output=True, text=True)
-    if comp.returncode != 0:
-        fail(f"iverilog {name}: {comp.stdout}{comp.stderr}")
-    run = subprocess.run(["vvp", "-n", exe] + plusargs, cwd=RUN, capture_output=True, text=True)
-    with open(os.path.join(RUN, f"{name}.log"), "w") as f:
-        f.write(run.stdout + run.stderr)
-    if run.returncode != 0:
-        fail(f"vvp {name} exited with {run.returncode} (see {name}.log)")
-    if re.search(r"VVP ERROR|FATAL|%\S+ error", run.stdout + run.stderr):
-        fail(f"vvp {name} reported an error (see {name}.log)")
-    found = figures(run.stdout)
+    log = icarus_bench.run(name, sources, RUN, plusargs, say, fail)
+    found = figures(log)
     missing = [w for w in wanted if w not in found]
     if missing:
         fail(f"{name} gave no {', '.join(missing)} (see {name}.log)")

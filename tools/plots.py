@@ -10,6 +10,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt   # noqa: E402
 
+import icarus   # noqa: E402
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 OUT = os.path.join(ROOT, "build", "plots")
@@ -113,9 +115,8 @@ def plot_write1():
 
 
 def model_idle(params):
-    exe = os.path.join(OUT, "idle_tb.vvp")
-    run(["iverilog", "-g2012", "-o", exe, "tb/marta_model_idle_tb.sv", "model/marta_model.sv"])
-    text = run(["vvp", "-n", exe, f"+marta_params={params}"])
+    text = icarus.run("idle_tb", ["tb/marta_model_idle_tb.sv", "model/marta_model.sv"], OUT,
+                      [f"+marta_params={params}"], say, lambda m: sys.exit(f"plots: failed: {m}"))
     curves = {}
     for line in text.splitlines():
         m = re.match(r"idle (\S+) (\S+) (\S+)", line)

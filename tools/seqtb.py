@@ -2,9 +2,9 @@
 """Sequencer benches in Icarus: the self-checking testbench on the model and the reset test."""
 import os
 import re
-import shutil
-import subprocess
 import sys
+
+import icarus
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 SEQUENCER = ["rtl/marta_seq.sv"]
@@ -31,39 +31,8 @@ def work_dir():
     return path
 
 
-def compile_bench(name, sources, folder):
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            fail(f"{tool} is not on PATH")
-    paths = [os.path.join(ROOT, s) for s in sources]
-    for path in paths:
-        if not os.path.isfile(path):
-            fail(f"missing source {os.path.relpath(path, ROOT)}")
-    image = os.path.join(folder, f"{name}.vvp")
-    say(f"seqtb: compiling {name}")
-    run = subprocess.run(["iverilog", "-g2012", "-o", image] + paths,
-                         cwd=folder, capture_output=True, text=True)
-    if run.stdout or run.stderr:
-        say((run.stdout + run.stderr).rstrip())
-    if run.returncode != 0 or not os.path.isfile(image):
-        fail(f"iverilog could not compile {name}")
-    return image
-
-
-def run_bench(name, image, folder, plusargs=()):
-    say(f"seqtb: running {name}")
-    run = subprocess.run(["vvp", "-n", image] + list(plusargs),
-                         cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(log)
-    if run.returncode != 0 or "$finish called" not in log:
-        say(log[-4000:].rstrip())
-        fail(f"{name} did not run to its end")
-    if "VVP ERROR" in log or "FATAL" in log:
-        say(log[-4000:].rstrip())
-        fail(f"{name} met a simulator error")
-    return log
+def run_bench(name, sources, folder, plusargs=()):
+    return icarus.run(name, sources, folder, plusargs, lambda text: say(f"seqtb: {text}"), fail)
 
 
 def figure(log, name, bench):
@@ -74,8 +43,7 @@ def figure(log, name, bench):
 
 
 def main_bench(folder, plusargs=()):
-    image = compile_bench("marta_seq_tb", MAIN_BENCH, folder)
-    log = run_bench("marta_seq_tb", image, folder, plusargs)
+    log = run_bench("marta_seq_tb", MAIN_BENCH, folder, plusargs)
     for line in log.splitlines():
         if line.startswith(("run ", "pass-through", "FAIL", "marta_model")):
             say(f"  {line}")
@@ -84,8 +52,7 @@ def main_bench(folder, plusargs=()):
 
 
 def reset_bench(folder):
-    image = compile_bench("marta_seq_reset_tb", RESET_BENCH, folder)
-    log = run_bench("marta_seq_reset_tb", image, folder)
+    log = run_bench("marta_seq_reset_tb", RESET_BENCH, folder)
     for line in log.splitlines():
         if line.startswith(("reset released", "run:", "unknown", "FAIL", "edges")):
             say(f"  {line}")
