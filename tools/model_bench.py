@@ -129,23 +129,40 @@ def search_transistors():
                 continue
             line = line.replace("$ROOT", ROOT)
         body.append(line)
-    control = deck[deck.index(".control") + 1:deck.index(".endc")]
-    control = [c for c in control if c != "set num_threads=1"]
-    return spice("search", body, control,
+    return spice("search", body, control_of(deck),
                  ["latency_ns", "miss_ns", "hit_ns", "state_err", "precharge_ns", "eval_ns"])
 
 
 # ---- block figures ------------------------------------------------------------
+
+# the sense amplifier's MATCH load in both its fixtures: an inverter and 2 fF
+SENSE_LOAD = [
+    "XLN matchb match 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42",
+    "XLP matchb match vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26",
+    "CMA match 0 2f"]
+
+
+def capacitance(name, source):
+    """Control lines that echo name: the capacitance in fF that the voltage
+    source drives, from its current at 100 MHz."""
+    return ["ac lin 1 1e8 1e8",
+            f"let {name} = abs(imag(i({source})))/(2*pi*1e8)*1e15",
+            f"echo \"{name} = $&{name}\""]
+
+
+def control_of(deck):
+    """The control lines of a generated deck, less its thread setting (spice()
+    writes its own)."""
+    control = deck[deck.index(".control") + 1:deck.index(".endc")]
+    return [c for c in control if c != "set num_threads=1"]
+
 
 def sense_amplifier():
     body = ["Vdd vdd 0 {vdd}",
             "Vpre pre 0 {vdd}",
             "Vsae sae 0 {vdd}",
             "Vml ml 0 {vdd}",
-            "XS pre ml match sae vdd 0 ml_sense",
-            "XLN matchb match 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42",
-            "XLP matchb match vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26",
-            "CMA match 0 2f"]
+            "XS pre ml match sae vdd 0 ml_sense"] + SENSE_LOAD
     control = ["op",
                f"dc Vml 0 {VDD} 0.002",
                f"meas dc v_sa when v(match)={VDD / 2} cross=1",
@@ -171,13 +188,9 @@ def cell_figures(v_wlb, v_wlr, v_rd):
                f"dc Vs1 0 {VDD} 0.002",
                f"meas dc v_sw when v(xc.s1b)={VDD / 2} cross=1",
                "echo \"v_sw = $&v_sw\"",
-               "ac lin 1 1e8 1e8",
-               "let c_hi = abs(imag(i(Vs1)))/(2*pi*1e8)*1e15",
-               "echo \"c_hi = $&c_hi\"",
+               *capacitance("c_hi", "Vs1"),
                "alter Vs1 dc=0",
-               "ac lin 1 1e8 1e8",
-               "let c_lo = abs(imag(i(Vs1)))/(2*pi*1e8)*1e15",
-               "echo \"c_lo = $&c_lo\"",
+               *capacitance("c_lo", "Vs1"),
                # WRITE0: WL at VDD, BL1 at 0, S1 pulled from VDD to VDD/2
                f"alter Vwl dc={VDD}",
                f"dc Vs1 0 {VDD} 0.005",
@@ -284,9 +297,7 @@ def bitline():
             "Vml ml 0 {vdd}",
             f"CBL bl 0 {bl_load:.1f}f"]
     control = ["op",
-               "ac lin 1 1e8 1e8",
-               "let c_bl = abs(imag(i(Vbl)))/(2*pi*1e8)*1e15",
-               "echo \"c_bl = $&c_bl\"",
+               *capacitance("c_bl", "Vbl"),
                f"dc Vbl 0 {VDD} 0.002",
                f"meas dc v_rd when v(q)={VDD / 2} cross=1",
                "echo \"v_rd = $&v_rd\"",
@@ -309,10 +320,7 @@ def ramps(fall_slope, rise_slope, read_slope, v_sa, v_rd):
             "Vpre pre 0 {vdd}", "Vsae sae 0 {vdd}",
             f"Vml mlr 0 pwl(0 {{vdd}} 1n {{vdd}} {1 + tf:.3f}n 0 {2 + tf:.3f}n 0 {2 + tf + tr:.3f}n {{vdd}} {end:.3f}n {{vdd}})",
             "Rml mlr ml 10",
-            "XS pre ml match sae vdd 0 ml_sense",
-            "XLN matchb match 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42",
-            "XLP matchb match vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26",
-            "CMA match 0 2f",
+            "XS pre ml match sae vdd 0 ml_sense"] + SENSE_LOAD + [
             "Vblp blp 0 {vdd}",
             f"Vbl blr 0 pwl(0 {{vdd}} 1n {{vdd}} {1 + tb:.3f}n 0 {end:.3f}n 0)",
             "Rbl blr bl 10",
@@ -348,13 +356,9 @@ def matchline_capacitance(v_sa):
     body += ["+ " + n for n in nets[1:]]
     body.append("+ lo pre match vrow marta_row")
     control = ["op",
-               "ac lin 1 1e8 1e8",
-               "let c_top = abs(imag(i(Vml)))/(2*pi*1e8)*1e15",
-               "echo \"c_top = $&c_top\"",
+               *capacitance("c_top", "Vml"),
                f"alter Vml dc={(VDD + v_sa) / 2:.4f}",
-               "ac lin 1 1e8 1e8",
-               "let c_mid = abs(imag(i(Vml)))/(2*pi*1e8)*1e15",
-               "echo \"c_mid = $&c_mid\""]
+               *capacitance("c_mid", "Vml")]
     found = spice("matchline", body, control, ["c_top", "c_mid"])
     found["c_ml"] = 0.5 * (found["c_top"] + found["c_mid"])
     return found
@@ -447,9 +451,7 @@ def macro_idle():
     lines = gen_idle.deck()
     control_at = lines.index(".control")
     body = [".option klu"] + lines[1:control_at]
-    control = lines[control_at + 1:lines.index(".endc")]
-    control = [c for c in control if c != "set num_threads=1"]
-    return spice("macro_idle", body, control, ["macro_ua", "state_errors"])
+    return spice("macro_idle", body, control_of(lines), ["macro_ua", "state_errors"])
 
 
 # ---- the model in Icarus ------------------------------------------------------
