@@ -77,22 +77,29 @@ def waves(folder, name, saves, vectors):
     return time, cols
 
 
+def wave_plot(t, cols, names, xlim, title, legend, png, ncol=1):
+    """One bench's waveforms against time, written to doc/png."""
+    fig, ax = plt.subplots(figsize=(7, 3.2), dpi=110)
+    for name, col in zip(names, cols):
+        ax.plot(t, col, label=name, lw=1.2)
+    ax.set_xlim(*xlim)
+    ax.set_xlabel("time (ns)")
+    ax.set_ylabel("V")
+    ax.set_title(title)
+    ax.legend(loc=legend, fontsize=8, ncol=ncol)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(os.path.join(DOC, png))
+    say(f"doc/{png}")
+
+
 def plot_search():
     folder = bench_run("search", "tt", ["--at", "temp=27"])[0]
     names = ["PRE_N pin", "SL15", "ML", "MATCH"]
     t, cols = waves(folder, "search_waves", [], ["v(pren)", "v(sl15)", "v(xr.ml)", "v(match)"])
-    fig, ax = plt.subplots(figsize=(7, 3.2), dpi=110)
-    for name, col in zip(names, cols):
-        ax.plot(t, col, label=name, lw=1.2)
-    ax.set_xlim(5.5, 16.5)
-    ax.set_xlabel("time (ns)")
-    ax.set_ylabel("V")
-    ax.set_title("Search at tt, 1.8 V, 27 C, extracted segments: a one-symbol miss after a miss, then a hit")
-    ax.legend(loc="lower right", fontsize=8, ncol=4)
-    ax.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(os.path.join(DOC, "search_tt.png"))
-    say("doc/search_tt.png")
+    wave_plot(t, cols, names, (5.5, 16.5),
+              "Search at tt, 1.8 V, 27 C, extracted segments: a one-symbol miss after a miss, then a hit",
+              "lower right", "search_tt.png", ncol=4)
 
 
 def plot_write1():
@@ -100,18 +107,8 @@ def plot_write1():
     names = ["WE1 pin", "WL0", "S1", "S1B", "SRC1", "BL1"]
     vecs = ["v(we1)", "v(wl0)", "v(xcol.xc0.s1)", "v(xcol.xc0.s1b)", "v(xcol.src1)", "v(xcol.bl1)"]
     t, cols = waves(folder, "write_waves", ["we1"], vecs)
-    fig, ax = plt.subplots(figsize=(7, 3.2), dpi=110)
-    for name, col in zip(names, cols):
-        ax.plot(t, col, label=name, lw=1.2)
-    ax.set_xlim(2.0, 10.5)
-    ax.set_xlabel("time (ns)")
-    ax.set_ylabel("V")
-    ax.set_title("WRITE1 of half 1 at tt, 1.8 V, 27 C (schematic column)")
-    ax.legend(loc="center right", fontsize=8)
-    ax.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(os.path.join(DOC, "write1_tt.png"))
-    say("doc/write1_tt.png")
+    wave_plot(t, cols, names, (2.0, 10.5), "WRITE1 of half 1 at tt, 1.8 V, 27 C (schematic column)",
+              "center right", "write1_tt.png")
 
 
 def model_idle(params):
