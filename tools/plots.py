@@ -23,18 +23,19 @@ def say(text):
     print(f"plots: {text}", flush=True)
 
 
-def run(cmd, cwd=ROOT):
+def run(cmd, cwd=ROOT, may_fail=False):
     say(" ".join(cmd))
     done = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True)
-    if done.returncode != 0:
+    if done.returncode != 0 and not may_fail:
         sys.exit(f"plots: failed: {' '.join(cmd)}\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
     return done.stdout
 
 
-def bench_run(bench, corner, extra=()):
+def bench_run(bench, corner, extra=(), may_fail=False):
     """Run one bench through signoff and return its run folders."""
     out = os.path.join(OUT, bench)
-    run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", out, "-j", "2"] + list(extra))
+    run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", out, "-j", "2"] + list(extra),
+        may_fail=may_fail)
     folders = []
     for dirpath, _, files in os.walk(out):
         if "run.sp" in files or "command.log" in files:
@@ -98,7 +99,7 @@ def plot_search():
     names = ["PRE_N pin", "SL15", "ML", "MATCH"]
     t, cols = waves(folder, "search_waves", [], ["v(pren)", "v(sl15)", "v(xr.ml)", "v(match)"])
     wave_plot(t, cols, names, (5.5, 16.5),
-              "Search at tt, 1.8 V, 27 C, extracted segments: a one-symbol miss after a miss, then a hit",
+              "Search at tt, 1.8 V, 27 C, extracted: a one-symbol miss after a miss, then a hit",
               "lower right", "search_tt.png", ncol=4)
 
 
@@ -109,6 +110,21 @@ def plot_write1():
     t, cols = waves(folder, "write_waves", ["we1"], vecs)
     wave_plot(t, cols, names, (2.0, 10.5), "WRITE1 of half 1 at tt, 1.8 V, 27 C (schematic column)",
               "center right", "write1_tt.png")
+
+
+def model_params(corner):
+    """The model bench's parameters at a corner. signoff sim judges every row
+    of the bench at the corner that it is given, and the model_idle row has
+    its whole-macro figure at tt only, so away from tt the sim ends with that
+    row not measured; the parameters count when the bench ran to its end."""
+    folders = bench_run("model", corner, may_fail=corner != "tt")
+    folder = os.path.join(OUT, "model", "spec", "model", corner)
+    if folder not in folders:
+        sys.exit(f"plots: no model run at {corner}")
+    log = open(os.path.join(folder, "command.log")).read()
+    if "model bench: done" not in log:
+        sys.exit(f"plots: the model bench did not finish at {corner} (see {folder}/command.log)")
+    return os.path.join(folder, "marta_params.txt")
 
 
 def model_idle(params):
@@ -126,9 +142,7 @@ def plot_leakage():
     points = {}
     curves = {}
     for corner, temps in (("tt", "0,27,85"), ("ff", "0,85")):
-        folders = bench_run("model", corner)
-        params = [os.path.join(f, "marta_params.txt") for f in folders if f.endswith(os.sep + corner)]
-        curves[corner] = model_idle(params[0])
+        curves[corner] = model_idle(model_params(corner))
         for f in bench_run("idle", corner, ["--at", f"temp={temps}"]):
             log = open(os.path.join(f, "run.log")).read()
             m = re.search(r"^macro_ua = (\S+)", log, re.M)
