@@ -43,12 +43,16 @@ check-generated:
 	    || { echo "$$f is stale: run 'make decks' and commit it"; exit 1; }; done; \
 	  echo "generated files: up to date"
 
-# The drawn segment (never committed): signoff reads it for DRC, LVS and
-# extraction, and every bench that holds mlseg8 simulates the extracted one.
-gds: build/gds/mlseg8.gds
+# The drawn segment and the cell on its own (never committed): signoff reads
+# them for DRC, LVS and extraction, and every bench that holds mlseg8 or
+# pc_cell simulates the extracted one.
+gds: build/gds/mlseg8.gds build/gds/pc_cell.gds
 
 build/gds/mlseg8.gds: layout/mlseg8.py
 	$(LAYOUT_PYTHON) layout/mlseg8.py $@
+
+build/gds/pc_cell.gds: layout/pc_cell.py layout/mlseg8.py
+	$(LAYOUT_PYTHON) layout/pc_cell.py $@
 
 plot: build/gds/mlseg8.gds
 	$(LAYOUT_PYTHON) layout/plot_layout.py $< doc/mlseg8_layout.png 1800

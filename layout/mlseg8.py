@@ -168,7 +168,7 @@ class Side:
         return gates, contacts, u
 
 
-def pc_cell(layout):
+def pc_cell(layout, name="mlseg8_pc_cell"):
     """One PMOS-coupled ternary cell: half 1 left of the axis, half 2 its mirror."""
     wa, la = PC["access"]
     wd, ld = PC["driver"]
@@ -191,7 +191,7 @@ def pc_cell(layout):
     y_pq = y_q + max(wp, wc) + 0.235 + 0.085
     height = y_pq + 0.5
 
-    canvas = Canvas(layout, "mlseg8_pc_cell")
+    canvas = Canvas(layout, name)
     info = {}
     halves = {}
     for side in (-1, 1):
@@ -305,6 +305,7 @@ def pc_cell(layout):
     # half, the S pair under the storage band, the SB pair at the PMOS
     y_sq = y_q + max(wp, wc) / 2
     tracks = [("S", -1, y_s1), ("S", 1, y_s1 + TRACK), ("SB", -1, y_sq), ("SB", 1, y_pq)]
+    storage = {}
     for net, side, y in tracks:
         h, o = halves[side], halves[-side]
         if net == "S":
@@ -318,6 +319,7 @@ def pc_cell(layout):
         o.mcon(ub, y)
         xa, xb = h.x(ua), o.x(ub)
         canvas.box("met1", min(xa, xb) - 0.145, y - 0.145, max(xa, xb) + 0.145, y + 0.145)
+        storage[f"S{1 if side < 0 else 2}{'B' if net == 'SB' else ''}"] = ((xa + xb) / 2, y)
 
     # rails, taps, wells and implants across the cell
     for y, layer in ((0.0, "psdm"), (height, "nsdm")):
@@ -342,7 +344,7 @@ def pc_cell(layout):
 
     canvas.write()
     geometry = dict(width=width, half=half, height=height, y_ml=y_ml, y_wl=y_wl,
-                    y_k=y_k, y_p=y_p, y_s=y_s, y_q=y_q, wa=wa, **u)
+                    y_k=y_k, y_p=y_p, y_s=y_s, y_q=y_q, wa=wa, storage=storage, **u)
     return canvas.cell, geometry
 
 
