@@ -27,6 +27,7 @@ GENERATED := \
   benches/read.sp:gen_read.py: \
   benches/rdhold.sp:gen_read.py:hold \
   benches/mc.sp:gen_mc.py: \
+  benches/mcrider.sp:gen_mcrider.py: \
   benches/leak.sp:gen_leak.py: \
   benches/idle.sp:gen_idle.py: \
   tests/cases/seq_vectors.txt:record_vectors.py: \

@@ -1,8 +1,8 @@
 * bl_read: bitline precharge and single-ended read for one bitline.
 * Ports: BLPRE_N BL Q VDD VSS
 *
-* BLPRE_N low precharges BL to VDD. The read inverter (BL -> RB) trips high,
-* so a cell storing 0 needs to pull BL down only a few hundred mV; the output
+* BLPRE_N low precharges BL to VDD. A cell storing 0 pulls BL down through
+* the read inverter's trip (BL -> RB), which lies near VDD/2; the output
 * inverter gives Q = the stored Sk (BL stays high for Sk = 1, falls for 0).
 * A weak keeper PMOS, gated by RB, holds a precharged BL that reads '1'
 * against the column's access leakage over a long (slow tester) read; it is
@@ -16,8 +16,10 @@
 * ff, 85 C instead of 50 nA, with 0.63 of the drive of a 1.0/0.15, still
 * ample; a wider device only added drain capacitance to the read
 XPRE BL BLPRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* read inverter, skewed high: strong PMOS against a narrow, long NMOS puts
-* the trip well above VDD/2, so a '0' read trips on a small BL swing
+* read inverter: the wide PMOS against a narrow, long NMOS puts the trip
+* near VDD/2, not above it. The trip is 0.91 V at tt, 1.8 V, 27 C and at or below VDD/2 at 1.6 V (0.68 V
+* at sf, 0 C), so a '1' bitline that its neighbour's '0' read couples down
+* must stay above it (the read bench's margin1_v)
 XRP RB BL VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRN RB BL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * output inverter: Q = NOT RB; drives the tester's pad buffer (next stage).

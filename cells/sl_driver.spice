@@ -4,11 +4,13 @@
 *   INB -> SLB (key bit '0', non-inverting)
 * Each side is a two-stage tapered inverter chain. Load per searchline:
 * 16 compare gates (nfet W = 0.65 L = 0.15, 0.64 fF each by gate charge at
-* tt, worst stored state) plus 72 um of column wire at 0.2 fF/um (14 fF),
-* 24 fF. Stage 2 sees about 5x its input capacitance, stage 1 about 3x, so
-* SL settles well inside the 0.4 ns budget at ss, 1.6 V, 0 C. The same cell
+* tt, worst stored state), the column wire that the extracted cells carry
+* (1.42 fF a cell, 23 fF) and about 2 fF from the driver to the array's
+* edge (estimate), 35 fF. The chain was tapered for a 24 fF first estimate
+* (stage 2 about 5x its input capacitance, stage 1 about 3x). The same cell
 * serves as the PRE_N buffer (IN = PRE_N, INB tied low; 16 precharge gates of
-* 2.15 fF plus 14 fF of wire, 48 fF), which sets the stage-2 width.
+* 2.15 fF plus 108 um of spine at 0.2 fF/um, 56 fF), which sets the stage-2
+* width.
 * In idle both outputs are low, so the stage-2 PMOS are off with VDD across
 * them. They are 0.18 um long: at ff, 1.95 V, 85 C a pfet_01v8 of this
 * width leaks 0.13 nA/um at L = 0.18 against 35-45 nA/um at L = 0.15, and

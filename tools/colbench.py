@@ -17,6 +17,8 @@ def fixture(pins, states, wl_pins=None, search=False):
     wl_driver to its WL_IN node (default: row 0 on wl_in). With search, row
     0's matchline has its own ml_sense behind the PRE_N buffer and the column
     has a real sl_driver on the pins sld and slbd."""
+    from gen_netlists import (C_ML, C_WL, N, STUB_ML_UM, STUB_WL_UM, WIRE,
+                              X_ML, X_WL)
     wl_pins = wl_pins or {0: "wl_in"}
     L=[]
     L.append("Vdd vdd 0 {vdd}")
@@ -28,32 +30,57 @@ def fixture(pins, states, wl_pins=None, search=False):
     L.append("* wordline drivers of the rows that the bench selects")
     for i, pin in wl_pins.items():
         L.append(f"XWLD{'' if i == 0 else i} {pin} rd we0 we1 wl{i} vdd 0 wl_driver")
-    L.append("* row load of every wordline: the other 15 cells' 30 access gates\n"
-             "* (W 0.84, L 0.15: 1.06 fF of channel at 8.4 fF/um2 plus 0.4 fF of overlap,\n"
-             "* about 1.5 fF each) = 45 fF, plus 96 um x 0.2 fF/um of wire = 19 fF")
-    for i in range(16):
-        L.append(f"CWL{i} wl{i} 0 64f")
-    L.append("* unselected rows: the idle wl_driver's output pull-down (W 2, L 0.15, on)")
+
+    # real rows: the word's other 15 cells on the driven wordline
+    stub = STUB_WL_UM * WIRE
+    L.append(f"""* row load of a driven wordline: the word's other 15 cells, each a pc_cell
+* (extracted from its layout), storing X as after the word's WRITE0, with
+* their column lines at the idle 0 of their own drivers; plus the wire from
+* the driver, not drawn yet (estimate: {STUB_WL_UM:.0f} um across half the driver strip
+* and the first sense amplifier at {WIRE} fF/um, {stub:.1f} fF)""")
+    extra = []
+    for i in wl_pins:
+        mlrow = "ml0" if (search and i == 0) else "ml"
+        for j in range(1, N):
+            L.append(f"XW{i}_{j} 0 0 wl{i} 0 0 0 0 {mlrow} vdd 0 pc_cell")
+            extra.append(f"xw{i}_{j}")
+        L.append(f"CWS{i} wl{i} 0 {stub:.1f}f")
+
+    # idle rows: lumped
+    c_wl = (N - 1) * (C_WL + X_WL) + stub
+    L.append(f"""* row load of an idle wordline, lumped from the extracted cell: 15 cells x
+* ({C_WL} fF of access gates + {X_WL} fF of extracted wiring) + {stub:.1f} fF of wire
+* from the driver = {c_wl:.1f} fF; held at 0 by the idle wl_driver's output
+* pull-down (W 2, L 0.15, on)""")
     for i in range(1,16):
         if i not in wl_pins:
+            L.append(f"CWL{i} wl{i} 0 {c_wl:.1f}f")
             L.append(f"XPD{i} wl{i} vdd 0 0 sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58")
-    L.append("* matchlines: held at VDD by the idle ml_sense precharge (PRE_N low). With\n"
-             "* SL = SLB = 0 no matchline moves, so one PMOS (16 x 1 um) stands in for the\n"
-             "* 16 precharge devices and one node for the 16 matchlines; 16 x 96 um x\n"
-             "* 0.2 fF/um of wire")
+
+    # matchlines of the rows other than a searched row 0
+    lumped = sum(1 for i in range(16) if i not in wl_pins or (search and i == 0))
+    c_ml = lumped * (N - 1) * (C_ML + X_ML)
+    L.append(f"""* matchlines: held at VDD by the idle ml_sense precharge (PRE_N low). With
+* SL = SLB = 0 no matchline moves, so one PMOS (16 x 1 um) stands in for the
+* 16 precharge devices and one node for the 16 matchlines. The column's
+* cells and the driven rows' cells are real; the {lumped} other rows' 15 cells
+* are lumped from the extracted cell, {C_ML} fF of compare drains + {X_ML} fF
+* of wiring each: {c_ml:.0f} fF""")
     L.append("XMLP ml 0 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58")
-    L.append("CML ml 0 307f")
+    L.append(f"CML ml 0 {c_ml:.0f}f")
     if search:
-        from gen_netlists import C_ML, C_SA_OFF, ROW_UM, WIRE, N
-        c_ml = (N - 1) * C_ML + ROW_UM * WIRE + C_SA_OFF
-        L.append("* row 0's matchline: its sense amplifier behind the PRE_N buffer (an")
-        L.append("* sl_driver, as in the macro), and the load of the word's 15 other cells,")
-        L.append("* the row wire and the held-off second sense amplifier")
+        c_run = STUB_ML_UM * WIRE
+        L.append(f"""* row 0's matchline: its sense amplifier behind the PRE_N buffer (an
+* sl_driver, as in the macro), the word's 15 other cells above and the
+* second segment's sense amplifier, held off (PRE_N high, SAE low); plus the
+* matchline's run over the two sense amplifiers, which the schematic
+* ml_sense lacks (estimate: {STUB_ML_UM} um at {WIRE} fF/um, {c_run:.1f} fF)""")
         L.append("XPB pren 0 preb pbx vdd 0 sl_driver")
         L.append("* PRE_N load of the other 15 rows: 15 precharge gates and 108 um of wire")
         L.append("CPRE preb 0 54f")
         L.append("XSA preb ml0 match vdd vdd 0 ml_sense")
-        L.append(f"CML0 ml0 0 {c_ml:.1f}f")
+        L.append("XSAB vdd ml0 matchb 0 vdd 0 ml_sense")
+        L.append(f"CML0 ml0 0 {c_run:.1f}f")
         L.append("* MATCH load: the encoder input, about 10 fF")
         L.append("CMT match 0 10f")
         L.append("* the column's searchline driver")
@@ -73,6 +100,9 @@ def fixture(pins, states, wl_pins=None, search=False):
         a,b=ENC[sym]
         v=lambda x: VD if x else "0"
         L.append(f".ic v(xcol.xc{i}.s1)={v(a)} v(xcol.xc{i}.s1b)={v(1-a)} v(xcol.xc{i}.s2)={v(b)} v(xcol.xc{i}.s2b)={v(1-b)}")
+    L.append("* the driven rows' other cells: X")
+    for x in extra:
+        L.append(f".ic v({x}.s1)=0 v({x}.s1b)={VD} v({x}.s2)=0 v({x}.s2b)={VD}")
     return "\n".join(L)
 
 def flip_time(name, skb, t_from, t_to):
@@ -82,14 +112,14 @@ def flip_time(name, skb, t_from, t_to):
             f"let tf{name} = (vecmin(time + (1 - f{name})) - {t_from}e-9)*1e9")
 
 
-def cell_device(name):
-    """The instance line of one pc_cell device (e.g. XMP1), as the cell has it."""
+def cell_device(name, cell="pc_cell"):
+    """The instance line of one device of a cell (e.g. pc_cell's XMP1), as the cell has it."""
     import os
-    path = os.path.join(os.path.dirname(__file__), "..", "cells", "pc_cell.spice")
+    path = os.path.join(os.path.dirname(__file__), "..", "cells", f"{cell}.spice")
     for line in open(path):
         if line.startswith(name + " "):
             return line.split(None, 5)[5].strip()
-    raise SystemExit(f"pc_cell has no device {name}")
+    raise SystemExit(f"{cell} has no device {name}")
 
 
 def trip_replica(tend):

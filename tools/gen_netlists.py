@@ -27,6 +27,23 @@ WIRE = 0.2      # fF/um
 ROW_UM = N * 6.0    # a row (ML, WL) is 16 cells x 6.0 um
 COL_UM = N * 6.76   # a column (BL, SRC, SL, SLB) is 16 cells x 6.76 um (drawn)
 
+# ---- wiring of one drawn cell, every extracted capacitor on the net summed
+# (build/extracted/pc_cell.spice); a simulated extracted cell carries its own
+X_BL = 1.35     # fF, of which 0.53 to the other bitline
+X_BLBL = 0.53
+X_SRC = 0.98
+X_SL = 1.42
+X_WL = 1.46
+X_ML = 1.14
+
+# ---- wire from the array's edge into the periphery, not drawn yet: estimates
+# from the floorplan at the drawn bitline's 0.2 fF/um (1.35 fF over 6.76 um)
+STUB_COL_UM = 38.0  # BL and SRC down through the write-driver and read strip
+STUB_SL_UM = 10.0   # SL and SLB from the searchline drivers above the array
+STUB_WL_UM = 30.0   # WL across half the 45 um driver strip and the first sense amplifier (7.6 um)
+STUB_ML_UM = 15.2   # ML over the row's two sense amplifiers (7.6 um each), for a schematic ml_sense
+BLBL_UM = X_BLBL / 6.76  # fF/um of BL1-BL2 coupling, the drawn cell's share kept in the strip
+
 PINS = ([f"WL_IN_{w}" for w in range(N)] + ["RD", "WE0", "WE1"] +
         [f"D1_{c}" for c in range(N)] + [f"D2_{c}" for c in range(N)] +
         [f"SLD_{c}" for c in range(N)] + [f"SLBD_{c}" for c in range(N)] +
@@ -61,11 +78,19 @@ def periphery(lines, supply=None):
         lines.append(f"XWD{c} WE0 WE1 RD D1_{c} D2_{c} {b1} {b2} {s1} {s2} {vdd['wd']} {VSS} write_driver")
         lines.append(f"XRA{c} BLPRE_N {b1} Q1_{c} {vdd['rd']} {VSS} bl_read")
         lines.append(f"XRB{c} BLPRE_N {b2} Q2_{c} {vdd['rd']} {VSS} bl_read")
-        wire = COL_UM * WIRE
-        for net in (b1, b2, s1, s2, sl, slb):
-            lines.append(f"CW{net} {net} {VSS} {wire:.1f}f $ column wire {COL_UM:.0f} um x {WIRE} fF/um")
+        # the column wires over the array are in the extracted cells and segments
+        col = STUB_COL_UM * WIRE
+        coupling = STUB_COL_UM * BLBL_UM
+        for net in (b1, b2):
+            lines.append(f"CS{net} {net} {VSS} {col - coupling:.1f}f $ estimate: {STUB_COL_UM:.0f} um into the write-driver and read strip x {WIRE} fF/um, less the coupling")
+        lines.append(f"CSBB_{c} {b1} {b2} {coupling:.1f}f $ estimate: BL1-BL2 coupling over the {STUB_COL_UM:.0f} um, the drawn cell's {BLBL_UM:.3f} fF/um")
+        for net in (s1, s2):
+            lines.append(f"CS{net} {net} {VSS} {col:.1f}f $ estimate: {STUB_COL_UM:.0f} um into the write-driver strip x {WIRE} fF/um")
+        for net in (sl, slb):
+            lines.append(f"CS{net} {net} {VSS} {STUB_SL_UM * WIRE:.1f}f $ estimate: {STUB_SL_UM:.0f} um from the searchline driver x {WIRE} fF/um")
     for w in range(N):
         lines.append(f"XWL{w} WL_IN_{w} RD WE0 WE1 WL_{w} {vdd['wl']} {VSS} wl_driver")
+        lines.append(f"CSWL{w} WL_{w} {VSS} {STUB_WL_UM * WIRE:.1f}f $ estimate: {STUB_WL_UM:.0f} um from the driver strip x {WIRE} fF/um")
 
 
 def row_instance(w, name):
@@ -109,28 +134,34 @@ def crit():
     L.append(f"*   SRC {C_SRC0} fF for a half storing 0 (its node rides on SRC) and")
     L.append(f"*   {C_SRC1} fF for a half storing 1; a missing column's SRC takes the mean")
     L.append("*   of a ternary pattern, 2/3 of its halves storing 0.")
+    L.append(f"* Each missing cell adds the drawn cell's extracted wiring (BL {X_BL} fF, of")
+    L.append(f"* which {X_BLBL} fF to the other bitline, SRC {X_SRC}, SL {X_SL}, WL {X_WL}, ML {X_ML} fF).")
+    L.append("* The real cells and segments carry their own; the periphery adds the wire")
+    L.append("* from the array's edge, which is not drawn yet (estimates).")
     periphery(L)
     L.append("* ---- word 0: the critical row ----")
     L.append(row_instance(0, "XR0"))
     L.append("* ---- column 0 in words 1..15: one real cell each ----")
-    c_ml = (N - 1) * C_ML + ROW_UM * WIRE + C_SA_OFF
-    c_wl = (N - 1) * C_WL + ROW_UM * WIRE
+    c_ml = (N - 1) * (C_ML + X_ML) + STUB_ML_UM * WIRE + C_SA_OFF
+    c_wl = (N - 1) * (C_WL + X_WL)
     for w in range(1, N):
         b1, b2, s1, s2, sl, slb = col_nets(0)
         L.append(f"XC{w} {b1} {b2} WL_{w} {s1} {s2} {sl} {slb} ML_{w} VDD {VSS} pc_cell")
         L.append(f"XS{w} PREB ML_{w} MATCH_{w} VDD VDD {VSS} ml_sense")
-        L.append(f"CML{w} ML_{w} {VSS} {c_ml:.1f}f $ 15 cells x {C_ML} fF + {ROW_UM:.0f} um x {WIRE} fF/um + held-off SA {C_SA_OFF} fF")
-        L.append(f"CWL{w} WL_{w} {VSS} {c_wl:.1f}f $ 15 cells x {C_WL} fF + {ROW_UM:.0f} um x {WIRE} fF/um")
+        L.append(f"CML{w} ML_{w} {VSS} {c_ml:.1f}f $ 15 cells x ({C_ML} + {X_ML} fF wiring) + {STUB_ML_UM} um over the SAs x {WIRE} fF/um + held-off SA {C_SA_OFF} fF")
+        L.append(f"CWL{w} WL_{w} {VSS} {c_wl:.1f}f $ 15 cells x ({C_WL} + {X_WL} fF wiring)")
     L.append("* ---- columns 1..15: loads of their 15 missing cells ----")
-    c_src = (N - 1) * (2.0 / 3.0 * C_SRC0 + 1.0 / 3.0 * C_SRC1)
+    c_src = (N - 1) * (2.0 / 3.0 * C_SRC0 + 1.0 / 3.0 * C_SRC1 + X_SRC)
     for c in range(1, N):
         b1, b2, s1, s2, sl, slb = col_nets(c)
-        L.append(f"CLB1_{c} {b1} {VSS} {(N - 1) * C_BL:.1f}f $ 15 cells x {C_BL} fF")
-        L.append(f"CLB2_{c} {b2} {VSS} {(N - 1) * C_BL:.1f}f $ 15 cells x {C_BL} fF")
-        L.append(f"CLS1_{c} {s1} {VSS} {c_src:.1f}f $ 15 cells, 2/3 storing 0")
-        L.append(f"CLS2_{c} {s2} {VSS} {c_src:.1f}f $ 15 cells, 2/3 storing 0")
-        L.append(f"CLSL_{c} {sl} {VSS} {(N - 1) * C_SL:.1f}f $ 15 cells x {C_SL} fF")
-        L.append(f"CLSB_{c} {slb} {VSS} {(N - 1) * C_SL:.1f}f $ 15 cells x {C_SL} fF")
+        c_bl = (N - 1) * (C_BL + X_BL - X_BLBL)
+        L.append(f"CLB1_{c} {b1} {VSS} {c_bl:.1f}f $ 15 cells x ({C_BL} + {X_BL - X_BLBL:.2f} fF wiring)")
+        L.append(f"CLB2_{c} {b2} {VSS} {c_bl:.1f}f $ 15 cells x ({C_BL} + {X_BL - X_BLBL:.2f} fF wiring)")
+        L.append(f"CLBB_{c} {b1} {b2} {(N - 1) * X_BLBL:.1f}f $ 15 cells x {X_BLBL} fF BL1-BL2 coupling")
+        L.append(f"CLS1_{c} {s1} {VSS} {c_src:.1f}f $ 15 cells, 2/3 storing 0, + {X_SRC} fF wiring each")
+        L.append(f"CLS2_{c} {s2} {VSS} {c_src:.1f}f $ 15 cells, 2/3 storing 0, + {X_SRC} fF wiring each")
+        L.append(f"CLSL_{c} {sl} {VSS} {(N - 1) * (C_SL + X_SL):.1f}f $ 15 cells x ({C_SL} + {X_SL} fF wiring)")
+        L.append(f"CLSB_{c} {slb} {VSS} {(N - 1) * (C_SL + X_SL):.1f}f $ 15 cells x ({C_SL} + {X_SL} fF wiring)")
     return "\n".join(L) + "\n"
 
 

@@ -28,9 +28,17 @@ L.append(f"""* Row 0 stores '1' (S1 = 0, S2 = 1): BL1 reads a 0, BL2 a 1 against
 * the column undisturbed at the end.
 * DR-4: the read level of WL0 at the strobe against the constant-current
 * threshold (0.1 uA x W/L, Vds 0.1 V) of a replica access device; the bump of
-* the '0' node being read against the DC trip of a replica SkB inverter.""")
+* the '0' node being read against the DC trip of a replica SkB inverter.
+* read margins against the trip of a replica read inverter, with the BL1-BL2
+* coupling of the extracted cells: margin1_v, BL2's lowest level while it
+* reads '1' beside BL1's '0' read, over the trip; margin0_v, the trip over
+* BL1's level at the strobe; margin_v the smaller.""")
 L.append(fixture(pins,states))
 L.append(trip_replica(tend))
+L.append(f"""* replica of bl_read's read inverter (its XRP and XRN sizes), input shorted
+* to output: the read trip at this corner (a measurement fixture)
+XRTP rtm rtm vdd vdd {cell_device('XRP', 'bl_read')}
+XRTN rtm rtm 0 0 {cell_device('XRN', 'bl_read')}""")
 L.append(f"""* replica access device for the threshold (a measurement fixture): its gate
 * ramps 0 to 1.6 V over the run, slow enough to be a DC sweep
 Vag ag 0 pwl(0 0 {tend:.2f}n 1.6)
@@ -40,7 +48,7 @@ cells=" ".join(f"xcol.xc{i}.s1 xcol.xc{i}.s2" for i in range(16))
 L.append(f"""
 .control
 set num_threads=1
-save vdd wl0 q1 q2 ag i(vad) tm xcol.bl1 xcol.bl2 {cells}
+save vdd wl0 q1 q2 ag i(vad) tm rtm xcol.bl1 xcol.bl2 {cells}
 tran 10p {tend:.2f}n 0 {TMAX}
 meas tran tvta when i(vad)=-5.6e-7
 meas tran vta find v(ag) when i(vad)=-5.6e-7
@@ -54,6 +62,8 @@ meas tran q2min min v(q2) from={tp+TPRE+0.5:.3f}n to={twf:.3f}n
 meas tran bump max v(xcol.xc0.s1) from={tw:.3f}n to={twf:.3f}n
 meas tran tripv find v(tm) at={tend-0.1:.2f}n
 meas tran blmin1 min v(xcol.bl2) from={tw:.3f}n to={twf:.3f}n
+meas tran bl0s find v(xcol.bl1) at={twf:.3f}n
+meas tran rtrip find v(rtm) at={tend-0.1:.2f}n
 let f0 = (v(q1) lt lo) and (time gt {tw:.3f}e-9)
 let tq = (vecmin(time + (1 - f0)) - {tp}e-9)*1e9
 let nend = length(time) - 1
@@ -73,6 +83,14 @@ let dm = tripv - bump
 echo "read_bump = $&bump"
 echo "read_disturb_margin = $&dm"
 echo "bl2_min = $&blmin1"
+let mg1 = blmin1 - rtrip
+let mg0 = rtrip - bl0s
+let mg = (mg1 + mg0 - abs(mg1 - mg0))/2
+echo "read_trip = $&rtrip"
+echo "bl1_strobe = $&bl0s"
+echo "margin1_v = $&mg1"
+echo "margin0_v = $&mg0"
+echo "margin_v = $&mg"
 if rok
   let acc = tq
 else
