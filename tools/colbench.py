@@ -33,17 +33,19 @@ def fixture(pins, states, wl_pins=None, search=False):
 
     # real rows: the word's other 15 cells on the driven wordline
     stub = STUB_WL_UM * WIRE
-    L.append(f"""* row load of a driven wordline: the word's other 15 cells, each a pc_cell
-* (extracted from its layout), storing X as after the word's WRITE0, with
-* their column lines at the idle 0 of their own drivers; plus the wire from
+    L.append(f"""* row load of a driven wordline: the word's other 15 cells, a pc_cell
+* (extracted from its layout) with m = 15, storing X as after the word's
+* WRITE0, with their column lines at the idle 0 of their own drivers. The 15
+* are alike, so one instance stands for them: it runs about four times
+* faster than 15 (mc 2.2 s against 8.7 s at tt), and a load needs no mismatch
+* of its own. Plus the wire from
 * the driver, not drawn yet (estimate: {STUB_WL_UM:.0f} um across half the driver strip
 * and the first sense amplifier at {WIRE} fF/um, {stub:.1f} fF)""")
     extra = []
     for i in wl_pins:
         mlrow = "ml0" if (search and i == 0) else "ml"
-        for j in range(1, N):
-            L.append(f"XW{i}_{j} 0 0 wl{i} 0 0 0 0 {mlrow} vdd 0 pc_cell")
-            extra.append(f"xw{i}_{j}")
+        L.append(f"XW{i} 0 0 wl{i} 0 0 0 0 {mlrow} vdd 0 pc_cell m={N - 1}")
+        extra.append(f"xw{i}")
         L.append(f"CWS{i} wl{i} 0 {stub:.1f}f")
 
     # idle rows: lumped
