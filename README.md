@@ -175,8 +175,26 @@ and the planted layout fault caught by LVS); all extracted:
 | search latency, worst (ss, 0 C) | 2.364 ns |
 | search latency, best (ff, 0 C) | 1.732 ns |
 
-The column benches take their column wire loads from the drawn row height:
-16 rows of 6.76 um, 108 um of wire a column.
+`layout/pc_cell.py` writes the same cell on its own as
+`build/gds/pc_cell.gds` (top cell `pc_cell`, ports labelled on metal and the
+storage nodes S1, S1B, S2 and S2B on their crossing tracks), which
+`signoff/pc_cell.toml` judges on DRC, LVS, extraction and the hold noise
+margin. Every bench that holds pc_cell simulates the extracted cell, so the
+column wires over the array, the row wires and the storage nodes' wiring
+come from the layout. Only the wire from the array's edge into the
+periphery, which is not drawn yet, is estimated (38 um of BL and SRC into
+the write-driver and read strip, 10 um of SL and SLB from the searchline
+drivers, 30 um of WL from the driver strip, at 0.2 fF/um). Wiring of one
+extracted cell, every capacitor on the net summed (`signoff extract
+signoff/pc_cell.toml pc_cell`):
+
+| net | fF | net | fF |
+|---|---|---|---|
+| S1 | 2.42 | BL1, BL2 | 1.35 each |
+| S1B | 2.29 | of which BL1-BL2 | 0.53 |
+| S2 | 2.38 | SRC1, SRC2 | 0.98 each |
+| S2B | 2.42 | SL, SLB | 1.42 each |
+| WL | 1.46 | ML | 1.14 |
 
 ## Commands
 
@@ -191,7 +209,8 @@ The column benches take their column wire loads from the drawn row height:
 Outside CI: `make full`, `make riders`, `make crossings`, `make plots`,
 `make datasheet` (the datasheet's electrical table from the last `make
 test`), `make flow` and `make flow-plot` (the sequencer's flow and its
-picture), `make gds` and `make plot` (the drawn segment and its picture).
+picture), `make gds` (the drawn segment and cell) and `make plot` (the
+segment's picture).
 
 ## Tools
 
