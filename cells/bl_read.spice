@@ -11,15 +11,17 @@
 * Junction areas: contacted diffusion 0.29 um long, as = ad = W*0.29,
 * ps = pd = 2*(W + 0.29).
 .subckt bl_read BLPRE_N BL Q VDD VSS
-* precharge: 20 fF of bitline to VDD well inside a 2 ns precharge slot at
+* precharge: about 40 fF of bitline (16 extracted cells and 38 um into the
+* strip) to VDD inside the read bench's 2 ns precharge slot at
 * ss. Off in idle with VDD across it (BL held at 0), so L = 0.2: 0.13 nA at
 * ff, 85 C instead of 50 nA, with 0.63 of the drive of a 1.0/0.15, still
 * ample; a wider device only added drain capacitance to the read
 XPRE BL BLPRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * read inverter: the wide PMOS against a narrow, long NMOS puts the trip
-* near VDD/2, not above it. The trip is 0.91 V at tt, 1.8 V, 27 C and at or below VDD/2 at 1.6 V (0.68 V
-* at sf, 0 C), so a '1' bitline that its neighbour's '0' read couples down
-* must stay above it (the read bench's margin1_v)
+* near VDD/2, not above it: 0.91 to 0.99 V at tt, 1.8 V, and 0.72 to 0.95 V
+* at 1.6 V (sf, 0 C to fs, 85 C), from the read bench's replica. A '1'
+* bitline that its neighbour's '0' read couples down must stay above it
+* (the read bench's margin1_v)
 XRP RB BL VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRN RB BL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * output inverter: Q = NOT RB; drives the tester's pad buffer (next stage).
