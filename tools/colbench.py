@@ -37,10 +37,10 @@ def fixture(pins, states, wl_pins=None, search=False):
 * (extracted from its layout) with m = 15, storing X as after the word's
 * WRITE0, with their column lines at the idle 0 of their own drivers. The 15
 * are alike, so one instance stands for them: it runs about four times
-* faster than 15 (mc 2.2 s against 8.7 s at tt), and a load needs no mismatch
-* of its own. Plus the wire from
-* the driver, not drawn yet (estimate: {STUB_WL_UM:.0f} um across half the driver strip
-* and the first sense amplifier at {WIRE} fF/um, {stub:.1f} fF)""")
+* faster than 15 (mc 2.2 s against 8.7 s at tt), and a load needs no
+* mismatch of its own. The wire from the driver is not drawn yet (estimate:
+* {STUB_WL_UM:.0f} um across half the driver strip and the first sense amplifier at
+* {WIRE} fF/um, {stub:.1f} fF).""")
     extra = []
     for i in wl_pins:
         mlrow = "ml0" if (search and i == 0) else "ml"
@@ -60,7 +60,7 @@ def fixture(pins, states, wl_pins=None, search=False):
             L.append(f"XPD{i} wl{i} vdd 0 0 sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58")
 
     # matchlines of the rows other than a searched row 0
-    lumped = sum(1 for i in range(16) if i not in wl_pins or (search and i == 0))
+    lumped = sum(1 for i in range(16) if i not in wl_pins)
     c_ml = lumped * (N - 1) * (C_ML + X_ML)
     L.append(f"""* matchlines: held at VDD by the idle ml_sense precharge (PRE_N low). With
 * SL = SLB = 0 no matchline moves, so one PMOS (16 x 1 um) stands in for the
