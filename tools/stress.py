@@ -398,7 +398,9 @@ def longest_above(t, x, limit):
 
 
 def junctions(kind, terms):
-    """(label, plus, minus) for every junction: forward when plus is above minus."""
+    """(label, plus, minus) for every junction: forward when plus is above
+    minus. An nfet whose body is not the substrate sits in an isolated p-well,
+    whose deep n-well is tied to the bench's supply node vdd."""
     out = []
     if kind == "n":
         out += [("b-d", "b", "d"), ("b-s", "b", "s")]
@@ -421,7 +423,8 @@ def check_sequence(names, data, vdd):
     say(f"{vdd} V: both writes and both searches ran as intended")
 
 
-def check(devices, names, data, vdd):
+def check(devices, names, data):
+    """Worst pair, longest time above the rating and worst junction of every device."""
     t = data[:, 0]
     index = {n: i for i, n in enumerate(names)}
     if "vdd" not in index:
@@ -444,6 +447,8 @@ def check(devices, names, data, vdd):
                 fail(f"{full}: terminal {k} on node {net}, which the raw data does not hold")
         v["vdd"] = data[:, index["vdd"]]
         v["0"] = zero
+
+        # terminal pairs
         peak = (-1.0, "", 0.0)
         over = (0.0, "", None, False)
         for a, b in PAIRS:
@@ -454,6 +459,8 @@ def check(devices, names, data, vdd):
             span, start, tail = longest_above(t, x, rated + MARGIN)
             if span > over[0]:
                 over = (span, f"{a}-{b}", start, tail)
+
+        # junctions, the worst of each kind kept apart
         forward = (-9.0, "", 0.0)
         wells = {}
         for label, plus, minus in junctions(kind, terms):
@@ -479,13 +486,15 @@ def main():
     worst = {"peak": None, "over": None, "forward": None}
     for vdd in SUPPLIES:
         deck_path, raw, tend = simulate(vdd)
+
+        # read back, check the sequence, flatten the netlist
         names, data = read_raw(raw, tend)
         say(f"{os.path.basename(raw)}: {data.shape[0]} points of {data.shape[1]} vectors")
         check_sequence(names, data, vdd)
         devices, skipped = flatten(*parse(logical_lines(deck_path, set(), title=True)))
         if not devices:
             fail(f"no MOS device found in the netlist at {vdd} V")
-        results = check(devices, names, data, vdd)
+        results = check(devices, names, data)
         other = ", ".join(f"{k} {n}" for k, n in sorted(skipped.items()))
         say(f"{vdd} V: {len(results)} MOS devices checked (other elements: {other})")
         print(f"stress_devices_{vdd:.2f}".replace(".", "v") + f" = {len(results)}")
@@ -497,11 +506,14 @@ def main():
             say(f"{vdd} V worst {rank}: {r['device']} ({r['model']}) {r['peak'][1]} {r['peak'][0]:.4f} V "
                 f"at {r['peak'][2] * 1e9:.3f} ns, above {RATING} V for {span:.3f} ns, "
                 f"forward {r['forward'][0]:.4f} V ({r['forward'][1]})")
+
+        # keep the worst of each figure
         for key, pick in (("peak", lambda r: r["peak"][0]), ("over", lambda r: r["over"][0]),
                           ("forward", lambda r: r["forward"][0])):
             top = max(results, key=pick)
             if worst[key] is None or pick(top) > pick(worst[key][0]):
                 worst[key] = (top, vdd)
+
         # longest time above the rating and the worst junction of each kind
         longest = [r for r in sorted(results, key=lambda r: -r["over"][0]) if r["over"][0] > 0]
         for rank, r in enumerate(longest[:5], 1):
@@ -518,6 +530,7 @@ def main():
                 value, label, when = r["wells"][group]
                 say(f"{vdd} V worst {words}: {r['device']} {label} {value:.4f} V at {when * 1e9:.3f} ns")
 
+    # figures, worst over the three supplies
     top, vdd = worst["peak"]
     print(f"stress_peak_v = {top['peak'][0]:.4f}")
     say(f"stress_peak_v: {describe(top, 'peak', vdd)}")
