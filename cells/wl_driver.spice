@@ -14,14 +14,24 @@
 * for the access overdrive that DR-4 asks at ss and sf, 1.6 V, 0 C.
 * Bleed: a long NMOS from WL to VSS, on while RD is high, fixes the level so
 * that it cannot creep towards VDD at ff (DR-4).
-* WRITE1 boost: a WRITE1 passes the '1' through the access NMOS, whose
+* WRITE1 assist: a WRITE1 passes the '1' through the access NMOS, whose
 * source-follower level at 1.6 V, slow NMOS, 0 C sits at the SkB inverter's
-* trip. So in WE1 only, once WL has reached VDD, the pull-up lets go and a
-* capacitor kicks WL about 0.12 VDD above VDD for the rest of the pulse:
-*   XA  = NAND2(WL_IN, WE1), BA = INV(XA), BA delayed by four slow stages (BD)
-*   BOFN = NAND2(BA, BD): low while boosted; it releases as soon as WL_IN falls
-*   WRN  = NAND3(WL_IN, WE, BOFN): the pull-up turns off first
-*   BST  = BOFN through three inverters: the kick comes two stages later
+* trip, so the write needs WL above VDD there (about 1.80 V at fs, 0 C). No
+* terminal pair of a 1.8 V device may see more than 1.95 V, so WL is held
+* at a target instead of kicked by a fixed share of VDD:
+*   XA = NAND2(WL_IN, WE1), BA = INV(XA), BD = BA through four slow stages
+*   BOFN = NAND2(BA, BD): the boost window, once WL has reached VDD
+*   a replica of the access device (gate WL) over a long NMOS (gate WL)
+*     gives RS; two sense NMOS on RS against weak PMOS references give
+*     TR1 (WL below about target - 0.1 V) and TR2 (WL below target)
+*   Q latches at the window's start if TR2 is high (WL = VDD is short of
+*     the target); only then is the pull-up released (WRN = NAND3(WL_IN, WE,
+*     QB)) and the boost capacitor's plate BST driven: fast while TR1, slow
+*     up while TR2, slow down while WL is above the target
+* With VDD above the target the latch stays clear, the pull-up holds WL at
+* VDD and nothing floats. Both sides of the detector are NMOS with their
+* gates on WL, so the target follows the NMOS threshold (1.88 V at fs, 0 C;
+* 1.69 V at tt, 27 C) and moves little with VDD.
 * A write with WE0 and a read are never boosted.
 * Load: 16 cells x 2 access gates (W 0.84, L 0.15) plus 19 fF of wire.
 * Junction areas: contacted diffusion 0.29 um long, as = ad = W*0.29,
@@ -37,14 +47,14 @@ XE4 WEN WE1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 * hangs on the NOR's 0.42 um pull-downs: at L = 0.2 it cost WRITE0 20 ps
 XF1 WE WEN VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.37 as=0.37 pd=3.1 ps=3.1
 XF2 WE WEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* WRN = NAND3(WL_IN, WE, BOFN): drives the 4.5 um pull-up gate, 2x; three
+* WRN = NAND3(WL_IN, WE, QB): drives the 4.5 um pull-up gate, 2x; three
 * series NMOS at 3x
 XG1 WRN WL_IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XG2 WRN WE VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XG5 WRN BOFN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XG5 WRN QB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XG3 WRN WL_IN G3X VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.35 pd=5.62 ps=2.8
 XG4 G3X WE G4X VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.35 as=0.35 pd=2.8 ps=2.8
-XG6 G4X BOFN VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.35 as=0.73 pd=2.8 ps=5.62
+XG6 G4X QB VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.35 as=0.73 pd=2.8 ps=5.62
 * ---- WRITE1 boost timing ----
 * XA = NAND2(WL_IN, WE1); BA = INV(XA): minimum gates, they drive only the
 * delay line and BOFN; BA's PMOS is off in idle, so it is 0.5 um long
@@ -69,21 +79,81 @@ XBO1 BOFN BA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 XBO2 BOFN BD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XBO3 BOFN BA BOX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.12
 XBO4 BOX BD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.12 ps=2.26
-* kick driver BOFN -> BST: three inverters tapered 1x, 2x, 4x into the
-* boost capacitor's plate, two stages behind the pull-up's release. The
-* PMOS of the first and last stage are off in idle with VDD across them,
-* so they hang from a header that XA turns on only while WL_IN and WE1 are
-* both high (stacked, they leak about a tenth as much)
-XKH VK XA VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XK3P K1 BOFN VK VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XK3N K1 BOFN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XK4P K2 K1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XK4N K2 K1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XK5P BST K2 VK VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
-XK5N BST K2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-* boost capacitor: NMOS gate on WL, source and drain on BST; inverted while
-* WL is at VDD, about 20 fF against about 150 fF on WL
-XCB BST WL BST VSS sky130_fd_pr__nfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ---- WL level detector ----
+* replica of the cell's access device (L = 0.15, gate WL) over a long NMOS
+* with its gate on WL too, so RS depends on WL and the NMOS only, not on
+* VDD; 2x the access width for matching. It draws current only while WL
+* is up (tens of uA in a write); an off NMOS leaks 45 pA/um at ff, 85 C
+XDA VDD WL RS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* divider foot: 0.6/0.5 sets RS about 0.75 V below WL at the target
+XDD RS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.78 ps=1.78
+* RS held at 0 while WL is not enabled
+XDR RS ENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* fine comparator: 6.0/0.15 against a 0.42/0.5 reference sets the target;
+* the sense NMOS at L = 0.15 tracks the cells' threshold. The reference is
+* always on, so TR2 is settled when the window opens; in idle RS = 0 and
+* it carries no current
+XDN2 TR2 RS VSS VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDP2 TR2 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* coarse comparator: the same sense NMOS against a reference 5x longer
+* trips about 0.1 V of WL below the target, so the fast kick stops before
+* the detector's lag carries WL past 1.95 V (a 20 um sense NMOS did the same
+* but its gate slowed RS)
+XDN1 TR1 RS VSS VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDP1 TR1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ---- boost control ----
+* K1 = INV(BOFN): high in the boost window; its PMOS is off in idle
+XK1P K1 BOFN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XK1N K1 BOFN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* SETN = NAND2(K1, TR2): WL short of the target in the window
+XSE1 SETN K1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSE2 SETN TR2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSE3 SETN K1 SEX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.12
+XSE4 SEX TR2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.12 ps=2.26
+* latch Q = NAND2(SETN, QB), QB = NAND2(K1, Q): set once in the window,
+* cleared when it ends. Q's PMOS are off in idle, so they are 0.25 long
+XQ1 Q SETN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQ2 Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQ3 Q SETN QX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.12
+XQ4 QX QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.12 ps=2.26
+XQB1 QB K1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XQB2 QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XQB3 QB K1 QBX VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.18 pd=3.1 ps=1.54
+XQB4 QBX Q VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.18 as=0.37 pd=1.54 ps=3.1
+* FUPN = NAND2(Q, TR1): fast plate pull-up
+XFU1 FUPN Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFU2 FUPN TR1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFU3 FUPN Q FX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.12
+XFU4 FX TR1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.12 ps=2.26
+* SUPN = NAND2(Q, TR2): slow plate pull-up
+XSU1 SUPN Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSU2 SUPN TR2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSU3 SUPN Q SX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.12
+XSU4 SX TR2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.12 ps=2.26
+* SD = NOR2(QB, TR2): slow plate pull-down while WL is above the target
+XSD1 TY QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.12
+XSD2 SD TR2 TY VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.12 ps=2.26
+XSD3 SD QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSD4 SD TR2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ---- boost capacitor and its plate ----
+* fast pull-up: about 1.5 V/ns on BST, 0.2 V/ns on WL; off in idle with
+* VDD across it, so 0.18 long
+XKPF BST FUPN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* slow pull-up and pull-down: the regulation's step, small against the
+* detector's lag
+XKPS BST SUPN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKNS BST SD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* plate held at 0 whenever no boost is latched
+XKNE BST QB VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* plate pulled down by XA, one gate after WL_IN falls: BST (about 50 fF)
+* reaches 0 before WL (about 170 fF) comes down through the 2 um pull-down,
+* so the falling WL cannot drag the floated plate below ground; also holds
+* the plate against the WRITE0 edges
+XKNX BST XA VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* boost capacitor: NMOS gate on WL, source and drain on BST; 5.5/1.0 (about
+* 45 fF while inverted) against about 170 fF on WL gives up to 0.15 VDD,
+* enough to reach the target at 1.6 V
+XCB BST WL BST VSS sky130_fd_pr__nfet_01v8 w=5.5 l=1.0 ad=1.6 as=1.6 pd=11.58 ps=11.58
 * ANYN = NOR3(WE0, WE1, RD); ANY = INV(ANYN): any mode that enables WL
 XJ1 JA WE0 VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.35 pd=5.62 ps=2.8
 XJ2 JB WE1 JA VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.35 as=0.35 pd=2.8 ps=2.8
