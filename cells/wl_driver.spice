@@ -30,8 +30,8 @@
 *     up while TR2, slow down while WL is above the target
 * With VDD above the target the latch stays clear, the pull-up holds WL at
 * VDD and nothing floats. Both sides of the detector are NMOS with their
-* gates on WL, so the target follows the NMOS threshold (1.88 V at fs, 0 C;
-* 1.69 V at tt, 27 C) and moves little with VDD.
+* gates on WL, so the target follows the NMOS threshold (at 1.75 V, 1.87 V at
+* fs, 0 C and 1.71 V at tt, 27 C) and moves little with VDD.
 * A write with WE0 and a read are never boosted.
 * Load: 16 cells x 2 access gates (W 0.84, L 0.15) plus 19 fF of wire.
 * Junction areas: contacted diffusion 0.29 um long, as = ad = W*0.29,
@@ -52,16 +52,29 @@ XF2 WE WEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 XG1 WRN WL_IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XG2 WRN WE VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XG5 WRN QB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XG3 WRN WL_IN G3X VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.35 pd=5.62 ps=2.8
-XG4 G3X WE G4X VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.35 as=0.35 pd=2.8 ps=2.8
-XG6 G4X QB VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.35 as=0.73 pd=2.8 ps=5.62
+XG3 WRN WE G3X VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.35 pd=5.62 ps=2.8
+XG4 G3X QB G4X VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.35 as=0.35 pd=2.8 ps=2.8
+XG6 G4X WL_IN VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.35 as=0.73 pd=2.8 ps=5.62
+* stack-node pull-ups: WL_IN falls on its own in a read or WRITE0 and WE in
+* another row's write, so a cut-off inner node of this stack was coupled
+* 0.17 to 0.24 V below ground, which left the device above with VDD plus that
+* dip across it for 100 ns and more. Both inner nodes are held at VDD while
+* WL_IN is low; with WL_IN high they are either grounded or, with QB low in
+* a boost, tied to WRN through the WE device. On only while WL_IN is low,
+* so they draw no current in idle; 0.42/0.15, since a 0.5 um pull-up let
+* WL_IN's rising edge kick its node 0.2 V above VDD before the NMOS below
+* took over
+XGK3 G3X WL_IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGK4 G4X WL_IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ---- WRITE1 boost timing ----
 * XA = NAND2(WL_IN, WE1); BA = INV(XA): minimum gates, they drive only the
 * delay line and BOFN; BA's PMOS is off in idle, so it is 0.5 um long
 XBA1 XA WL_IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XBA2 XA WE1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XBA3 XA WL_IN BAX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.7
-XBA4 BAX WE1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.7 ps=1.42
+XBA3 XA WE1 BAX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.7
+XBA4 BAX WL_IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.7 ps=1.42
+* stack-node pull-up, as for WRN: WL_IN and WE1 each fall on their own
+XBAK BAX WL_IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XBA5 BA XA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XBA6 BA XA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * delay line BA -> BD: four inverters of L = 0.5 um, so the kick waits for
@@ -79,28 +92,35 @@ XBO1 BOFN BA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 XBO2 BOFN BD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XBO3 BOFN BA BOX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.12
 XBO4 BOX BD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.12 ps=2.26
+* stack-node pull-up: BD falls after BA, with BOX cut off; BA stays the
+* upper input, since its inverter holds it against BOFN's rising edge (the
+* delay line's weak output, on top, was kicked 0.29 V above VDD)
+XBOK BOX BD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ---- WL level detector ----
 * replica of the cell's access device (L = 0.15, gate WL) over a long NMOS
 * with its gate on WL too, so RS depends on WL and the NMOS only, not on
-* VDD; 2x the access width for matching. It draws current only while WL
-* is up (tens of uA in a write); an off NMOS leaks 45 pA/um at ff, 85 C
-XDA VDD WL RS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-* divider foot: 0.6/0.5 sets RS about 0.75 V below WL at the target
-XDD RS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.78 ps=1.78
+* VDD. The pair's mismatch sets the target's spread: 1.68/0.15 over 0.6/0.5
+* gave a sigma of 20 mV at fs, 0 C, 1.75 V (60 DC mismatch samples);
+* 3.36/0.15 over 1.2/0.5 gives 13 mV (100 samples, target 1.84 to 1.91 V).
+* It draws current only while WL is up in a write (about 0.3 mA); an off
+* NMOS leaks 45 pA/um at ff, 85 C
+XDA VDD WL RS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+* divider foot: RS about 1.1 V below WL at the target
+XDD RS WL VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 ad=0.35 as=0.35 pd=2.98 ps=2.98
 * RS held at 0 while WL is not enabled
 XDR RS ENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* fine comparator: 6.0/0.15 against a 0.42/0.5 reference sets the target;
-* the sense NMOS at L = 0.15 tracks the cells' threshold. The reference is
+* fine comparator: 6.0/0.15 against a 0.6/0.5 reference sets the target (1.86 V
+* at fs, 0 C, 1.6 V); the sense NMOS at L = 0.15 tracks the cells. The reference is
 * always on, so TR2 is settled when the window opens; in idle RS = 0 and
 * it carries no current
 XDN2 TR2 RS VSS VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XDP2 TR2 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDP2 TR2 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.78 ps=1.78
 * coarse comparator: the same sense NMOS against a reference 5x longer
 * trips about 0.1 V of WL below the target, so the fast kick stops before
 * the detector's lag carries WL past 1.95 V (a 20 um sense NMOS did the same
 * but its gate slowed RS)
 XDN1 TR1 RS VSS VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XDP1 TR1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XDP1 TR1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=2.5 ad=0.17 as=0.17 pd=1.78 ps=1.78
 * ---- boost control ----
 * K1 = INV(BOFN): high in the boost window; its PMOS is off in idle
 XK1P K1 BOFN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -108,31 +128,53 @@ XK1N K1 BOFN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 * SETN = NAND2(K1, TR2): WL short of the target in the window
 XSE1 SETN K1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSE2 SETN TR2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSE3 SETN K1 SEX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.12
-XSE4 SEX TR2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.12 ps=2.26
+XSE3 SETN TR2 SEX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.12
+XSE4 SEX K1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.12 ps=2.26
+* stack-node pull-up, on only while K1 is low (outside the window)
+XSEK SEX K1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * latch Q = NAND2(SETN, QB), QB = NAND2(K1, Q): set once in the window,
 * cleared when it ends. Q's PMOS are off in idle, so they are 0.25 long
 XQ1 Q SETN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQ2 Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XQ3 Q SETN QX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.12
-XQ4 QX QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.12 ps=2.26
+XQ3 Q QB QX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.12
+XQ4 QX SETN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.12 ps=2.26
+* stack-node pull-up: at 1.75 V the loop sets the latch more than once, and
+* each fall of SETN with QB low coupled QX 0.26 V below ground (2.01 V across
+* XQ3 for 1.35 ns at fs, 0 C); on only while SETN is low, when Q is high
+XQK QX SETN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQB1 QB K1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XQB2 QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XQB3 QB K1 QBX VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.18 pd=3.1 ps=1.54
 XQB4 QBX Q VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.18 as=0.37 pd=1.54 ps=3.1
+* stack-node pull-up: after a boost Q falls after K1, with QBX cut off
+* (0.2 V below ground for 170 ns at ss, 1.75 V without it); on only while
+* Q is low, that is outside a boost
+XQBK QBX Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * FUPN = NAND2(Q, TR1): fast plate pull-up
 XFU1 FUPN Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XFU2 FUPN TR1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XFU3 FUPN Q FX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.12
-XFU4 FX TR1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.12 ps=2.26
+XFU3 FUPN TR1 FX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.12
+XFU4 FX Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.12 ps=2.26
+* stack-node pull-up: Q falls at the window's end while TR1 is still low,
+* which cut FX off 0.2 V below ground (0.53 ns over 1.95 V across XFU3 at
+* ss, 1.75 V, 0 C); on only while Q is low
+XFUK FX Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * SUPN = NAND2(Q, TR2): slow plate pull-up
 XSU1 SUPN Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSU2 SUPN TR2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSU3 SUPN Q SX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.12
-XSU4 SX TR2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.12 ps=2.26
+XSU3 SUPN TR2 SX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.12
+XSU4 SX Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.12 ps=2.26
+* stack-node pull-up, as for FX
+XSUK SX Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * SD = NOR2(QB, TR2): slow plate pull-down while WL is above the target
-XSD1 TY QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.12
+* off in idle with VDD across it (XSDK holds TY at 0): 1.0/0.18 leaks about
+* 1 nA at ff, 85 C instead of 34 nA for a 0.84/0.15
+XSD1 TY QB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.18 ad=0.29 as=0.14 pd=2.58 ps=1.28
 XSD2 SD TR2 TY VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.12 ps=2.26
+* stack-node pull-down, the PMOS twin of the others: with QB high TY is cut
+* off, and TR2's rising edge lifted it above VDD (0.45 ns over 1.95 V across
+* XSD2 at fs, 1.75 V); on only while QB is high, when SD is low
+XSDK TY QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSD3 SD QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSD4 SD TR2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ---- boost capacitor and its plate ----
@@ -142,7 +184,7 @@ XKPF BST FUPN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2
 * slow pull-up and pull-down: the regulation's step, small against the
 * detector's lag
 XKPS BST SUPN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKNS BST SD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XKNS BST SD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * plate held at 0 whenever no boost is latched
 XKNE BST QB VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * plate pulled down by XA, one gate after WL_IN falls: BST (about 50 fF)
@@ -169,8 +211,8 @@ XL2 ANY ANYN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 * the follower's gate inverter
 XH1 ENN WL_IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XH2 ENN ANY VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XH3 ENN WL_IN H3X VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.24 pd=3.94 ps=1.96
-XH4 H3X ANY VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.24 as=0.49 pd=1.96 ps=3.94
+XH3 ENN ANY H3X VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.24 pd=3.94 ps=1.96
+XH4 H3X WL_IN VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.24 as=0.49 pd=1.96 ps=3.94
 * RG = INV(ENN): the follower's gate (about 0.2 pF) to VDD whenever WL is
 * enabled, so that in a write the follower lifts WL ahead of the PMOS and its
 * large gate-to-WL capacitance is not a load to the PMOS; 2.4x. The PMOS

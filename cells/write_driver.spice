@@ -31,6 +31,15 @@ XA1P3 H1N D2N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 XA1N1 H1N WE1 A1X VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.18 pd=3.1 ps=1.54
 XA1N2 A1X D1 A1Y VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.18 as=0.18 pd=1.54 ps=1.54
 XA1N3 A1Y D2N VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.18 as=0.37 pd=1.54 ps=3.1
+* stack-node pull-ups: each inner node of the stack is taken to VDD while
+* the device below it is off, so that no falling data or WE1 edge can
+* couple a cut-off node below ground (0.2 to 0.3 V measured without them,
+* which left the device above with VDD plus that dip across it for 100 ns
+* and more). Each is on only while its gate's NMOS is off, so they draw no
+* current; 0.42/0.15, since a 0.5 um pull-up let a rising data edge kick its
+* node 0.26 V above VDD (2.21 V at fs, 1.95 V) before the NMOS below took over
+XA1K1 A1X D1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XA1K2 A1Y D2N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * H1 = INV(H1N): drives the NOR and the next inverter, 2x. The PMOS is off
 * in idle with VDD across it (H1 low): 2.2/0.18 drives as a 1.68/0.15 at ss
 * and leaks 1.5 nA at ff, 85 C instead of 75 nA
@@ -44,7 +53,8 @@ XD1P1 D1M RD VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.28 as=0.58 pd=2.2
 XD1P2 PD1 H1 D1M VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.28 pd=4.58 ps=2.28
 XD1N1 PD1 H1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XD1N2 PD1 RD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* BL1 pull-up: raises 16 cells' bitline (about 20 fF) and feeds the write
+* BL1 pull-up: raises the bitline (about 40 fF: 16 drawn cells' wire and
+* access junctions, the periphery stub and the read buffer) and feeds the write
 * current of the selected access (W/L 5.6) with little drop (WRITE1 speed).
 * Off in idle with VDD across it (BL1 held at 0): 3.5/0.18 leaks 1 nA at
 * ff, 85 C instead of 130 nA for a 3.0/0.15 and has 0.85 of its drive at
@@ -66,6 +76,9 @@ XA2P3 H2N D1N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 XA2N1 H2N WE1 A2X VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.18 pd=3.1 ps=1.54
 XA2N2 A2X D2 A2Y VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.18 as=0.18 pd=1.54 ps=1.54
 XA2N3 A2Y D1N VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.18 as=0.37 pd=1.54 ps=3.1
+* stack-node pull-ups, as in half 1
+XA2K1 A2X D2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XA2K2 A2Y D1N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XB2P H2 H2N VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.18 ad=0.64 as=0.64 pd=4.98 ps=4.98
 XB2N H2 H2N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XC2P PU2N H2 VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

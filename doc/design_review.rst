@@ -9,7 +9,11 @@ first cut (RV-1 to RV-7, same document, section "Review of the first cut")
 the review of the write-path change (WR-1 onwards, held on
 doc/architecture.md by a reviewer who had no part in the change), and the
 findings on the test-mode contract (TM-1 onwards, doc/test_mode.md) made
-while the sequencer, its flow and the replay were built against it. Figures are
+while the sequencer, its flow and the replay were built against it, the
+review of the built macro (RB-1 to RB-9, "MARTA design review", section
+"Review of the built macro"), and the review of the WRITE1 assist (WA-1
+onwards, held on doc/architecture.md, section "WRITE1 assist within the
+rating", by a reviewer who had no part in it). Figures are
 schematic figures unless marked extracted. "CI run" is the whole
 ``signoff run`` of signoff/marta.toml and signoff/mlseg8.toml in ``.ci/run``
 on a clean clone of commit e99bece (2026-12-23); the figures quoted from it
@@ -179,7 +183,8 @@ are in the README's results.
      - None in this issue: a supply-aware boost needs a reference that the
        macro lacks. The level is stated in the datasheet; the stress lasts
        only for a WE1 pulse of a rare table update.
-     - Open: signoff/pending (wordline-boost-stress).
+     - Superseded by RB-1: the fixed kick is replaced by the regulated
+       assist. Stress rows below.
    * - WR-5
      - Junctions forward-biased by the boost at ff: XWP passes 0.68 uA from
        WL to VDD.
@@ -251,4 +256,135 @@ are in the README's results.
        engine's controls idle.
      - Stated; the sequencer testbench checks pass-through and the idle
        pins around TEST edges (row logic_bench).
-
+   * - RB-1
+     - The fixed WRITE1 kick drove WL to 2.26 to 2.29 V at 1.95 V at every
+       corner, for as long as WE1 is held.
+     - high
+     - A regulated assist (wl_driver): a detector on a replica access device
+       holds WL near a target that follows the NMOS threshold, and releases
+       the pull-up only when VDD is short of the target.
+     - Stress bench (rows stress_peak, stress_over, stress_forward) at every
+       corner, 0 and 85 C, 1.6, 1.75 and 1.95 V, with WE1 held 100 ns; write
+       rows and mc rows. WL within the rating (highest 1.96 V, over 1.95 V
+       for at most 0.19 ns, at 1.75 V). The stress rows stay open (RB-2).
+   * - RB-2
+     - Other nodes above VDD: the kick header VK for 140 ns after WE1, RG
+       and the cell's SkB spikes at the kick.
+     - high (VK), low (spikes)
+     - The header is gone with the fixed kick. Every inner stack node of
+       wl_driver and write_driver that can be cut off has a pull-up (or
+       pull-down) that is on only while the device next to it is off. The
+       stress bench judges every MOS device of the column and its drivers.
+     - Stress bench. At 1.6 and 1.75 V no periphery device is over
+       1.95 V for more than 0.2 ns. Open: the cell's compare stack node cut
+       off below ground (106 ns over 1.95 V), its storage nodes coupled
+       past a rail (2.21 V peak), the amplifier's NSA node after a miss
+       (2.25 V for 3.6 ns), and at 1.95 V 56 periphery devices over the
+       rating for 0.5 to 4.2 ns after edges. signoff/pending
+       (marta:spec:stress_peak, marta:spec:stress_over); doc/failures.md,
+       item 57.
+   * - RB-3
+     - SRC does not float: the foot holds the riders, and no bench drew
+       mismatch for one rider at fs, 0 C.
+     - medium
+     - The foot is accepted as part of the float switch and stated in the
+       datasheet; a one-rider mismatch bench (mcrider).
+     - Rows mc_fs_rider and mc_fs_rider_margin (200 samples, fs, 0 C): no
+       rider flips, worst margin 0.409 V. Met.
+   * - RB-4
+     - Two drawn segments do not make a row (WL open, ML gap); LVS on one
+       segment cannot see it.
+     - high
+     - Issue "Draw the row and the periphery at the array's pitch".
+     - Open.
+   * - RB-5
+     - The benches simulated a cell lighter than the drawn one, with the
+       BL1-BL2 coupling as ground.
+     - medium
+     - pc_cell drawn on its own (layout/pc_cell.py) with its own
+       configuration. Every column bench simulates the extracted cell, with
+       the row's other cells on the driven wordline, and the read margin is
+       taken against a read-inverter replica with the coupling in.
+     - Write, read, mc, mcrider and rdhold benches on the extracted cell;
+       rows write_flip (worst 0.648, ss, 85 C), read_margin (worst
+       0.443 V, fs, 85 C), hold_snm in signoff/pc_cell.toml. Met.
+   * - RB-6
+     - The model gives clean answers where the transistors would not.
+     - high
+     - Issue "A model and timing that an integrator can use".
+     - Open.
+   * - RB-7
+     - The datasheet lacks the timing that a chip's timing flow needs.
+     - medium
+     - Issue "A model and timing that an integrator can use".
+     - Open.
+   * - RB-8
+     - No macro layout, abstract or subcircuit netlist with VSS as a pin.
+     - high
+     - Issue "The whole macro drawn, abstracted and extracted".
+     - Open.
+   * - RB-9
+     - The whole macro searches 0.18 ns slower than the row bench, and the
+       generated whole-macro netlist added column wire that the extracted
+       cells carry.
+     - medium
+     - The column wire is no longer added where extracted cells carry it.
+       A search bench that stands for the whole macro comes with the issue
+       "A model and timing that an integrator can use".
+     - Partly open.
+   * - WA-1
+     - FX, SX and SEX, inner nodes of the boost logic's NAND stacks, had no
+       pull-up: at the window's end XFU3 held 2.0 V for 0.53 ns (ss, 0 C,
+       1.75 V) and 0.58 ns (fs, 0 C, 1.85 V).
+     - high
+     - Pull-ups on FX and SX gated by Q, on SEX gated by K1.
+     - Stress bench: no periphery device over 1.95 V for more than 0.2 ns
+       at 1.6 and 1.75 V. Met there; 1.85 V is not a bench supply.
+   * - WA-2
+     - The target's mismatch (sigma 19 to 20 mV at fs, 0 C) lets a +3 sigma
+       detector drive WL to 2.05 V and the ripple over 1.95 V every cycle.
+     - high
+     - Replica pair doubled (3.36/0.15 over 1.2/0.5): sigma 13 mV, target
+       1.84 to 1.91 V in 100 DC samples; references 0.6 wide to keep the
+       mean at 1.87 V.
+     - DC study only (doc/failures.md, item 55). Open: no mismatch case in
+       the stress bench (signoff/pending, wordline-target-mismatch).
+   * - WA-3
+     - The target falls with temperature, so the flip at 85 C is slow
+       (3.94 ns at ss, 85 C) and a mismatch sample at ss, 85 C flipped at
+       4.88 ns, 0.81 of WE1.
+     - medium
+     - None yet: WE1 stays 6.0 ns. The architecture page's WE1 reason is
+       updated.
+     - Rows write_flip (0.656, met) and mc_write at ss, 0 and 85 C (0 of
+       400, met). At fs, 85 C, outside the rows, 2 of 200 samples do not
+       flip: signoff/pending (wordline-target-tempco).
+   * - WA-4
+     - The plate BST is dragged 0.17 to 0.22 V below ground by WL's fall in
+       every write (the capacitor stays inverted), and BA's fall kicks the
+       delay node D1 to -0.23 V (2.17 and 2.18 V, within 2.2 V).
+     - medium-low
+     - None in the circuit; the architecture page no longer says that the
+       plate cannot be dragged below ground.
+     - Stress bench, row stress_forward (0.33 V at most, met).
+   * - WA-5
+     - The new TY pull-down holds VDD across XSD1 in idle: 34 nA a driver at
+       ff, 85 C.
+     - low
+     - XSD1 1.0/0.18.
+     - Idle bench, row idle_current.
+   * - WA-6
+     - The page's claim that the drivers are within the rating fails the
+       bench's own 1 mV criterion at 1.95 V (xdn1 2.7 ns, xkpf 1.7 ns).
+     - low
+     - The page states it: at 1.95 V 56 periphery devices are over the
+       rating for more than 0.5 ns after edges.
+     - Stress bench; signoff/pending (marta:spec:stress_over).
+   * - WA-7
+     - Figures on the page unlike the netlist: RS level, the detector's
+       current, the worst supply (1.70 V), the ss row from an older
+       netlist, XBOK's length, the latch near the target.
+     - low
+     - Corrected; every figure in the section now comes from one stress
+       run of the tree. The 1.70 V case is stated as not covered by a row.
+     - Review of the page.

@@ -104,12 +104,12 @@ def plot_search():
 
 
 def plot_write1():
-    folder = bench_run("write", "tt", ["--at", "temp=27"])[0]
+    folder = bench_run("write", "fs", ["--at", "temp=0"])[0]
     names = ["WE1 pin", "WL0", "S1", "S1B", "SRC1", "BL1"]
     vecs = ["v(we1)", "v(wl0)", "v(xcol.xc0.s1)", "v(xcol.xc0.s1b)", "v(xcol.src1)", "v(xcol.bl1)"]
     t, cols = waves(folder, "write_waves", ["we1"], vecs)
-    wave_plot(t, cols, names, (2.0, 10.5), "WRITE1 of half 1 at tt, 1.8 V, 27 C (schematic column)",
-              "center right", "write1_tt.png")
+    wave_plot(t, cols, names, (2.0, 10.5), "WRITE1 of half 1 at fs, 1.6 V, 0 C (extracted cell)",
+              "center right", "write1_fs.png")
 
 
 def model_params(corner):

@@ -8,8 +8,9 @@ ternary cell of Mohan and Sachdev ("Novel ternary storage cells and techniques
 for leakage reduction in ternary CAM", sections II.D and III): two 5T half
 cells whose storage pull-ups are fed from the other half, so that a stored 0
 or 1 loses a PMOS leakage path and the unused fourth state cannot be held.
-WRITE1 floats the column's driver source SRC and boosts the selected
-wordline above VDD; reading back runs only in test,
+WRITE1 releases the column's driver source SRC onto a weak foot and, where
+VDD is short of what the flip needs, lifts the selected wordline to a level
+that tracks the access device's threshold; reading back runs only in test,
 with the wordline at VDD minus an NMOS threshold. Supply 1.6 to 1.95 V,
 0 to 85 C, no trim.
 
@@ -35,7 +36,7 @@ macro in the replay bench. The user guide is the datasheet,
                  wl_driver            second precharge/SA off)    (PRE_N buffer: an sl_driver)
                             |  BL1, BL2, SRC1, SRC2 (columns)
  D1, D2, WE0, WE1, RD -> [ column write drivers + SRC float switches x16 ]    write_driver
-                                     (WE1 boosts the selected WL above VDD: wl_driver)
+                                     (WE1 lifts the selected WL to its target: wl_driver)
  BLPRE_N -------->  [ bitline precharge + read inverters x32 ] -> Q1, Q2   bl_read
 
  TEST, CLK, RST_N -> [ marta_seq, SystemVerilog ] -> DONE, PASS, FAIL_ADDR[3:0]
@@ -96,7 +97,10 @@ The project's own rows (doc/design_review.rst), same run:
 | model_rules: the model's X on short pulses and broken pin rules | 0 | 0 of 15 checks failed | tt |
 
 Planted faults, each a patch applied to a copy and caught by the row named:
-fault-circuit-1 (the WRITE1 kick driver one inverter short, row write1),
+fault-circuit-1 (the boost plate's hold-down gated by Q instead of QB, so
+the plate is clamped while a boost is latched, row write1), fault-circuit-3
+(the plate pull-down that acts before WL falls left out, so the plate is
+dragged below ground, row stress_forward),
 fault-circuit-2 (the matchline precharge at minimum width in the schematic,
 so the model needs a longer precharge than the search gives, row
 model_latency), fault-logic (the sequencer's read burst ends one word early,

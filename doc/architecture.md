@@ -80,12 +80,9 @@ ss, 0 C: 7.7 ns, read disturb margin 0.50 V. Leakage at ff: 0.084 nA a cell.
 
 ## Costs and limits
 
-- **Gate stress.** The boosted wordline puts up to 2.26 V (ff, 1.95 V,
-  85 C) across the access gates of the selected row, 0.31 V above the
-  supply, for the WE1 pulse only. Table updates are rare (the source paper,
-  section I, gives fewer than 2000 a second for the whole table), so each
-  row spends a few microseconds a second at most at the boosted level. The
-  datasheet states the level.
+- **Gate stress.** The fixed kick described here put up to 2.26 V on the
+  access gates at 1.95 V (RB-1). It is replaced by the regulated assist of
+  the section "WRITE1 assist within the rating" below.
 - **Foot current.** During WE1 the foot carries the selected cell's write
   current (a few uA) to ground. It draws nothing otherwise.
 - **Wordline driver.** Twenty more devices per row (the delay line, the kick
@@ -96,7 +93,7 @@ ss, 0 C: 7.7 ns, read disturb margin 0.50 V. Leakage at ff: 0.084 nA a cell.
 | pulse or rule | value |
 |---|---|
 | WE0 pulse | 1.2 ns |
-| WE1 pulse | 6.0 ns (the worst flip, 3.2 ns at fs, 0 C, within 75% of it with margin for mismatch) |
+| WE1 pulse | 6.0 ns (the worst nominal flip, 3.94 ns at ss, 85 C with the regulated assist below, within 75% of it) |
 | WL_IN rises after the mode pin | 0.1 ns |
 | t_wlo, WL_IN falls before the mode pin | 0.3 ns |
 | D set before WE1 / held after it | 0.5 ns / 0.3 ns |
@@ -128,12 +125,131 @@ above), and the write bench runs the sequence described there. With these,
 at fs, 0 C, a wordline load 50% above the estimate gives a flip at 3.26 ns
 and twice the estimate 3.96 ns (a study run with the bench's WL load raised).
 
-Two findings stay open with their reasons. The boosted wordline exceeds the
-kit's model range of 1.95 V when VDD is above about 1.75 V (2.26 V at ff,
-1.95 V, 85 C). A supply-aware boost would need a reference that the macro
-does not have, so the datasheet states the level and the stress is left to
-the owner. The foot on SRC means that SRC is released to a weak foot rather
-than left floating. The SRC switch still opens as the specification's
-mechanism asks, and the foot's effect on the riders (SRC at 0.10 to 0.28 V,
-rider margin at least 0.30 V) is stated in the datasheet. With the boost the
-float now buys about 0.6 ns of the flip (doc/failures.md, item 25).
+Of the two findings left open by that review, the boosted wordline's level
+is closed by the regulated assist below, and the foot on SRC is accepted as
+part of the float switch (RB-3): SRC is released onto a weak foot, not left
+without any path, and a mismatch case with one rider covers it.
+
+## WRITE1 assist within the rating
+
+The review of the built macro ("MARTA design review", section "Review of the
+built macro", RB-1 and RB-2) found that the fixed kick above drove WL to
+2.26 to 2.29 V at 1.95 V and left the kick header above 1.94 V for 140 ns
+after each WE1. The kit's 1.8 V devices are rated for 1.95 V between any two
+terminals. This section describes the assist that replaced the kick; the
+blocks, pins, pulse widths and the WRITE1 mechanism (SRC released onto its
+foot, BLk at VDD, the coupling PMOS completing the '1') are unchanged.
+
+### What the flip needs
+
+RB-1 measured that the flip depends on the absolute WL level, about 1.80 to
+1.85 V at fs, 0 C, and not on VDD: without any kick the cell flips from
+about 1.75 V of supply. So WL is not lifted by a share of VDD but brought to
+a target that sits a fixed amount above the access device's threshold, and
+only when VDD is short of it.
+
+### The circuit (wl_driver)
+
+1. **Window.** XA = NAND(WL_IN, WE1) and its inverse BA, delayed through
+   four slow inverters to BD; BOFN = NAND(BA, BD) opens the window once WL
+   has reached VDD through the pull-up. K1 = INV(BOFN).
+2. **Level detector.** A replica of the cell's access device (3.36/0.15,
+   gate on WL) from VDD over a long NMOS (1.2/0.5, gate on WL) gives RS,
+   about 0.73 V at the target, 1.1 V below WL. RS depends on WL and on the
+   NMOS threshold, and little on VDD. RS is held at 0 while WL is not
+   enabled, so the detector draws nothing in idle; while WL is up in a
+   write (WRITE0 too) it draws 0.18 to 0.29 mA (fs, 0 C, 1.6 V, DC).
+3. **Two comparators.** The same sense NMOS (6.0/0.15, the access's length)
+   on RS against two always-on PMOS references: 0.6/0.5 gives TR2 (WL below
+   the target) and 0.6/2.5 gives TR1 (WL more than about 0.12 V below it).
+4. **Latch.** SETN = NAND(K1, TR2) sets Q in the window if WL at VDD is
+   short of the target; the window's end clears it. Only with Q set is the
+   WL pull-up released (WRN = NAND3(WL_IN, WE, QB)). With VDD above the
+   target the latch stays clear, the pull-up holds WL at VDD and no node
+   floats. Within a few tens of mV of the target the latch may set and WL
+   settles just above VDD (1.775 V at tt, 0 C, 1.75 V).
+5. **Plate.** The boost capacitor (NMOS 5.5/1.0, gate on WL) has its plate
+   BST driven by a fast pull-up while TR1 is high, a slow pull-up
+   (0.42/0.5) while TR2 is high, and a slow pull-down (0.42/0.5) while TR2
+   is low. It is held at 0 whenever no boost is latched (XKNE, gate QB) and
+   pulled down by XA one gate after WL_IN falls (XKNX), so that the plate
+   is at 0 before WL comes down. The capacitor stays inverted, so WL's fall
+   still takes BST 0.17 to 0.22 V below ground for a few hundred ps (2.17 V
+   gate to drain on XKNE, within the 2.2 V bound).
+6. **Stack nodes.** Every inner node of a NAND stack in wl_driver and
+   write_driver whose lower device can be off while an input moves has a
+   pull-up (a pull-down in the one PMOS stack) that is on only while the
+   device next to it is off. They are 0.42/0.15, except the one on BOX
+   (0.42/0.5, below the slow delay line). Without them a falling input
+   coupled the cut-off node 0.17 to 0.3 V below ground for over 100 ns, and
+   the device above it held VDD plus that dip.
+
+### Figures
+
+WL in the 100 ns WRITE1 of the stress bench (`signoff sim
+signoff/marta.toml stress`, schematic periphery on the extracted cell, the
+tree that adds this section), from 20 to 100 ns of the pulse, and its
+highest value over the pulse:
+
+| corner, temp | 1.6 V: held, peak | 1.75 V: held, peak | 1.95 V |
+|---|---|---|---|
+| fs, 0 C | 1.76 to 1.90 V, 1.92 V | 1.81 to 1.91 V, 1.95 V | VDD |
+| fs, 85 C | 1.67 to 1.76 V, 1.76 V | VDD | VDD |
+| ss, 0 C | 1.72 to 1.90 V, 1.93 V | 1.79 to 1.92 V, 1.96 V | VDD |
+| ss, 85 C | 1.66 to 1.76 V, 1.76 V | VDD | VDD |
+| tt, 0 C | 1.65 to 1.79 V, 1.84 V | 1.775 V, 1.79 V | VDD |
+| sf, 0 C | 1.62 to 1.65 V, 1.67 V | VDD | VDD |
+| tt, 85 C; ff; sf, 85 C | VDD to 1.62 V | VDD | VDD |
+
+At 1.75 V the fast pull-up's overshoot keeps the access gates above 1.95 V
+for 0.19 ns at most in one piece (ss, 0 C), within the 0.5 ns that the
+rating allows. The bench runs 1.6, 1.75 and 1.95 V only; the review of this
+change found the worst supply near 1.70 V (WL 1.99 V for 0.36 ns at fs,
+0 C, before the detector was resized), which no row covers.
+
+The write rows on the extracted cell (`signoff sim signoff/marta.toml
+write`, same tree): WRITE1 flip over WE1 0.140 to 0.656 (worst ss, 85 C,
+flip 3.94 ns; fs, 85 C 0.637), rider margin at least 0.308 V (sf, 0 C, one
+rider), write0 1.8 ns and write1 7.0 ns at every corner. Mismatch, 200
+samples (`signoff sim signoff/marta.toml mc --corner ss` and `--corner
+fs`): no write, hold, read or column-hold failure at ss, 0 and 85 C, nor at
+fs, 0 C. With one rider at fs, 0 C (`mcrider --corner fs`): no rider flips,
+worst margin 0.409 V.
+
+### Costs and limits
+
+- **Regulation ripple.** The loop is a relaxation oscillator around the
+  target, not a linear regulator: the slow pull-up and pull-down step the
+  plate and the detector lags, so WL swings with a period of about 3 ns
+  (at fs, 0 C, 1.6 V between 1.76 and 1.90 V). The flip comes during the
+  first rise, so the ripple costs the write little, but WL dips below the
+  1.80 V that RB-1 gives for the flip once the cell has flipped.
+- **Target spread.** The replica pair's mismatch moves the target with a
+  sigma of 13 mV (1.84 to 1.91 V in 100 DC samples at fs, 0 C, 1.75 V,
+  mean 1.87 V). With the ripple on top, a +3 sigma detector comes within
+  about 10 mV of 1.95 V. The stress bench has no mismatch case yet.
+- **Target against temperature.** The target falls by about 0.14 V from
+  0 to 85 C (fs, 1.6 V: 1.86 and 1.73 V, DC), faster than the flip's need.
+  At fs, 85 C two of 200 mismatch samples did not flip within the 6 ns WE1
+  (a condition outside the mismatch rows, which run ss and fs at 0 C); at
+  ss, 85 C none failed.
+- **Devices.** The wordline driver grows from 56 to 97 devices a row (the
+  detector, two comparators, the latch, the plate drivers and the stack
+  pull-ups) and the write driver from 40 to 44 a column.
+- **Device stress still open.** No junction is forward biased by more than
+  0.33 V. At 1.6 and 1.75 V no device of the wordline driver, the write
+  driver, the read circuit or the searchline driver is above 1.95 V for
+  more than 0.2 ns. At 1.95 V the supply leaves no room: edge coupling
+  takes nodes past a rail, and 56 devices outside the cells and the
+  amplifier are above 1.95 V for more than 0.5 ns at one corner or more
+  (mostly logic gates after an edge, 0.5 to 3 ns); the worst is the read inverter of
+  bl_read (2.18 V for 4.2 ns, when WL's rise lifts a floated '1' bitline
+  above VDD and its output below ground). In the drawn blocks the compare
+  stack's inner node of a cell is cut off below ground after its storage
+  node falls or after a miss, so its searchline device holds 2.19 V for as
+  long as the node stays cut off (106 ns in the bench); the storage nodes
+  are coupled past a rail for 2 to 5 ns (2.21 V across the SkB pull-up
+  after a fast WRITE0 fall); and the sense amplifier's NSA node dips
+  0.30 V below ground after a miss (2.25 V for 3.6 ns at ss, 0 C). Rows
+  stress_peak and stress_over stay in signoff/pending (doc/failures.md,
+  item 57).

@@ -73,9 +73,10 @@ key to 0 with the next falling edge of PRE_N.
 
 A word is written in two steps. WRITE0 (WE0 high, then WL_IN of the word)
 clears the word to X. WRITE1 (D1, D2 set, then WE1 high, then WL_IN) sets
-every half whose data bit is 1. During WRITE1 the half's SRC node floats on
-a weak foot and the selected wordline is lifted about 0.13 VDD above VDD.
-Other words of the column hold.
+every half whose data bit is 1. During WRITE1 the half's SRC node is
+released onto a weak foot, and where VDD is short of the level that the
+flip needs the selected wordline is lifted to a level that follows the
+access device's threshold (WL_LEVEL below). Other words of the column hold.
 
 ### Read (test only)
 
@@ -227,11 +228,12 @@ model bench at tt and at ff. The points are the whole macro on transistors
 A one-symbol miss after a miss, then a hit, on the two extracted segments of
 one word at tt (search bench).
 
-![write1](write1_tt.png)
+![write1](write1_fs.png)
 
-WRITE1 of half 1 of the critical column at tt (write bench, schematic). S1
-climbs through the access device while SRC1 floats on its foot, S1B trips,
-and the boosted wordline completes the level.
+WRITE1 of half 1 of the critical column at fs, 1.6 V, 0 C (write bench,
+schematic periphery on the extracted cell). Once WL has reached VDD the
+assist lifts it towards its target, S1 climbs through the access device
+while SRC1 rises on its foot, and S1B trips.
 
 ![layout](mlseg8_layout.png)
 
@@ -290,10 +292,25 @@ bench at ss and ff.
 
 ## Limits of use
 
-- The WRITE1 wordline boost reaches 2.26 V at ff, 1.95 V, 85 C (2.07 V at tt,
-  1.8 V), above the 1.95 V range of the kit's models for the access gates of
-  the selected row, for one WE1 pulse per table update. It is an open item.
-- In WRITE1 the floated SRC node keeps an always-on weak foot (NMOS 0.42/1.0
-  a half column): SRC is released to the foot, not left without any path.
+- WL_LEVEL: in WRITE1 the selected wordline is held near a target that
+  tracks the NMOS threshold, only where VDD is below it. At fs, 1.6 V, 0 C
+  it peaks at 1.92 V and then swings between 1.76 and 1.90 V for as long
+  as WE1 is held (stress bench, `signoff sim signoff/marta.toml stress`,
+  schematic periphery on the extracted cell). At 1.95 V the wordline stays
+  at VDD at every corner.
+- SRC is released onto a weak foot. In WRITE1 the SRC switch opens, as the
+  cell's mechanism needs, but an always-on NMOS of 0.42/1.0 a half column
+  stays on SRC. It carries the selected cell's write current to ground, so
+  SRC peaks at 0.10 to 0.26 V (write bench) instead of following the
+  selected node up. The unselected
+  halves that store 0 ride on SRC; they stay at least 0.31 V below their
+  trip (write bench), and 0.41 V with one rider under mismatch (200
+  samples at fs, 0 C). The foot draws nothing in hold or idle.
+- Device stress: two stress rows are still open (signoff/pending). After
+  a WRITE0 or a miss an inner compare-stack node of a cell can sit 0.24 V
+  below ground, so one off device holds up to 2.19 V at 1.95 V until the
+  next search; the matchline amplifier reaches 2.25 V for 3.6 ns after a
+  miss; at 1.95 V logic nodes are coupled past a rail after edges for up
+  to a few ns. No junction is forward biased by more than 0.33 V.
 - Reads are for test only: the read-level wordline and the skewed read
   inverter trade speed for a small cell.

@@ -314,3 +314,112 @@ WE1) unless the entry names the reworked bench.
     42). Cause: a full replay holds about 4.6 GB, as does each whole-macro
     bench, on a machine of 23 GB. Fix: make full reports each run's peak
     memory, and it is run with no whole-project signoff run beside it.
+
+## The drawn cell and the device rating (stress bench)
+
+Figures from study runs of the write and stress benches on copies of the
+tree, at the corner named, unless a `signoff sim` run is named.
+
+44. **A replica-flip detector overshot.** The first regulated assist
+    stopped the kick when a replica half-cell flipped; the replica's flip
+    came after WL had passed 1.95 V (2.08 to 2.11 V). Cause:
+    the replica's flip time is the very delay the detector must beat. Fix:
+    a level detector on WL itself (a replica access over a long NMOS).
+45. **A static reference made of a PMOS moved with VDD and temperature.**
+    A detector comparing WL with a PMOS threshold below VDD gave a target
+    that rose with VDD and drifted with temperature. Cause: the reference
+    rode on VDD and on the PMOS threshold, not on the NMOS one. Fix: both sides of the detector NMOS with their gates on WL, so that the
+    target follows the NMOS threshold that the flip depends on (1.88 V at
+    fs, 0 C; 1.69 V at tt, 27 C).
+46. **A single comparator made the boost a bang-bang loop.** With one
+    threshold and one plate driver, WL swung between 1.76 and 1.98 V.
+    Cause: the detector's lag against the plate's full-swing step.
+    Fix: a coarse comparator that stops the fast pull-up about 0.1 V below
+    the target, and a slow pull-up and pull-down around it.
+47. **A threshold-difference comparator had the wrong slope.** Comparing
+    two NMOS thresholds gave a target that fell where it had to rise.
+    Fix: one sense NMOS at the access's length (0.15) against PMOS current
+    references.
+48. **References gated by XA slowed the flip.** With the detector's PMOS
+    references on only in the window, TR2 settled late and the flip over
+    WE1 rose to 0.73. Fix: the references always on; in idle RS
+    is 0 and they carry no current.
+49. **A 20 um sense NMOS loaded RS.** Its gate slowed RS, so WL peaked at
+    2.03 V. Fix: a 6 um sense device and the coarse comparator of item 46.
+50. **The plate was dragged below ground at the end of WRITE1.** With the
+    plate floated as WL fell, BST went to -0.77 V in the stress bench, a
+    forward bias of the capacitor's junctions. Fix: XKNX pulls the plate
+    down one gate after WL_IN falls, before the wordline does. The planted
+    fault circuit_plate_release takes it out again (stress_forward 0.60 V).
+51. **Reordering the logic stacks alone did not cut their dips.** Cut-off
+    inner nodes of NAND stacks in wl_driver and write_driver were coupled
+    0.17 to 0.3 V below ground by a falling input and stayed there for over
+    100 ns (the device above then saw VDD plus the dip, 171 ns over 1.95 V).
+    Putting the rarely moving input on top was not enough, because WL_IN
+    falls alone in a read and WRITE0 and WE1 in another row's write. Fix: a
+    pull-up on each inner node, on only while the device below it is off.
+52. **Long pull-ups let the node be kicked above VDD.** The first stack
+    pull-ups were 0.42/0.5; WL_IN's rising edge then lifted BAX to 2.16 V
+    (2.25 V peak) and a data edge lifted A2X to 2.21 V (fs, 1.95 V) before
+    the NMOS below took over. Fix: 0.42/0.15. A pull-up on G3X gated by QB
+    left the node cut off above VDD for 100 ns at 85 C; it is gated by
+    WL_IN. BD on top of the BOFN NAND was kicked 0.29 V above VDD through
+    the delay line's weak output, so BA stays on top.
+53. **The boost loop sets its latch more than once at 1.75 V.** At fs,
+    1.75 V, 0 C SETN pulses while TR2 toggles, and each fall coupled QX to
+    -0.26 V (2.01 V across XQ3 for 1.35 ns); TR2's rise lifted TY above VDD
+    (0.45 ns over 1.95 V). Fix: a pull-up on QX gated by SETN and a
+    pull-down on TY gated by QB.
+54. **The end of the window cut off three more stack nodes.** The review
+    of the assist found FX, SX and SEX without pull-ups: Q falls at the
+    window's end while TR1 is still low, which left XFU3 at 2.0 V for 0.53
+    ns (ss, 0 C, 1.75 V) and 0.58 ns at fs, 0 C, 1.85 V. Fix: pull-ups on FX
+    and SX gated by Q, and on SEX gated by K1.
+55. **The target's spread left no room under 1.95 V.** With the replica
+    1.68/0.15 over 0.6/0.5 the target had a sigma of 20 mV at fs, 0 C,
+    1.75 V (60 DC mismatch samples); the review's +3 sigma case (a 36 mV
+    gate offset) took WL to 2.05 V and the ripple over 1.95 V every cycle.
+    Doubling the reference PMOS and the divider foot did not help (19.5 and
+    20.3 mV), nor a 24 um sense NMOS. Cause: the replica pair dominates.
+    Fix: replica 3.36/0.15 over 1.2/0.5 (13 mV, 100 samples) and the
+    references 0.6 wide to bring the mean back to 1.87 V. The flip over
+    WE1 at fs, 85 C rose from 0.53 to 0.64.
+56. **The target falls faster with temperature than the flip's need.** At
+    fs, 85 C (outside the mismatch rows) 5 of 200 samples did not flip
+    within WE1 with the first slow pull-down (item 58), 1 with the
+    0.42/0.5 one, and 2 of 200 after item 55 (`signoff sim
+    signoff/marta.toml mc --corner fs`); ss, 85 C has none. Cause: the
+    target drops about 0.14 V from 0 to 85 C. Fix for none yet: a
+    reference with less temperature slope. Listed in signoff/pending.
+57. **The stress bench still counts devices above 1.95 V.** After items 50
+    to 56 (`signoff sim signoff/marta.toml stress`) the wordline stays
+    within the rating and no junction passes 0.33 V, but four kinds of
+    case remain. (a) The compare stack's inner node (N1, N2) of a cell
+    whose S falls while its searchline is low is coupled 0.23 to 0.24 V
+    below ground by the storage device's gate and is cut off: a DC study
+    at fs, 0 C gives 13 pA into it at -0.234 V, and a transient study of
+    the two extracted devices alone left it at -0.210 V after 3 us. The
+    searchline device then holds VDD plus the dip (2.19 V at 1.95 V,
+    1.99 V at 1.75 V) until the next search that turns it on: 106 ns in
+    the bench, unbounded in use. The same happens after every miss to each
+    cell whose searchline was high over S = 0. (b) The storage nodes are
+    held by 0.42/0.5 devices, sized for the trip and the idle current, so
+    a wordline or bitline edge coupled through the drawn wiring leaves them
+    16 to 21 mV past a rail for 2 to 5 ns, and a fast WRITE0 fall of Sk
+    couples SkB 0.26 V below ground for 2 ns (2.21 V across the SkB
+    pull-up). (c) The sense amplifier's NSA stack node dips 0.30 V below
+    ground after a miss (2.25 V for 3.6 ns at ss, 0 C). (d) At 1.95 V, 56
+    periphery devices are above 1.95 V for more than 0.5 ns at some corner
+    after logic edges, the worst in bl_read (2.18 V for 4.2 ns). At the
+    1.95 V supply the bound leaves no room for a node coupled past a rail.
+    Fix for none yet: (a) needs a cell that never cuts off the stack node
+    (a device more per stack, or another search protocol), (a) and (b) a
+    redrawn cell, (c) a stack-node pull-up in the amplifier, which is drawn
+    in the segment, (d) gates whose outputs are held through their edges.
+    Both rows stay in signoff/pending with their best figures.
+58. **The slow plate pull-down was twelve times the slow pull-up.** With
+    XKNS at 0.84/0.25 against the 0.42/0.5 pull-up, each correction threw
+    the plate down by about 1 V and WL swung between 1.64 and 1.91 V every
+    3.6 ns (fs, 0 C, 1.6 V, stress bench). Fix: XKNS 0.42/0.5, a swing of
+    1.74 to 1.90 V. The loop still oscillates (doc/architecture.md, "Costs
+    and limits" of the assist).
