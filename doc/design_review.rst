@@ -17,7 +17,9 @@ rating", by a reviewer who had no part in it). Figures are
 schematic figures unless marked extracted. "CI run" is the whole
 ``signoff run`` of signoff/marta.toml and signoff/mlseg8.toml in ``.ci/run``
 on a clean clone of commit e99bece (2026-12-23); the figures quoted from it
-are in the README's results.
+are in the README's results. Rows RB-1 onwards quote ``signoff sim`` runs of
+the tree of commit e63ca9d and its CI run on a clean clone (marta SIGNOFF
+OPEN on the two stress rows, mlseg8 and pc_cell SIGNOFF PASS).
 
 .. list-table::
    :header-rows: 1

@@ -48,30 +48,34 @@ drives SLB, a don't-care drives neither.
 
 ## Results
 
-Figures come from the CI run of this tree on a clean clone
-(`CI=true HOME=<empty> bash .ci/run` on commit e99bece, 2026-12-23: 27 minutes
-on 8 cores, exit 0; `signoff run signoff/marta.toml` SIGNOFF PASS,
-`signoff run signoff/mlseg8.toml` SIGNOFF PASS). Each figure says where it comes
-from: **extracted** (the matchline segments simulated as extracted from
-their drawn layout, capacitance only, the other blocks as schematics),
-**schematic** (junction areas, wire loads estimated from the drawn pitch) or
-**model** (the timed model in Icarus, parameters from block simulations at
-the same corner). Corners: tt 1.8 V 27 C; ss 1.6 V 0 C; ff 1.95 V 85 C; sf
-(fast NMOS, slow PMOS) 1.6 V 85 C; fs (slow NMOS, fast PMOS) 1.6 V 0 C; rows
-marked "0/85" run at both temperature ends at each corner. The datasheet,
-[doc/datasheet.md](doc/datasheet.md), has the pins, the timing, the
-electrical table and the plots.
+Figures come from the CI run of commit e63ca9d on a clean clone
+(`CI=true HOME=<empty> bash .ci/run`, 2026-12-23: 57 minutes on 8 cores,
+233 CPU-minutes, exit 0). `signoff run signoff/marta.toml` ends **SIGNOFF
+OPEN**: every row is met except stress_peak and stress_over, which stand in
+`signoff/pending` with their causes. `signoff run signoff/mlseg8.toml` and
+`signoff run signoff/pc_cell.toml` end SIGNOFF PASS. Each figure says where
+it comes from: **extracted** (the matchline segments or the cell simulated
+as extracted from their drawn layout, capacitance only, the other blocks as
+schematics), **schematic** (junction areas, wire loads estimated from the
+drawn pitch) or **model** (the timed model in Icarus, parameters from block
+simulations at the same corner). Every column bench (write, read, mc,
+mcrider, rdhold, snm, leak, stress) simulates the extracted cell with the
+periphery as schematics. Corners: tt 1.8 V 27 C; ss 1.6 V 0 C; ff 1.95 V
+85 C; sf (fast NMOS, slow PMOS) 1.6 V 85 C; fs (slow NMOS, fast PMOS)
+1.6 V 0 C; rows marked "0/85" run at both temperature ends at each corner.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), has the pins, the
+timing, the electrical table and the plots.
 
 | row (specification) | limit | worst figure | where | source |
 |---|---|---|---|---|
 | search latency, one-symbol miss (0/85) | <= 3.0 ns | 2.364 ns | ss, 0 C | extracted |
-| WRITE0 cycle (0/85) | <= 2.0 ns | 1.8 ns | every corner | schematic |
-| WRITE1 cycle, SRC floated (0/85) | <= 10 ns | 7.0 ns | every corner | schematic |
-| mismatch: hold, read, write, search, column hold (200 samples, ss, 0/85) | 0 | 0 of 400 each | | schematic (search: extracted) |
-| hold noise margin, mean - 3 sigma | >= 100 mV | 589.0 mV | ss, 85 C | schematic |
-| hold noise margin, mean - 4 sigma (goal) | >= 100 mV | 584.2 mV | ss | schematic (sigma 4.8 mV) |
-| leakage per cell, worst state, searchlines at mask | <= 10 nA | 0.085 nA | ff | schematic |
-| supply power, 100 M searches/s, one hit in 16 | <= 1.0 mW | 0.790 mW | tt | schematic, extracted segments |
+| WRITE0 cycle (0/85) | <= 2.0 ns | 1.8 ns | every corner | schematic periphery, extracted cell |
+| WRITE1 cycle, SRC released onto its foot (0/85) | <= 10 ns | 7.0 ns | every corner | schematic periphery, extracted cell |
+| mismatch: hold, read, write, search, column hold (200 samples, ss, 0/85) | 0 | 0 of 400 each | | extracted cell (search: extracted segments) |
+| hold noise margin, mean - 3 sigma | >= 100 mV | 586.9 mV | ss, 0 C | extracted cell |
+| hold noise margin, mean - 4 sigma (goal) | >= 100 mV | 581.2 mV | ss | extracted cell (sigma 5.6 mV) |
+| leakage per cell, worst state, searchlines at mask | <= 10 nA | 0.085 nA | ff | extracted cell |
+| supply power, 100 M searches/s, one hit in 16 | <= 1.0 mW | 0.695 mW | tt | schematic, extracted segments |
 | model search latency error (0/85) | <= 15 % | 8.46 % | sf, 0 C | model against extracted |
 | function at tt and at every corner (macro bench) | 0 | 0 of 356 checks | all five | extracted segments |
 | sequencer on the model, read-back errors | 0 | 0 | ss, ff | model |
@@ -79,22 +83,27 @@ electrical table and the plots.
 | sequencer testbench failures; unknown outputs after reset | 0; 0 | 0; 0 | | RTL in Icarus |
 | sequencer slack, slow / fast corner, 5% derate | >= 0 | +0.068 / +0.083 ns | 2.5 ns clock | routed (ORFS, sky130hd) |
 | sequencer routing violations | 0 | 0 | | routed |
-| stretch: leakage over a 6T-based cell | <= 0.8 | 0.576 | ff | schematic |
-| stretch: tester read-back access (0/85) | <= 15 ns | 8.68 ns | ss, 0 C | schematic |
+| stretch: leakage over a 6T-based cell | <= 0.8 | 0.574 | ff | extracted cell against schematic 6T cells |
+| stretch: tester read-back access (0/85) | <= 15 ns | 9.20 ns | ss, 0 C | schematic periphery, extracted cell |
 
 The project's own rows (doc/design_review.rst), same run:
 
 | row | limit | worst figure | where |
 |---|---|---|---|
 | case1_column_hold, column_hold_peak: no unselected cell flips in a WRITE1 (0/85) | 1 | 1 | every corner |
-| case1_margin_half1 / half2: riders' peak below their trip (0/85) | >= 0.2 V | 0.311 / 0.383 V | sf, 0 C |
-| write_flip: the selected cell flips within 75% of WE1 (0/85) | <= 0.75 | 0.49 | ss, 0 C |
+| case1_margin_half1 / half2: riders' peak below their trip (0/85) | >= 0.2 V | 0.308 / 0.379 V | sf, 0 C |
+| write_flip: the selected cell flips within 75% of WE1 (0/85) | <= 0.75 | 0.656 | ss, 85 C |
 | mc_fs_write, mc_fs_column_hold: mismatch at fs, 0 C, 200 samples | 0 | 0 and 0 | fs |
 | case2_ml_hold: a hit holds 10 us with PRE_N high (0/85) | 1 | 1 | every corner |
 | case2_bl_hold: a '1' read holds over 1 us | 1 | 1 | ff |
-| idle_current: the whole macro in idle | <= 2.56 uA | 0.282 uA | ff (6.0 nA at tt) |
-| model_idle: model idle current against the whole macro | <= 20 % | 0.21 % | tt |
+| idle_current: the whole macro in idle | <= 2.56 uA | 0.500 uA | ff (8.1 nA at tt) |
+| model_idle: model idle current against the whole macro | <= 20 % | 2.62 % | tt |
 | model_rules: the model's X on short pulses and broken pin rules | 0 | 0 of 15 checks failed | tt |
+| read_margin: read margin with the BL1-BL2 coupling of the extracted cells (0/85) | >= 0.2 V | 0.443 V | fs, 85 C |
+| mc_fs_rider, mc_fs_rider_margin: one rider on SRC2, 200 samples | 0; >= 0.2 V | 0; 0.409 V | fs, 0 C |
+| stress_peak: largest voltage across two terminals of any MOS device (0/85, 1.6, 1.75, 1.95 V) | <= 2.2 V | **2.247 V, open** | ss, 0 C (ml_sense) |
+| stress_over: longest time above 1.95 V (0/85, three supplies) | <= 0.5 ns | **106.2 ns, open** | fs, 0 C (pc_cell compare stack) |
+| stress_forward: worst forward-biased junction (0/85, three supplies) | <= 0.4 V | 0.328 V | fs, 0 C |
 
 Planted faults, each a patch applied to a copy and caught by the row named:
 fault-circuit-1 (the boost plate's hold-down gated by Q instead of QB, so
@@ -123,26 +132,32 @@ signoff ran six runs at a time, because a whole-macro run holds 4.6 GB.
 
 | bench | runs | CPU minutes | longest run |
 |---|---|---|---|
-| search | 10 | 3.4 | 23 s |
-| write | 10 | 2.5 | 18 s |
-| read | 2 | 0.1 | 2 s |
-| rdhold | 1 | 0.0 | 3 s |
-| mc | 600 | 26.9 | 4.7 s |
-| mcsearch | 400 | 21.7 | 5.3 s |
-| snm | 400 | 7.5 | 2.1 s |
-| leak | 1 | 0.1 | 7 s |
-| idle | 2 | 5.4 | 167 s |
-| power | 1 | 5.5 | 329 s |
-| macro | 5 | 37.2 | 460 s |
-| model | 13 | 7.6 | 104 s |
-| replay | 2 | 10.4 | 321 s |
-| seqtb | 1 | 0.1 | 7 s |
-| flow | 1 | 3.3 | 198 s |
-| all | 1449 | 131.7 | 460 s |
+| search | 10 | 3.7 | 27 s |
+| write | 10 | 4.2 | 31 s |
+| read | 10 | 0.6 | 5 s |
+| rdhold | 1 | 0.1 | 6 s |
+| mc | 600 | 38.1 | 7.9 s |
+| mcrider | 200 | 8.2 | 4.3 s |
+| mcsearch | 400 | 21.4 | 5.9 s |
+| snm | 400 | 10.4 | 2.6 s |
+| leak | 1 | 0.2 | 12 s |
+| idle | 2 | 15.2 | 482 s |
+| power | 1 | 9.1 | 547 s |
+| macro | 5 | 73.6 | 921 s |
+| model | 13 | 11.8 | 278 s |
+| replay | 2 | 15.4 | 483 s |
+| seqtb | 1 | 0.2 | 10 s |
+| stress | 10 | 17.1 | 118 s |
+| flow | 1 | 3.3 | 200 s |
+| all | 1667 | 232.6 | 921 s |
 
-The faults reran their rows in 147 s (marta) and 2 s (mlseg8). Within the
-budget of 300 CPU-minutes a run and 20 minutes a bench run; the whole CI run
-took 27 minutes on 8 cores.
+The faults reran their rows in 911 s (marta, the stress bench at every
+corner for fault-circuit-3 among them) and 2 s (mlseg8). The run stays
+within the budget of 300 CPU-minutes and 20 minutes a bench run, but the
+whole CI run took 57 minutes on 8 cores, against about 30 wanted: the
+whole-macro runs (macro, idle, power, replay) took 113 CPU-minutes against
+58.5 in the CI run of commit e99bece, and the faults now rerun the stress
+bench. Their cause is not yet measured.
 
 ## Layout
 
@@ -255,10 +270,12 @@ segment's picture).
   turns into the replay bench. `tests/faults/`: the planted faults.
 - `signoff/`: `marta.toml` (benches, cells, the project's own rows), the
   locked limits copied from the project's lock, and `pending`.
-- `layout/`: `mlseg8.py` (the drawn segment) and `plot_layout.py`.
+- `layout/`: `mlseg8.py` (the drawn segment), `pc_cell.py` (the cell on its
+  own) and `plot_layout.py`.
 - `doc/`: `datasheet.md` (the user guide), `test_mode.md` (the sequencer's
   pins and timing, the model's pin rules, the vector format),
-  `architecture.md` (the write path after the first cut's review),
+  `architecture.md` (the write path after the first cut's review and the
+  regulated WRITE1 assist),
   `design_review.rst` (every review finding with its fix and the test that
   covers it), `failures.md` (each design failure, its cause and its fix),
   `full_macro.md`, `rider_sweep.md` and `crossings.md`.

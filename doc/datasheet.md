@@ -113,35 +113,35 @@ Characterised times (maximum over the corners and both temperature ends):
 | parameter | max | unit | source |
 |---|---|---|---|
 | search latency t_search, PRE_N falling to MATCH valid, t_pre = 1.2 ns | 2.364 | ns | extracted segments, ss, 0 C |
-| WRITE0 cycle, start to column ready | 1.8 | ns | schematic |
-| WRITE1 cycle, start to column ready | 7.0 | ns | schematic |
-| WRITE1 flip, WE1 rising to the cell flipped | 2.94 (4.20 under mismatch at fs, 0 C) | ns | schematic |
-| read access, BLPRE_N falling to Q valid | 8.68 | ns | schematic, ss, 0 C |
+| WRITE0 cycle, start to column ready | 1.8 | ns | schematic periphery, extracted cell |
+| WRITE1 cycle, start to column ready | 7.0 | ns | schematic periphery, extracted cell |
+| WRITE1 flip, WE1 rising to the cell flipped | 3.94 (ss, 85 C) | ns | schematic periphery, extracted cell |
+| read access, BLPRE_N falling to Q valid | 9.20 | ns | schematic periphery, extracted cell, ss, 0 C |
 
 ## Electrical characteristics
 
 <!-- electrical table: written by tools/datasheet_tables.py from the last signoff run -->
 
-From `signoff run signoff/marta.toml` on commit e99bece (`make test`). Min and max
+From `signoff run signoff/marta.toml` on commit e63ca9d (`make test`). Min and max
 are over every corner and temperature that the row runs; typ is tt (at 0 and 85 C where
 the row runs both).
 
 | parameter | min | typ | max | unit | source |
 |---|---|---|---|---|---|
 | Search latency, one-symbol miss | 1.732 | 1.939 / 1.964 | 2.364 | ns | extracted segments |
-| WRITE0 cycle | 1.8 | 1.8 / 1.8 | 1.8 | ns | schematic |
-| WRITE1 cycle | 7 | 7 / 7 | 7 | ns | schematic |
-| WRITE1 flip over WE1 width | 0.1349 | 0.2502 / 0.2062 | 0.4895 |  | schematic |
-| Read access from BLPRE_N falling | 7.607 |  | 8.685 | ns | schematic |
-| Rider margin to trip, one rider | 0.3114 | 0.4355 / 0.4898 | 0.5452 | V | schematic |
-| Rider margin to trip, 15 riders | 0.3828 | 0.532 / 0.5921 | 0.6477 | V | schematic |
-| Hold noise margin, mean - 3 sigma (200 samples) | 589 |  | 621.2 | mV | schematic |
-| Leakage per cell, worst state | 0.08544 |  | 0.08544 | nA | schematic |
-| Leakage over a 6T-based cell's | 0.5756 |  | 0.5756 |  | schematic |
-| Supply power at 100 M searches/s | 0.7903 | 0.7903 | 0.7903 | mW | schematic, extracted segments |
-| Idle current of the macro | 0.006024 | 0.006024 | 0.2818 | uA | schematic |
+| WRITE0 cycle | 1.8 | 1.8 / 1.8 | 1.8 | ns | schematic periphery, extracted cell |
+| WRITE1 cycle | 7 | 7 / 7 | 7 | ns | schematic periphery, extracted cell |
+| WRITE1 flip over WE1 width | 0.1402 | 0.2956 / 0.2383 | 0.6561 |  | schematic periphery, extracted cell |
+| Read access from BLPRE_N falling | 8.003 |  | 9.198 | ns | schematic periphery, extracted cell |
+| Rider margin to trip, one rider | 0.3075 | 0.4305 / 0.4824 | 0.5385 | V | schematic periphery, extracted cell |
+| Rider margin to trip, 15 riders | 0.3788 | 0.5247 / 0.5799 | 0.6329 | V | schematic periphery, extracted cell |
+| Hold noise margin, mean - 3 sigma (200 samples) | 586.9 |  | 622.7 | mV | extracted cell |
+| Leakage per cell, worst state | 0.085 |  | 0.085 | nA | extracted cell |
+| Leakage over a 6T-based cell's | 0.5745 |  | 0.5745 |  | extracted cell against schematic 6T cells |
+| Supply power at 100 M searches/s | 0.695 | 0.695 | 0.695 | mW | schematic, extracted segments |
+| Idle current of the macro | 0.008078 | 0.008078 | 0.5003 | uA | schematic |
 | Model search latency error | 4.378 | 5.773 / 5.177 | 8.463 | % | model against extracted |
-| Model idle current error | 0.206 | 0.206 | 0.206 | % | model against schematic |
+| Model idle current error | 2.617 | 2.617 | 2.617 | % | model against schematic |
 | Function errors (marta_crit) | 0 | 0 | 0 |  | schematic, extracted segments |
 | Replay errors (marta_crit) | 0 |  | 0 |  | schematic, extracted segments |
 | Sequencer read-back errors on the model | 0 |  | 0 |  | model |
@@ -190,7 +190,7 @@ long. In this kit a 0.15 um pfet_01v8 leaks 35 to 50 nA a micron at ff,
 ### Supply power
 
 At 100 M searches/s, random keys and one hit in 16, the whole macro draws
-0.790 mW at tt (7.90 pJ a search, 30.9 fJ a ternary cell searched). The
+0.695 mW at tt (6.95 pJ a search, 27.1 fJ a ternary cell searched). The
 power bench runs the whole macro with the matchline segments extracted over
 16 whole search cycles after a warm-up search.
 
