@@ -94,7 +94,10 @@ XBO3 BOFN BA BOX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.
 XBO4 BOX BD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.12 ps=2.26
 * stack-node pull-up: BD falls after BA, with BOX cut off; BA stays the
 * upper input, since its inverter holds it against BOFN's rising edge (the
-* delay line's weak output, on top, was kicked 0.29 V above VDD)
+* delay line's weak output, on top, was kicked 0.29 V above VDD). 0.42/0.5,
+* the first choice, kept unlike the others: at 1.95 V BA's rising edge still
+* lifts BOX past VDD for up to 0.56 ns (ff, 0 C), one of the periphery cases
+* left open in the stress bench
 XBOK BOX BD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ---- WL level detector ----
 * replica of the cell's access device (L = 0.15, gate WL) over a long NMOS
@@ -167,8 +170,9 @@ XSU4 SX Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.12 
 * stack-node pull-up, as for FX
 XSUK SX Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * SD = NOR2(QB, TR2): slow plate pull-down while WL is above the target
-* off in idle with VDD across it (XSDK holds TY at 0): 1.0/0.18 leaks about
-* 1 nA at ff, 85 C instead of 34 nA for a 0.84/0.15
+* off in idle with VDD across it (XSDK holds TY at 0): as a 0.84/0.15 it
+* leaked 34 nA a row at ff, 85 C; at 1.0/0.18 the idle bench's ff figure fell
+* by 0.52 uA for the 16 rows
 XSD1 TY QB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.18 ad=0.29 as=0.14 pd=2.58 ps=1.28
 XSD2 SD TR2 TY VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.12 ps=2.26
 * stack-node pull-down, the PMOS twin of the others: with QB high TY is cut
