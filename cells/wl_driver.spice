@@ -112,18 +112,36 @@ XDA VDD WL RS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 p
 XDD RS WL VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 ad=0.35 as=0.35 pd=2.98 ps=2.98
 * RS held at 0 while WL is not enabled
 XDR RS ENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* fine comparator: 6.0/0.15 against a 0.6/0.5 reference sets the target (1.86 V
-* at fs, 0 C, 1.6 V); the sense NMOS at L = 0.15 tracks the cells. The reference is
-* always on, so TR2 is settled when the window opens; in idle RS = 0 and
-* it carries no current
-XDN2 TR2 RS VSS VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XDP2 TR2 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.78 ps=1.78
-* coarse comparator: the same sense NMOS against a reference 5x longer
-* trips about 0.1 V of WL below the target, so the fast kick stops before
-* the detector's lag carries WL past 1.95 V (a 20 um sense NMOS did the same
-* but its gate slowed RS)
-XDN1 TR1 RS VSS VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XDP1 TR1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=2.5 ad=0.17 as=0.17 pd=1.78 ps=1.78
+* ---- plate regulator ----
+* the plate is driven by a current difference, not by logic steps: a pull-up
+* current that depends on WL alone (XPU, gate on WL, mirrored by XPD/XPS)
+* against a sink on RS (XPN). XPU sits in strong inversion and grows slowly
+* with WL; XPN sits near its threshold and grows fast, so their currents
+* cross at one WL level, the target, and the plate settles there with no
+* relaxation ripple. Neither current depends on VDD, so the target moves
+* about 50 mV from 1.6 to 1.85 V (fs, 0 C), where a PMOS reference with its
+* gate on VSS moved it 0.35 V/V. Enabled by BA (WL_IN and WE1) only
+* XPU: 0.84/1.0, strong inversion at WL near VDD; sets the slew of the plate
+XPU PD WL PUX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1.0 ad=0.24 as=0.12 pd=2.26 ps=1.12
+XPQ PUX BA VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.28 as=0.58 pd=2.28 ps=4.58
+* mirror 1:4 into the plate; L = 0.5 for its output resistance
+XPD PD PD VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPS BST PD VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* mirror held off outside the WRITE1 window, so that PD and TR2 never float
+XPH PD BA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* plate sink: 36/0.35 near its threshold at the target; L = 0.35 because at
+* L = 0.15 its drain-induced barrier lowering, as the plate settles lower at a
+* higher VDD, lifted the target 0.33 V/V
+XPN BST RS VSS VSS sky130_fd_pr__nfet_01v8 w=36.0 l=0.35 ad=10.4 as=10.4 pd=72.58 ps=72.58
+* ---- boost decision ----
+* TR2 is a quarter-size replica of the regulator's balance: high while WL is
+* below the target. XDN2 is 12/0.35 against the exact quarter of 9/0.35, so
+* TR2 trips about 20 mV below the target: with VDD between the two the
+* latch stays clear and WL stays on VDD. It tracks the target over
+* temperature, so a boost is never refused where the write needs it
+XDN2 TR2 RS VSS VSS sky130_fd_pr__nfet_01v8 w=12.0 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XDP2 TR2 PD VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTH TR2 BA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ---- boost control ----
 * K1 = INV(BOFN): high in the boost window; its PMOS is off in idle
 XK1P K1 BOFN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -153,42 +171,7 @@ XQB4 QBX Q VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.18 as=0.37 pd=1.54
 * (0.2 V below ground for 170 ns at ss, 1.75 V without it); on only while
 * Q is low, that is outside a boost
 XQBK QBX Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* FUPN = NAND2(Q, TR1): fast plate pull-up
-XFU1 FUPN Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XFU2 FUPN TR1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XFU3 FUPN TR1 FX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.12
-XFU4 FX Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.12 ps=2.26
-* stack-node pull-up: Q falls at the window's end while TR1 is still low,
-* which cut FX off 0.2 V below ground (0.53 ns over 1.95 V across XFU3 at
-* ss, 1.75 V, 0 C); on only while Q is low
-XFUK FX Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* SUPN = NAND2(Q, TR2): slow plate pull-up
-XSU1 SUPN Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSU2 SUPN TR2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSU3 SUPN TR2 SX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.12
-XSU4 SX Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.12 ps=2.26
-* stack-node pull-up, as for FX
-XSUK SX Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* SD = NOR2(QB, TR2): slow plate pull-down while WL is above the target
-* off in idle with VDD across it (XSDK holds TY at 0): as a 0.84/0.15 it
-* leaked 34 nA a row at ff, 85 C; at 1.0/0.18 the idle bench's ff figure fell
-* by 0.52 uA for the 16 rows
-XSD1 TY QB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.18 ad=0.29 as=0.14 pd=2.58 ps=1.28
-XSD2 SD TR2 TY VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.12 ps=2.26
-* stack-node pull-down, the PMOS twin of the others: with QB high TY is cut
-* off, and TR2's rising edge lifted it above VDD (0.45 ns over 1.95 V across
-* XSD2 at fs, 1.75 V); on only while QB is high, when SD is low
-XSDK TY QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSD3 SD QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSD4 SD TR2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ---- boost capacitor and its plate ----
-* fast pull-up: about 1.5 V/ns on BST, 0.2 V/ns on WL; off in idle with
-* VDD across it, so 0.18 long
-XKPF BST FUPN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* slow pull-up and pull-down: the regulation's step, small against the
-* detector's lag
-XKPS BST SUPN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKNS BST SD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * plate held at 0 whenever no boost is latched
 XKNE BST QB VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * plate pulled down by XA, one gate after WL_IN falls: BST (about 50 fF)
