@@ -22,16 +22,20 @@
 *   XA = NAND2(WL_IN, WE1), BA = INV(XA), BD = BA through four slow stages
 *   BOFN = NAND2(BA, BD): the boost window, once WL has reached VDD
 *   a replica of the access device (gate WL) over a long NMOS (gate WL)
-*     gives RS; two sense NMOS on RS against weak PMOS references give
-*     TR1 (WL below about target - 0.1 V) and TR2 (WL below target)
+*     gives RS, which depends on WL and the NMOS threshold only
+*   the plate regulator: a pull-up current set by WL alone (XPU, mirrored)
+*     against a sink on RS (XPN); they balance at the target, so the plate
+*     settles without ripple, and the target moves little with VDD (about
+*     50 mV from 1.6 to 1.85 V at fs, 0 C)
+*   TR2: a quarter-size replica of that balance, high while WL is below
+*     the target (it trips about 20 mV below)
 *   Q latches at the window's start if TR2 is high (WL = VDD is short of
 *     the target); only then is the pull-up released (WRN = NAND3(WL_IN, WE,
-*     QB)) and the boost capacitor's plate BST driven: fast while TR1, slow
-*     up while TR2, slow down while WL is above the target
+*     QB)) and the plate BST left to the regulator
 * With VDD above the target the latch stays clear, the pull-up holds WL at
-* VDD and nothing floats. Both sides of the detector are NMOS with their
-* gates on WL, so the target follows the NMOS threshold (at 1.75 V, 1.87 V at
-* fs, 0 C and 1.71 V at tt, 27 C) and moves little with VDD.
+* VDD and nothing floats. The target follows the NMOS threshold (1.6 V,
+* nominal: 1.85 V at fs, 0 C, 1.74 V at fs, 85 C, 1.72 V at tt, 27 C), so it
+* falls with temperature as the flip's need does.
 * A write with WE0 and a read are never boosted.
 * Load: 16 cells x 2 access gates (W 0.84, L 0.15) plus 19 fF of wire.
 * Junction areas: contacted diffusion 0.29 um long, as = ad = W*0.29,

@@ -63,7 +63,7 @@ module marta_model_rules_tb;
     #5;
 
     // a good write and read back
-    write_word(0, 16'h00ff, 16'hff00, 6.0, 2.0);
+    write_word(0, 16'h00ff, 16'hff00, 7.5, 2.0);
     check("word 0 written", dut.mem[0] === 2'b10 && dut.mem[8] === 2'b01);
     read_word(0, 12.0);
     check("read of word 0", q1 === 16'h00ff && q2 === 16'hff00);
@@ -79,15 +79,15 @@ module marta_model_rules_tb;
     check("short WRITE1 pulse leaves the cell unknown", !known(dut.mem[16]));
 
     // WRITE0 pulse shorter than its minimum
-    write_word(2, 16'h0001, 16'h0000, 6.0, 0.3);
+    write_word(2, 16'h0001, 16'h0000, 7.5, 0.3);
     check("short WRITE0 pulse leaves the word unknown", !known(dut.mem[32 + 5]));
 
     // D1 = D2 = 1
-    write_word(3, 16'h0001, 16'h0001, 6.0, 2.0);
+    write_word(3, 16'h0001, 16'h0001, 7.5, 2.0);
     check("D1 = D2 = 1 leaves the cell unknown", !known(dut.mem[48]) && dut.mem[49] === 2'b00);
 
     // WL_IN rising with its mode pin (t_mode broken)
-    write_word(4, 16'h0000, 16'h0000, 6.0, 2.0);
+    write_word(4, 16'h0000, 16'h0000, 7.5, 2.0);
     rules_seen = dut.rule_errors;
     we0 = 1; wl_in[4] = 1;
     #2 wl_in[4] = 0;
@@ -97,7 +97,7 @@ module marta_model_rules_tb;
           dut.rule_errors > rules_seen && !known(dut.mem[64]));
 
     // mode pin falling rules_seen WL_IN (t_wlo broken): a read turned WRITE0
-    write_word(5, 16'h0002, 16'h0000, 6.0, 2.0);
+    write_word(5, 16'h0002, 16'h0000, 7.5, 2.0);
     rules_seen = dut.rule_errors;
     read_word(5, 12.0);
     rd = 0;
@@ -107,7 +107,7 @@ module marta_model_rules_tb;
           dut.rule_errors > rules_seen && !known(dut.mem[81]));
 
     // a WL_IN with no mode pin leaves the word alone
-    write_word(6, 16'h0004, 16'h0000, 6.0, 2.0);
+    write_word(6, 16'h0004, 16'h0000, 7.5, 2.0);
     rules_seen = dut.rule_errors;
     wl_in[6] = 1;
     #3 wl_in[6] = 0;

@@ -1,7 +1,7 @@
 # Writes benches/mc.sp to standard output (make decks).
 import sys
 from colbench import *
-W0=1.2; W1=6.0; TWLO=0.3; TWLI=0.1; TR=12.0
+W0=1.2; W1=7.5; TWLO=0.3; TWLI=0.1; TR=12.0
 TMAX="200p"
 ta=0.5; tb=ta+W1+1.0; tc=tb+W0+2.0; td=tc+W1+1.0
 trd=td; tp=trd+0.2; TPRE=1.5; tw=tp+TPRE+0.1; twf=tw+TR; trf=twf+0.3; tend=trf+0.8

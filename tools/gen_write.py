@@ -7,7 +7,7 @@ from colbench import *
 
 # datasheet pulse widths and the cycles that the figures state (ns)
 W0 = 1.2; C0 = 1.8
-W1 = 6.0; C1 = 7.0
+W1 = 7.5; C1 = 8.5
 TWLO = 0.3; TWLI = 0.1; TDSET = 0.5; TDHOLD = 0.3
 TPRE = 1.2; TS = 5.0; STROBE = 3.0
 HOLD = 100.0

@@ -253,3 +253,88 @@ worst margin 0.409 V.
   0.30 V below ground after a miss (2.25 V for 3.6 ns at ss, 0 C). Rows
   stress_peak and stress_over stay in signoff/pending (doc/failures.md,
   item 57).
+
+## A WRITE1 regulator without ripple
+
+The review of the regulated assist ("MARTA design review", section "Review
+of the regulated WRITE1 assist", RC-1 to RC-3) found its window narrower
+than its own spread. At fs, 85 C two of 200 mismatch samples did not flip
+within the 6 ns WE1, while at fs, 0 C, between the benched supplies and
+with the detector 3 sigma high, WL passed 1.95 V on every ripple cycle. A
+higher target cures the first and worsens the second. Three things took
+the room: the relaxation ripple (about 0.15 V), the target's rise with VDD
+through the PMOS references, and the target's fall from 0 to 85 C.
+
+### The change
+
+Only the plate drive and the boost decision of wl_driver change. The
+window, the replica detector (RS), the latch, the plate hold-downs, the
+boost capacitor and every pin stay as they were.
+
+1. **Plate regulator.** The plate BST is no longer stepped by fast and slow
+   logic pull-ups and a pull-down. A pull-up current set by WL alone (an
+   NMOS 0.84/1.0 with its gate on WL, in strong inversion, mirrored 1:4
+   into BST by PMOS 1/0.5 and 4/0.5) works against a sink on RS (an NMOS
+   36/0.35 near its threshold). The pull-up grows slowly with WL and the
+   sink quickly, so the two cross at one WL level, the target, and the
+   plate settles there as a one-pole loop: BST is the only high-impedance
+   node, the mirror's gate is a diode and RS is a follower. No current in
+   the loop has VDD across a gate, so the target moves about 50 mV from 1.6
+   to 1.85 V at fs, 0 C (a PMOS reference with its gate on VSS moved it by
+   0.35 V per volt). The sink is 0.35 um long because at 0.15 um its
+   drain-induced barrier lowering, as the plate settles lower at a higher
+   VDD, gave a slope of 0.33 V per volt.
+2. **Boost decision.** TR2, which sets the latch at the window's start, is
+   a quarter-size replica of the same balance (sink 12/0.35 against the
+   exact quarter, 9/0.35, and a 1/0.5 mirror output), so it trips about
+   20 mV below the target and follows it over process and temperature.
+   With VDD between the two, the latch stays clear and WL stays on VDD. The
+   coarse comparator TR1 and its reference go.
+3. **Enable.** The regulator's pull-up and TR2's mirror run only while BA
+   (WL_IN and WE1) is high; outside it, PD and TR2 are pulled to VDD, so
+   neither floats and nothing draws current in idle, in WRITE0 or in a read.
+4. **WE1 of 7.5 ns.** The datasheet's WE1 minimum goes from 6.0 to 7.5 ns
+   and the WRITE1 cycle from 7.0 to 8.5 ns, within the 10 ns row. The
+   sequencer's WRITE1 already holds WE1 for 12.5 ns and WL_IN for 7.5 ns,
+   so the model's WL_IN minimum in WRITE1 goes from 5.6 to 7.1 ns and the
+   sequencer is unchanged. WE1 may be held up to 100 ns, the length the
+   wordline sweep verifies.
+
+The wordline driver goes from 97 to 84 devices a row.
+
+### Figures of the first cut (study runs)
+
+Study runs of the write bench's column (schematic periphery on the
+extracted cell, WE1 held 30 ns, the detector offset by a DC source in
+series with the replica's gate); nominal WL after settling, and the
+flip from WE1 rising, at 1.6 V:
+
+| corner, temp | WL, offset -40 / +40 mV | flip, offset -40 / +40 mV |
+|---|---|---|
+| fs, 0 C | 1.885 / 1.801 V | 3.76 / 4.19 ns |
+| ss, 0 C | 1.867 / 1.775 V | 4.32 / 4.66 ns |
+| fs, 85 C | 1.765 / 1.676 V | 3.45 / 4.19 ns |
+| ss, 85 C | 1.738 / 1.651 V | 3.54 / 3.76 ns |
+| tt, 27 C | 1.758 / 1.667 V | 3.14 / 3.34 ns |
+
+The highest WL over 1.6, 1.75 and 1.85 V at every corner and both
+offsets was 1.958 V (fs, 0 C, 1.85 V, offset -40 mV), above 1.95 V for
+0.045 ns as WL_IN falls; without the offset the highest settled level is
+1.90 V at 1.85 V. In 40 mismatch samples at fs, 0 C, 1.6 V (every device
+of the column and the driver) the settled WL had a mean of 1.848 V and a
+sigma of 7.6 mV, so 40 mV is above 5 sigma; the slowest flip was 4.68 ns.
+
+### Costs and limits
+
+- **WRITE1 cycle.** 8.5 ns instead of 7.0 ns; WRITE0 is unchanged.
+- **Current in WRITE1.** The mirror draws up to about 0.1 mA from the
+  window's start, also where no boost is latched; the plate's hold-down
+  then carries it.
+- **Target against temperature.** The target still falls about 0.11 V
+  from 0 to 85 C at fs. Without ripple the WL level at 85 C is steady at
+  the target, and the 7.5 ns WE1 gives the slower hot flip its room; mc
+  rows at fs, 85 C show it.
+- **The detector offset in the benches.** The wordline sweep injects the
+  offset with a DC source in series with the replica's gate in its own
+  copy of wl_driver. It stands for the detector's mismatch; the product
+  has no such source.
