@@ -115,9 +115,6 @@ def deck():
     L.append("* solve with KLU: on this 6,000-device deck it ran in 879 s against 1109 s")
     L.append("* for the default sparse solver, with the same figures")
     L.append(".option klu")
-    L.append("* solve with KLU: on this 6,000-device deck it ran in 879 s against 1109 s")
-    L.append("* for the default sparse solver, with the same figures")
-    L.append(".option klu")
     L.append(".control")
     L.append("set num_threads=1")
     saves = ["v(vdd)", "i(vdd)", "v(pre_n)"] + [f"v(match_{r})" for r in range(N)]
