@@ -59,7 +59,7 @@ plot: build/gds/mlseg8.gds
 	$(LAYOUT_PYTHON) layout/plot_layout.py $< doc/mlseg8_layout.png 1800
 
 demo: decks gds
-	@echo "make demo: one ngspice run of the macro bench (critical row and column on transistors) at tt, 1.8 V, 27 C, about 7 minutes on one core."
+	@echo "make demo: one ngspice run of the macro bench (critical row and column on transistors) at tt, 1.8 V, 27 C, about 2.5 minutes on one core."
 	@echo "It writes a ternary pattern, searches it with masks and don't-cares, reads it back, and then prints"
 	@echo "each operation, each search's MATCH word and each word read against what was expected, and the error count."
 	signoff sim signoff/marta.toml macro --corner tt

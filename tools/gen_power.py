@@ -115,6 +115,8 @@ def deck():
     L.append("* solve with KLU: on this 6,000-device deck it ran in 879 s against 1109 s")
     L.append("* for the default sparse solver, with the same figures")
     L.append(".option klu")
+    L.append("* a 200 ps step limit: at tt 1,435 time points against 2,108 at 100 ps and")
+    L.append("* 401 s against 470 s, supply_mw 0.2 % lower")
     L.append(".control")
     L.append("set num_threads=1")
     saves = ["v(vdd)", "i(vdd)", "v(pre_n)"] + [f"v(match_{r})" for r in range(N)]
@@ -123,7 +125,7 @@ def deck():
     for i in range(0, len(saves), 12):
         L.append("save " + " ".join(saves[i:i + 12]))
     L.append(f"echo \"power: {NS + 1} searches of the whole macro\"")
-    L.append(f"tran 20p {t_end:.1f}n 0 100p")
+    L.append(f"tran 20p {t_end:.1f}n 0 200p")
     L.append("let nl = length(v(vdd)) - 1")
     L.append("let vd = v(vdd)[nl]")
 

@@ -217,7 +217,7 @@ signoff/pc_cell.toml pc_cell`):
 
 ## Commands
 
-    make demo    # the main job (about 7 minutes): the macro at tt writes a
+    make demo    # the main job (about 2.5 minutes): the macro at tt writes a
                  # ternary pattern, searches it with masks and don't-cares,
                  # reads it back, and prints what it found against what it
                  # expected
