@@ -157,7 +157,11 @@ within the budget of 300 CPU-minutes and 20 minutes a bench run, but the
 whole CI run took 57 minutes on 8 cores, against about 30 wanted: the
 whole-macro runs (macro, idle, power, replay) took 113 CPU-minutes against
 58.5 in the CI run of commit e99bece, and the faults now rerun the stress
-bench. Their cause is not yet measured.
+bench. The macro bench ran at ngspice's 20 ps print step, and the macro
+and idle benches ran on the default solver (doc/failures.md, item 59). With
+KLU in both and a 200 ps step limit in the macro and power benches, a
+macro run takes about 110 s of CPU at tt and ss, and the table above
+comes to about 160 CPU-minutes; the faults' serial reruns are unchanged.
 
 ## Layout
 
