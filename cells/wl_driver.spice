@@ -25,8 +25,7 @@
 *     gives RS, which depends on WL and the NMOS threshold only
 *   the plate regulator: a pull-up current set by WL alone (XPU, mirrored)
 *     against a sink on RS (XPN); they balance at the target, so the plate
-*     settles without ripple, and the target moves little with VDD (about
-*     50 mV from 1.6 to 1.85 V at fs, 0 C)
+*     settles without ripple; the target rises about 0.2 V/V with VDD
 *   TR2: a quarter-size replica of that balance, high while WL is below
 *     the target (it trips about 20 mV below)
 *   Q latches at the window's start if TR2 is high (WL = VDD is short of
@@ -34,7 +33,7 @@
 *     QB)) and the plate BST left to the regulator
 * With VDD above the target the latch stays clear, the pull-up holds WL at
 * VDD and nothing floats. The target follows the NMOS threshold (1.6 V,
-* nominal: 1.85 V at fs, 0 C, 1.74 V at fs, 85 C, 1.72 V at tt, 27 C), so it
+* nominal: 1.83 V at fs, 0 C, 1.70 V at fs, 85 C and at tt, 27 C), so it
 * falls with temperature as the flip's need does.
 * A write with WE0 and a read are never boosted.
 * Load: 16 cells x 2 access gates (W 0.84, L 0.15) plus 19 fF of wire.
@@ -108,7 +107,9 @@ XBOK BOX BD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42
 * with its gate on WL too, so RS depends on WL and the NMOS only, not on
 * VDD. The pair's mismatch sets the target's spread: 1.68/0.15 over 0.6/0.5
 * gave a sigma of 20 mV at fs, 0 C, 1.75 V (60 DC mismatch samples);
-* 3.36/0.15 over 1.2/0.5 gives 13 mV (100 samples, target 1.84 to 1.91 V).
+* 3.36/0.15 over 1.2/0.5 gave 13 mV with the relaxation loop (100 samples);
+* with the plate regulator the settled WL has a sigma of 7.6 mV (40 transient
+* samples of the whole column and driver at fs, 0 C, 1.6 V).
 * It draws current only while WL is up in a write (about 0.3 mA); an off
 * NMOS leaks 45 pA/um at ff, 85 C
 XDA VDD WL RS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
@@ -122,9 +123,9 @@ XDR RS ENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 * against a sink on RS (XPN). XPU sits in strong inversion and grows slowly
 * with WL; XPN sits near its threshold and grows fast, so their currents
 * cross at one WL level, the target, and the plate settles there with no
-* relaxation ripple. Neither current depends on VDD, so the target moves
-* about 50 mV from 1.6 to 1.85 V (fs, 0 C), where a PMOS reference with its
-* gate on VSS moved it 0.35 V/V. Enabled by BA (WL_IN and WE1) only
+* relaxation ripple. No gate in the loop has VDD on it, so the target rises
+* about 0.2 V/V (fs, 0 C), where a PMOS reference with its gate on VSS moved
+* it 0.35 V/V. Enabled by BA (WL_IN and WE1) only
 * XPU: 0.84/1.0, strong inversion at WL near VDD; sets the slew of the plate
 XPU PD WL PUX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1.0 ad=0.24 as=0.12 pd=2.26 ps=1.12
 XPQ PUX BA VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.28 as=0.58 pd=2.28 ps=4.58
@@ -133,17 +134,20 @@ XPD PD PD VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps
 XPS BST PD VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * mirror held off outside the WRITE1 window, so that PD and TR2 never float
 XPH PD BA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* plate sink: 36/0.35 near its threshold at the target; L = 0.35 because at
+* plate sink: 44/0.35 near its threshold at the target; L = 0.35 because at
 * L = 0.15 its drain-induced barrier lowering, as the plate settles lower at a
-* higher VDD, lifted the target 0.33 V/V
-XPN BST RS VSS VSS sky130_fd_pr__nfet_01v8 w=36.0 l=0.35 ad=10.4 as=10.4 pd=72.58 ps=72.58
+* higher VDD, lifted the target 0.33 V/V. The target still rises about
+* 0.2 V/V, through XPU's drain on the diode (PD = VDD - Vsg), so W = 44 rather
+* than the first 36 sets it 30 mV lower: with the detector 40 mV high, WL
+* then settles at 1.94 V at 1.90 V, the highest supply where the latch sets
+XPN BST RS VSS VSS sky130_fd_pr__nfet_01v8 w=44.0 l=0.35 ad=12.76 as=12.76 pd=88.58 ps=88.58
 * ---- boost decision ----
 * TR2 is a quarter-size replica of the regulator's balance: high while WL is
-* below the target. XDN2 is 12/0.35 against the exact quarter of 9/0.35, so
+* below the target. XDN2 is 15/0.35 against the exact quarter of 11/0.35, so
 * TR2 trips about 20 mV below the target: with VDD between the two the
 * latch stays clear and WL stays on VDD. It tracks the target over
 * temperature, so a boost is never refused where the write needs it
-XDN2 TR2 RS VSS VSS sky130_fd_pr__nfet_01v8 w=12.0 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XDN2 TR2 RS VSS VSS sky130_fd_pr__nfet_01v8 w=15.0 l=0.35 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XDP2 TR2 PD VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTH TR2 BA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ---- boost control ----
