@@ -262,8 +262,8 @@ than its own spread. At fs, 85 C two of 200 mismatch samples did not flip
 within the 6 ns WE1, while at fs, 0 C, between the benched supplies and
 with the detector 3 sigma high, WL passed 1.95 V on every ripple cycle. A
 higher target cures the first and worsens the second. Three things took
-the room: the relaxation ripple (about 0.15 V), the target's rise with VDD
-through the PMOS references, and the target's fall from 0 to 85 C.
+the room: the relaxation ripple (about 0.15 V), the spread of a detector
+built from small devices, and the target's fall from 0 to 85 C.
 
 ### The change
 
@@ -272,24 +272,26 @@ window, the replica detector (RS), the latch, the plate hold-downs, the
 boost capacitor and every pin stay as they were.
 
 1. **Plate regulator.** The plate BST is no longer stepped by fast and slow
-   logic pull-ups and a pull-down. A pull-up current set by WL alone (an
-   NMOS 0.84/1.0 with its gate on WL, in strong inversion, mirrored 1:4
-   into BST by PMOS 1/0.5 and 4/0.5) works against a sink on RS (an NMOS
-   36/0.35 near its threshold). The pull-up grows slowly with WL and the
-   sink quickly, so the two cross at one WL level, the target, and the
-   plate settles there as a one-pole loop: BST is the only high-impedance
-   node, the mirror's gate is a diode and RS is a follower. No current in
-   the loop has VDD across a gate, so the target moves about 50 mV from 1.6
-   to 1.85 V at fs, 0 C (a PMOS reference with its gate on VSS moved it by
-   0.35 V per volt). The sink is 0.35 um long because at 0.15 um its
+   logic pull-ups and a pull-down. A pull-up current set by WL (an NMOS
+   0.84/1.0 with its gate on WL, mirrored 1:4 into BST by PMOS 1/0.5 and
+   4/0.5) works against a sink on RS (an NMOS 44/0.35 near its threshold).
+   The pull-up grows slowly with WL and the sink quickly, so the two cross
+   at one WL level, the target, and the plate settles there as a one-pole
+   loop: BST is the only high-impedance node, the mirror's gate is a diode
+   and RS is a follower. The sink is 0.35 um long because at 0.15 um its
    drain-induced barrier lowering, as the plate settles lower at a higher
-   VDD, gave a slope of 0.33 V per volt.
+   VDD, gave the target a slope of 0.33 V per volt. It still rises about
+   0.2 V per volt, because the pull-up's drain sits on the diode (VDD minus
+   a PMOS Vgs) and it works in triode.
 2. **Boost decision.** TR2, which sets the latch at the window's start, is
-   a quarter-size replica of the same balance (sink 12/0.35 against the
-   exact quarter, 9/0.35, and a 1/0.5 mirror output), so it trips about
-   20 mV below the target and follows it over process and temperature.
-   With VDD between the two, the latch stays clear and WL stays on VDD. The
-   coarse comparator TR1 and its reference go.
+   a quarter-size replica of the same balance (sink 15/0.35 against the
+   exact quarter, 11/0.35, and a 1/0.5 mirror output), so it trips about
+   20 mV below the target and follows it over process, temperature and the
+   detector's offset. With VDD between the two, the latch stays clear and
+   WL stays on VDD. Because the target rises with VDD, the latch sets up to
+   about 1.90 V at fs, 0 C with the detector 40 mV high, and the target is
+   set so that WL then settles at 1.94 V. The coarse comparator TR1 and
+   its reference go.
 3. **Enable.** The regulator's pull-up and TR2's mirror run only while BA
    (WL_IN and WE1) is high; outside it, PD and TR2 are pulled to VDD, so
    neither floats and nothing draws current in idle, in WRITE0 or in a read.
@@ -302,38 +304,60 @@ boost capacitor and every pin stay as they were.
 
 The wordline driver goes from 97 to 84 devices a row.
 
-### Figures of the first cut (study runs)
+### Tried on the way
 
-Study runs of the write bench's column (schematic periphery on the
-extracted cell, WE1 held 30 ns, the detector offset by a DC source in
-series with the replica's gate); nominal WL after settling, and the
-flip from WE1 rising, at 1.6 V:
+- A single-stage plate (a PMOS source with its gate on QB against the sink
+  on RS) settled without ripple, but the PMOS's current, with VDD across
+  its gate, moved the target 0.35 V per volt: WL reached 2.006 V at 1.85 V.
+- A follower from TR2 onto the plate ran out of headroom (the plate at most
+  about 0.56 V at 1.6 V, WL 1.78 V at fs, 0 C).
+- A differential pair on RS against a diode reference sat in weak
+  inversion at RS of about 0.75 V, and the plate took 2 to 5 ns to rise.
+- A pull-up from a source follower on WL through two mirrors, each in
+  saturation, took the VDD slope away (slightly negative) but was too slow
+  to reach the target (the flip at 7 to 12 ns at fs, 0 C, 1.6 V).
+- The old VDD-flat comparator as TR2 (a PMOS reference with its gate on
+  VSS) falls 0.15 V from 0 to 85 C: set low enough that the latch stays
+  clear at 1.90 V at fs, 0 C, it refused the boost at fs, 85 C, 1.6 V with
+  the detector 40 mV low, and that half did not flip.
 
-| corner, temp | WL, offset -40 / +40 mV | flip, offset -40 / +40 mV |
+### Figures (wordline sweep and write bench, schematic periphery on the extracted cell)
+
+`signoff sim signoff/marta.toml wlsweep` (every corner, 0 and 85 C, VDD
+1.60 to 1.95 V in 50 mV steps, the detector offset by -40 and +40 mV,
+WE1 held 100 ns): the highest WL is 1.990 V, at 1.95 V at fs, 0 C, where
+no boost is latched and WL overshoots VDD for a moment at its edges; WL is
+above 1.95 V for at most 0.196 ns summed over a write (ss, 0 C); every
+point writes. The boosted level, from study runs of the same column at
+1.6 V (WE1 held 20 ns):
+
+| corner, temp | WL, offset -40 / +40 mV | flip from WE1, offset -40 / +40 mV |
 |---|---|---|
-| fs, 0 C | 1.885 / 1.801 V | 3.76 / 4.19 ns |
-| ss, 0 C | 1.867 / 1.775 V | 4.32 / 4.66 ns |
-| fs, 85 C | 1.765 / 1.676 V | 3.45 / 4.19 ns |
-| ss, 85 C | 1.738 / 1.651 V | 3.54 / 3.76 ns |
-| tt, 27 C | 1.758 / 1.667 V | 3.14 / 3.34 ns |
+| fs, 0 C | 1.876 / 1.786 V | 3.81 / 4.35 ns |
+| ss, 0 C | 1.853 / 1.760 V | 4.36 / 4.78 ns |
+| fs, 85 C | 1.747 / 1.660 V | 3.52 / 4.55 ns |
+| ss, 85 C | 1.720 / 1.638 V | 3.57 / 3.90 ns |
+| tt, 27 C | 1.743 / 1.653 V | 3.16 / 3.41 ns |
 
-The highest WL over 1.6, 1.75 and 1.85 V at every corner and both
-offsets was 1.958 V (fs, 0 C, 1.85 V, offset -40 mV), above 1.95 V for
-0.045 ns as WL_IN falls; without the offset the highest settled level is
-1.90 V at 1.85 V. In 40 mismatch samples at fs, 0 C, 1.6 V (every device
-of the column and the driver) the settled WL had a mean of 1.848 V and a
-sigma of 7.6 mV, so 40 mV is above 5 sigma; the slowest flip was 4.68 ns.
+At fs, 0 C, 1.90 V with the detector 40 mV high the latch sets and WL
+settles at 1.939 V (peak 1.958 V as WL_IN falls, 0.027 ns above 1.95 V).
+In 40 mismatch samples of the first cut at fs, 0 C, 1.6 V (every device of
+the column and the driver, sink 36/0.35) the settled WL had a sigma of
+7.6 mV, so 40 mV is above 5 sigma.
 
 ### Costs and limits
 
 - **WRITE1 cycle.** 8.5 ns instead of 7.0 ns; WRITE0 is unchanged.
-- **Current in WRITE1.** The mirror draws up to about 0.1 mA from the
-  window's start, also where no boost is latched; the plate's hold-down
-  then carries it.
-- **Target against temperature.** The target still falls about 0.11 V
+- **Current in WRITE1.** The mirror draws about 0.1 mA from the window's
+  start, also where no boost is latched; the plate's hold-down then
+  carries it.
+- **Target against temperature.** The target still falls about 0.13 V
   from 0 to 85 C at fs. Without ripple the WL level at 85 C is steady at
   the target, and the 7.5 ns WE1 gives the slower hot flip its room; mc
   rows at fs, 85 C show it.
+- **Target against supply.** The rise of about 0.2 V per volt is what
+  limits how high the target can sit; a pull-up in saturation would keep
+  it flat, and needs a mirror with more headroom than 1.6 V leaves.
 - **The detector offset in the benches.** The wordline sweep injects the
   offset with a DC source in series with the replica's gate in its own
   copy of wl_driver. It stands for the detector's mismatch; the product
