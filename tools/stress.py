@@ -21,6 +21,14 @@ RATING = 1.95                  # V, the kit's limit for its 1.8 V devices
 MARGIN = 0.001
 SUBSTRATE = {"0", "gnd"}
 
+# A device conducts when its gate is past the lower of source and drain
+# (nfet), or below the higher (pfet), by more than these. Each is the lowest
+# constant-current threshold (100 nA x W/L) of that type at ff, 85 C over the
+# sizes in the bench, |Vds| 0.05 and 1.95 V, minus 0.1 V, so that devices
+# near threshold are counted as conducting (`python3 tools/vt_floor.py ff 85`:
+# nfet 0.424 V at 0.42/16, pfet 0.209 V at 1.0/0.15 with 1.95 V of DIBL).
+CONDUCT = {"n": 0.32, "p": 0.10}
+
 # pulse widths and offsets (ns), as the column benches use them
 W0 = 1.2; C0 = 1.8
 W1 = 6.0; C1 = 7.0
@@ -33,6 +41,7 @@ IDLE = 160.0
 KIT_MOS = re.compile(r"^sky130_fd_pr__(?:special_)?([np])fet_(\w+)$")
 RATED = {"01v8": RATING, "01v8_lvt": RATING, "01v8_hvt": RATING}
 PAIRS = (("g", "d"), ("g", "s"), ("g", "b"), ("d", "s"), ("d", "b"), ("s", "b"))
+GATE_PAIRS = PAIRS[:3]
 TERMINALS = "dgsb"
 
 
@@ -66,10 +75,15 @@ def fail(text):
 
 def sequence():
     """Pin edges of the whole run, the levels that show that it ran as
-    intended (label, ns, node, high), and its end time (ns)."""
+    intended (label, ns, node, high), the operation windows (label, start ns,
+    end ns) that cover the run end to end, and its end time (ns)."""
     edges = {k: [] for k in ("we0", "we1", "wl_in", "d1", "d2", "rd", "blpre_n", "pren", "sld", "slbd")}
     expect = []
+    windows = []
     t = 1.0
+
+    def window(label, end):
+        windows.append((label, windows[-1][2] if windows else 0.0, end))
 
     def write0(ts):
         edges["we0"].extend([(ts, 1), (ts + W0, 0)])
@@ -89,13 +103,17 @@ def sequence():
 
     # WRITE0 of row 0, the held WRITE1 of half 1: row 0 stores '0'
     t = write0(t)
+    window("first WRITE0", t)
     t = write1(t + TDSET, "d1", W1_LONG)
+    window("held WRITE1 of half 1", t)
     expect += [("row 0 after the held WRITE1", t - 0.1, "xcol.xc0.s1", True),
                ("row 0 after the held WRITE1", t - 0.1, "xcol.xc0.s2", False)]
 
     # WRITE0 again, a normal WRITE1 of half 2: row 0 stores '1'
     t = write0(t)
+    window("second WRITE0", t)
     t = write1(t + TDSET, "d2", W1)
+    window("WRITE1 of half 2", t)
     expect += [("row 0 after the second WRITE1", t - 0.1, "xcol.xc0.s1", False),
                ("row 0 after the second WRITE1", t - 0.1, "xcol.xc0.s2", True)]
 
@@ -104,17 +122,21 @@ def sequence():
     edges["blpre_n"].extend([(t + 1.0, 0), (t + 3.0, 1)])
     edges["wl_in"].extend([(t + 3.1, 1), (t + 15.1, 0)])
     t += 17.0
+    window("read", t)
 
     # search: key 1 hits row 0, key 0 misses
     expect.append(("the hit's MATCH at its strobe", t + 3.0, "match", True))
     t = search(t, "sld")
+    window("hit search", t)
     expect.append(("the miss's MATCH at its strobe", t + 3.0, "match", False))
     t = search(t, "slbd")
-    return edges, expect, t + IDLE
+    window("miss search", t)
+    window("idle tail", t + IDLE)
+    return edges, expect, windows, t + IDLE
 
 
 def deck(vdd, raw):
-    edges, _, tend = sequence()
+    edges, _, _, tend = sequence()
     pins = {"we0": ("we0", edges["we0"], 0), "we1": ("we1", edges["we1"], 0),
             "wlin": ("wl_in", edges["wl_in"], 0), "wlin1": ("wl_in1", [], 0),
             "d1": ("d1", edges["d1"], 0), "d2": ("d2", edges["d2"], 0),
@@ -370,31 +392,45 @@ def flatten(subckts, top, glob):
 
 # ---- stress of every device ---------------------------------------------------
 
-def longest_above(t, x, limit):
-    """Longest continuous time (s) that x is above limit, crossings
-    interpolated, its start (s), and whether it lasts to the end of the run."""
-    above = x > limit
-    if not above.any():
-        return 0.0, None, False
-    edges = np.diff(above.astype(np.int8))
-    starts = list(np.where(edges == 1)[0] + 1)
-    ends = list(np.where(edges == -1)[0])
-    if above[0]:
-        starts.insert(0, 0)
-    if above[-1]:
-        ends.append(len(x) - 1)
+def summed_above(t, x, bounds):
+    """Time (s) that x is above 0 within each window between successive
+    bounds (s), crossings interpolated."""
+    a = x[:-1]
+    b = x[1:]
+    share = ((a > 0) & (b > 0)).astype(float)
+    cross = (a > 0) != (b > 0)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        part = np.where(a > 0, a / (a - b), b / (b - a))
+    share = np.where(cross, part, share)
+    total = np.concatenate(([0.0], np.cumsum(share * np.diff(t))))
+    return np.diff(np.interp(bounds, t, total))
 
-    def cross(i, j):
-        if x[j] == x[i]:
-            return t[j]
-        return t[i] + (limit - x[i]) * (t[j] - t[i]) / (x[j] - x[i])
-    best = (0.0, None, False)
-    for a, b in zip(starts, ends):
-        ta = cross(a - 1, a) if a > 0 else t[0]
-        tb = cross(b, b + 1) if b < len(x) - 1 else t[-1]
-        if tb - ta > best[0]:
-            best = (tb - ta, ta, b == len(x) - 1)
-    return best
+
+def worst_window(t, excess, level, vgs, bounds, sums, labels):
+    """The window in which excess is above 0 for the longest summed time:
+    that time (s), the window, the first time above in it (s), the largest
+    level there (V) with Vgs at that moment, and whether it is still above at
+    the end of the run."""
+    k = int(np.argmax(sums))
+    if sums[k] <= 0:
+        return {"value": 0.0, "op": None, "when": None, "level": 0.0, "vgs": 0.0, "tail": False}
+    inside = np.where((t >= bounds[k]) & (t <= bounds[k + 1]))[0]
+    above = inside[excess[inside] > 0]
+    if not above.size:
+        above = inside[[int(np.argmax(excess[inside]))]]
+    j = above[int(np.argmax(level[above]))]
+    return {"value": float(sums[k]), "op": labels[k], "when": float(t[above[0]]), "level": float(level[j]),
+            "vgs": float(vgs[j]), "tail": bool(excess[-1] > 0 and k == len(sums) - 1)}
+
+
+def largest(t, level, vgs, where=None):
+    """Largest level (V), optionally only where a mask holds, its time (s) and Vgs then."""
+    if where is not None:
+        if not where.any():
+            return {"value": 0.0, "when": None, "vgs": 0.0}
+        level = np.where(where, level, -np.inf)
+    j = int(np.argmax(level))
+    return {"value": float(level[j]), "when": float(t[j]), "vgs": float(vgs[j])}
 
 
 def junctions(kind, terms):
@@ -423,13 +459,18 @@ def check_sequence(names, data, vdd):
     say(f"{vdd} V: both writes and both searches ran as intended")
 
 
-def check(devices, names, data):
-    """Worst pair, longest time above the rating and worst junction of every device."""
+def check(devices, names, data, windows):
+    """Every figure of every device: the worst pair, the worst summed time
+    above the rating within one operation, the worst junction, and the same
+    for the gate pairs (oxide) and for drain to source while conducting (hot)."""
     t = data[:, 0]
+    bounds = np.array([w[1] for w in windows] + [windows[-1][2]]) * 1e-9
+    labels = [w[0] for w in windows]
     index = {n: i for i, n in enumerate(names)}
     if "vdd" not in index:
         fail("the raw data holds no vdd")
     zero = np.zeros_like(t)
+    bound = RATING + MARGIN
 
     def volts(net):
         if net in SUBSTRATE:
@@ -448,20 +489,41 @@ def check(devices, names, data):
         v["vdd"] = data[:, index["vdd"]]
         v["0"] = zero
 
-        # terminal pairs
-        peak = (-1.0, "", 0.0)
-        over = (0.0, "", None, False)
-        for a, b in PAIRS:
-            x = np.abs(v[a] - v[b])
-            i = int(np.argmax(x))
-            if x[i] > peak[0]:
-                peak = (float(x[i]), f"{a}-{b}", float(t[i]))
-            span, start, tail = longest_above(t, x, rated + MARGIN)
-            if span > over[0]:
-                over = (span, f"{a}-{b}", start, tail)
+        # gate against the lower (nfet) or higher (pfet) of source and drain
+        if kind == "n":
+            vgs = v["g"] - np.minimum(v["s"], v["d"])
+            drive = vgs
+        else:
+            vgs = v["g"] - np.maximum(v["s"], v["d"])
+            drive = -vgs
+        entry = {"device": full, "model": model}
+
+        # terminal pairs: any pair, and the gate pairs alone
+        for key, pairs in (("", PAIRS), ("oxide", GATE_PAIRS)):
+            peak = {"value": -1.0}
+            over = {"value": -1.0}
+            for a, b in pairs:
+                x = np.abs(v[a] - v[b])
+                top = largest(t, x, vgs)
+                if top["value"] > peak["value"]:
+                    peak = dict(top, pair=f"{a}-{b}")
+                excess = x - (rated + MARGIN)
+                sums = summed_above(t, excess, bounds)
+                if sums.max() > over["value"]:
+                    over = dict(worst_window(t, excess, x, vgs, bounds, sums, labels), pair=f"{a}-{b}")
+            entry[key or "peak"] = peak
+            entry[(key + "_" if key else "") + "over"] = over
+
+        # drain to source while the device conducts
+        on = drive > CONDUCT[kind]
+        vds = np.abs(v["d"] - v["s"])
+        entry["hot"] = dict(largest(t, vds, vgs, on), pair="d-s")
+        excess = np.minimum(vds - (rated + MARGIN), drive - CONDUCT[kind])
+        entry["hot_over"] = dict(worst_window(t, excess, vds, vgs, bounds, summed_above(t, excess, bounds), labels),
+                                 pair="d-s")
 
         # junctions, the worst of each kind kept apart
-        forward = (-9.0, "", 0.0)
+        forward = {"value": -9.0}
         wells = {}
         for label, plus, minus in junctions(kind, terms):
             x = v[plus] - v[minus]
@@ -469,21 +531,47 @@ def check(devices, names, data):
             group = label if "well" in label else "diffusion"
             if group not in wells or x[i] > wells[group][0]:
                 wells[group] = (float(x[i]), label, float(t[i]))
-            if x[i] > forward[0]:
-                forward = (float(x[i]), label, float(t[i]))
-        results.append({"device": full, "model": model, "peak": peak, "over": over,
-                        "forward": forward, "wells": wells})
+            if x[i] > forward["value"]:
+                forward = {"value": float(x[i]), "pair": label, "when": float(t[i]), "vgs": float(vgs[i])}
+        entry["forward"] = forward
+        entry["wells"] = wells
+        results.append(entry)
     return results
 
 
+# figure key, printed name, what it is
+FIGURES = (("peak", "stress_peak_v", "largest voltage across two terminals"),
+           ("over", "stress_over_ns", f"worst summed time of a pair above {RATING} V within one operation"),
+           ("forward", "stress_forward_v", "worst forward bias of a junction"),
+           ("oxide", "stress_oxide_v", "largest gate to source, drain or body"),
+           ("oxide_over", "stress_oxide_ns", f"worst summed time of a gate pair above {RATING} V within one operation"),
+           ("hot", "stress_hot_v", "largest drain to source while conducting"),
+           ("hot_over", "stress_hot_ns", f"worst summed time of drain to source above {RATING} V while conducting, "
+                                         "within one operation"))
+
+
 def describe(entry, key, vdd):
-    value, pair, when = entry[key][:3]
-    return f"{entry['device']} ({entry['model']}), {pair}, at {vdd} V, {when * 1e9:.3f} ns"
+    """One line on a device's figure: device, pair, value, Vgs, time."""
+    item = entry[key]
+    where = f"{entry['device']} ({entry['model']}) {item.get('pair', '')} at {vdd} V"
+    if key.endswith("over"):
+        if item["value"] <= 0:
+            return f"{where}: none"
+        tail = ", still above at the end of the run (a lower bound)" if item["tail"] else ""
+        return (f"{where}: {item['value'] * 1e9:.3f} ns in the {item['op']} from {item['when'] * 1e9:.3f} ns, "
+                f"up to {item['level']:.4f} V, Vgs {item['vgs']:.3f} V then{tail}")
+    if item["when"] is None:
+        return f"{where}: never conducting"
+    return f"{where}: {item['value']:.4f} V at {item['when'] * 1e9:.3f} ns, Vgs {item['vgs']:.3f} V then"
 
 
 def main():
     say(f"process {PROCESS}, {TEMP:g} C, supplies {', '.join(str(v) for v in SUPPLIES)} V, in {RUN}")
-    worst = {"peak": None, "over": None, "forward": None}
+    say(f"conducting: nfet gate {CONDUCT['n']} V above the lower of source and drain, "
+        f"pfet gate {CONDUCT['p']} V below the higher")
+    _, _, windows, _ = sequence()
+    say("operations: " + ", ".join(f"{label} {start:.1f}-{end:.1f} ns" for label, start, end in windows))
+    worst = {key: None for key, _, _ in FIGURES}
     for vdd in SUPPLIES:
         deck_path, raw, tend = simulate(vdd)
 
@@ -494,34 +582,24 @@ def main():
         devices, skipped = flatten(*parse(logical_lines(deck_path, set(), title=True)))
         if not devices:
             fail(f"no MOS device found in the netlist at {vdd} V")
-        results = check(devices, names, data)
+        results = check(devices, names, data, windows)
         other = ", ".join(f"{k} {n}" for k, n in sorted(skipped.items()))
         say(f"{vdd} V: {len(results)} MOS devices checked (other elements: {other})")
         print(f"stress_devices_{vdd:.2f}".replace(".", "v") + f" = {len(results)}")
 
-        # three worst devices at this supply
-        ranked = sorted(results, key=lambda r: -r["peak"][0])
-        for rank, r in enumerate(ranked[:3], 1):
-            span = r["over"][0] * 1e9
-            say(f"{vdd} V worst {rank}: {r['device']} ({r['model']}) {r['peak'][1]} {r['peak'][0]:.4f} V "
-                f"at {r['peak'][2] * 1e9:.3f} ns, above {RATING} V for {span:.3f} ns, "
-                f"forward {r['forward'][0]:.4f} V ({r['forward'][1]})")
+        # worst devices of each figure at this supply
+        for key, name, words in FIGURES:
+            ranked = sorted(results, key=lambda r: -r[key]["value"])
+            if key.endswith("over"):
+                ranked = [r for r in ranked if r[key]["value"] > 0]
+                if not ranked:
+                    say(f"{vdd} V {name}: none above {RATING} V")
+            for rank, r in enumerate(ranked[:3], 1):
+                say(f"{vdd} V {name} {rank}: {describe(r, key, vdd)}")
+            if ranked and (worst[key] is None or ranked[0][key]["value"] > worst[key][0][key]["value"]):
+                worst[key] = (ranked[0], vdd)
 
-        # keep the worst of each figure
-        for key, pick in (("peak", lambda r: r["peak"][0]), ("over", lambda r: r["over"][0]),
-                          ("forward", lambda r: r["forward"][0])):
-            top = max(results, key=pick)
-            if worst[key] is None or pick(top) > pick(worst[key][0]):
-                worst[key] = (top, vdd)
-
-        # longest time above the rating and the worst junction of each kind
-        longest = [r for r in sorted(results, key=lambda r: -r["over"][0]) if r["over"][0] > 0]
-        for rank, r in enumerate(longest[:5], 1):
-            tail = " (still above at the end of the run: a lower bound)" if r["over"][3] else ""
-            say(f"{vdd} V longest above {RATING} V {rank}: {r['device']} {r['over'][1]} for "
-                f"{r['over'][0] * 1e9:.3f} ns from {r['over'][2] * 1e9:.3f} ns{tail}")
-        if not longest:
-            say(f"{vdd} V: no terminal pair above {RATING} V")
+        # the worst junction of each kind
         for group, words in (("diffusion", "source or drain junction"), ("pwell-dnw", "isolated p-well to deep n-well"),
                              ("sub-nwell", "substrate to n-well")):
             held = [r for r in results if group in r["wells"]]
@@ -531,20 +609,15 @@ def main():
                 say(f"{vdd} V worst {words}: {r['device']} {label} {value:.4f} V at {when * 1e9:.3f} ns")
 
     # figures, worst over the three supplies
-    top, vdd = worst["peak"]
-    print(f"stress_peak_v = {top['peak'][0]:.4f}")
-    say(f"stress_peak_v: {describe(top, 'peak', vdd)}")
-    top, vdd = worst["over"]
-    print(f"stress_over_ns = {top['over'][0] * 1e9:.3f}")
-    if top["over"][0] > 0:
-        tail = ", to the end of the run" if top["over"][3] else ""
-        say(f"stress_over_ns: {top['device']} ({top['model']}), {top['over'][1]}, at {vdd} V, "
-            f"from {top['over'][2] * 1e9:.3f} ns{tail}")
-    else:
-        say(f"stress_over_ns: no terminal pair above {RATING} V")
-    top, vdd = worst["forward"]
-    print(f"stress_forward_v = {top['forward'][0]:.4f}")
-    say(f"stress_forward_v: {describe(top, 'forward', vdd)}")
+    for key, name, words in FIGURES:
+        if worst[key] is None:
+            print(f"{name} = 0")
+            say(f"{name} ({words}): none at any supply")
+            continue
+        top, vdd = worst[key]
+        value = top[key]["value"]
+        print(f"{name} = {value * 1e9:.3f}" if key.endswith("over") else f"{name} = {value:.4f}")
+        say(f"{name} ({words}): {describe(top, key, vdd)}")
     say("done")
 
 
