@@ -4,7 +4,7 @@
 * BLPRE_N low precharges BL to VDD. A cell storing 0 pulls BL down through
 * the read inverter's trip (BL -> RB), which lies near VDD/2; the output
 * inverter gives Q = the stored Sk (BL stays high for Sk = 1, falls for 0).
-* A weak keeper PMOS, gated by RB, holds a precharged BL that reads '1'
+* A weak keeper, switched by RB, holds a precharged BL that reads '1'
 * against the column's access leakage over a long (slow tester) read; it is
 * much weaker than a cell pulling its '0' at ss with the read-level wordline,
 * and turns off as RB rises.
@@ -25,15 +25,30 @@ XPRE BL BLPRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.2 ad=0.29 as=0.29 pd=2
 XRP RB BL VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRN RB BL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * output inverter: Q = NOT RB; drives the tester's pad buffer (next stage).
-* The NMOS gives the timed edge (a '0' read)
-XQN Q RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The NMOS gives the timed edge (a '0' read). L = 0.25: at 0.15 the fast
+* fall of Q at the end of a read rang with the next stage's rise, Q to
+* -0.17 V and 2.22 V between Q and the buffer's output (ff, 0 C, 1.95 V,
+* stress bench); at 0.25 it is 2.13 V and the '0' read is no later
+XQN Q RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * output PMOS: Q rises during the bitline precharge, off the access path; off
 * in idle with VDD across it (Q low), so L = 0.25 (half the drive of
 * L = 0.15, leakage below 0.01 nA at ff, 85 C)
 XQP Q RB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* keeper: W/L = 0.42/4 makes it weak, so a '0' read at ss with the wordline
-* at its read level still wins (access 7.6 ns at ss, 0 C, with it), yet it
-* is far above the column's access leakage at ff, 1.95 V, 85 C (the bitline
-* droops about 5 mV/us without it, so a read of 100 us or more would fail)
-XKP BL RB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.0 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* keeper: a weak pull-up to VDD while RB is low, so that a '1' bitline holds
+* against the column's access leakage over a long (slow tester) read (the
+* bitline droops about 5 mV/us without it at ff, 1.95 V, 85 C, so a read of
+* 100 us or more would fail), while a '0' read at ss with the wordline at
+* its read level still wins (access 8.5 ns at ss, 0 C, read bench).
+* Its weakness sits in XKL, whose gate is on VSS, and only the short XKS is
+* switched by RB. A single 0.42/4 device gated by RB coupled RB to the
+* bitline through 14 fF of gate: a '1' bitline pulled down by its
+* neighbour's '0' read left RB 4 mV below ground for 4 ns, past the 1.95 V
+* rating across the output inverter at a 1.95 V supply. XKL is placed on
+* the VDD side so that KX never floats (on the bitline side KX was cut off
+* in idle and jumped to -6 V in the stress bench as XKS turned on)
+* weak part: 0.42/4, always on, the former keeper's size
+XKL KX VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.0 ad=0.06 as=0.12 pd=0.70 ps=1.42
+* switch: L = 0.25, so that it leaks 0.05 nA at ff, 1.95 V, 85 C with VDD
+* across it in idle (RB high, BL low), and puts 0.9 fF of gate on RB
+XKS BL RB KX VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.06 pd=1.42 ps=0.70
 .ends bl_read

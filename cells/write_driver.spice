@@ -12,7 +12,9 @@
 * Gate chain: hikn = NAND3(WE1, Dk, !Dj); hik = INV(hikn);
 *   pukn = INV(hik) drives the BL pull-up and the SRC switch;
 *   pdk  = NOR2(hik, RD) drives the BL pull-down. pukn and pdk are both two
-*   stages after hikn, so the pull-up and pull-down hand over together.
+*   stages after hikn, so the pull-up and pull-down hand over together when
+*   WRITE1 starts; at its end pdk rises slowly (weak NOR PMOS), so that the
+*   bitline falls more slowly.
 * Logic devices: NMOS 0.42/0.15, PMOS 0.84/0.15 unless stated; series
 * stacks share 0.14 um diffusion inside the stack.
 * Junction areas: contacted diffusion 0.29 um long, as = ad = W*0.29,
@@ -48,9 +50,15 @@ XB1N H1 H1N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 * PU1N = INV(H1): drives the 3.5 um BL pull-up and the 2 um SRC switch gates
 XC1P PU1N H1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC1N PU1N H1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* PD1 = NOR2(H1, RD): drives the 2 um BL pull-down gate; series PMOS at 2x
-XD1P1 D1M RD VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.28 as=0.58 pd=2.28 ps=4.58
-XD1P2 PD1 H1 D1M VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.28 pd=4.58 ps=2.28
+* PD1 = NOR2(H1, RD): drives the 2 um BL pull-down gate. The series PMOS are
+* 0.42/0.15, far weaker than a balanced NOR, so that PD1 rises slowly and the
+* bitline falls in 0.14 ns instead of 0.07 ns at the end of a WRITE1 or a
+* read (ff, 85 C, 1.95 V). The faster fall kicked bl_read's RB 0.09 V below
+* ground (now 0.06 V) and rang its output stage. The bitline is then
+* floated for a moment after the pull-up turns off, which is harmless: WL
+* is already low
+XD1P1 D1M RD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.70 ps=1.42
+XD1P2 PD1 H1 D1M VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.70
 XD1N1 PD1 H1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XD1N2 PD1 RD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * BL1 pull-up: raises the bitline (about 40 fF: 16 drawn cells' wire and
@@ -83,8 +91,9 @@ XB2P H2 H2N VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.18 ad=0.64 as=0.64 pd=4.98
 XB2N H2 H2N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XC2P PU2N H2 VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC2N PU2N H2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XD2P1 D2M RD VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.28 as=0.58 pd=2.28 ps=4.58
-XD2P2 PD2 H2 D2M VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.28 pd=4.58 ps=2.28
+* PD2's series PMOS: 0.42/0.15, as in half 1
+XD2P1 D2M RD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.70 ps=1.42
+XD2P2 PD2 H2 D2M VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.70
 XD2N1 PD2 H2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XD2N2 PD2 RD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XO2P BL2 PU2N VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.18 ad=1.02 as=1.02 pd=7.58 ps=7.58

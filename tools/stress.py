@@ -395,6 +395,8 @@ def flatten(subckts, top, glob):
 def summed_above(t, x, bounds):
     """Time (s) that x is above 0 within each window between successive
     bounds (s), crossings interpolated."""
+    if not (x > 0).any():
+        return np.zeros(len(bounds) - 1)
     a = x[:-1]
     b = x[1:]
     share = ((a > 0) & (b > 0)).astype(float)
@@ -499,20 +501,18 @@ def check(devices, names, data, windows):
         entry = {"device": full, "model": model}
 
         # terminal pairs: any pair, and the gate pairs alone
-        for key, pairs in (("", PAIRS), ("oxide", GATE_PAIRS)):
-            peak = {"value": -1.0}
-            over = {"value": -1.0}
-            for a, b in pairs:
-                x = np.abs(v[a] - v[b])
-                top = largest(t, x, vgs)
-                if top["value"] > peak["value"]:
-                    peak = dict(top, pair=f"{a}-{b}")
-                excess = x - (rated + MARGIN)
-                sums = summed_above(t, excess, bounds)
-                if sums.max() > over["value"]:
-                    over = dict(worst_window(t, excess, x, vgs, bounds, sums, labels), pair=f"{a}-{b}")
-            entry[key or "peak"] = peak
-            entry[(key + "_" if key else "") + "over"] = over
+        pairs = {}
+        for a, b in PAIRS:
+            x = np.abs(v[a] - v[b])
+            excess = x - (rated + MARGIN)
+            pairs[(a, b)] = (x, excess, largest(t, x, vgs), summed_above(t, excess, bounds))
+        for key, group in (("", PAIRS), ("oxide", GATE_PAIRS)):
+            a, b = max(group, key=lambda p: pairs[p][2]["value"])
+            entry[key or "peak"] = dict(pairs[(a, b)][2], pair=f"{a}-{b}")
+            a, b = max(group, key=lambda p: pairs[p][3].max())
+            x, excess, _, sums = pairs[(a, b)]
+            entry[(key + "_" if key else "") + "over"] = dict(worst_window(t, excess, x, vgs, bounds, sums, labels),
+                                                              pair=f"{a}-{b}")
 
         # drain to source while the device conducts
         on = drive > CONDUCT[kind]
