@@ -11,9 +11,11 @@ doc/architecture.md by a reviewer who had no part in the change), and the
 findings on the test-mode contract (TM-1 onwards, doc/test_mode.md) made
 while the sequencer, its flow and the replay were built against it, the
 review of the built macro (RB-1 to RB-9, "MARTA design review", section
-"Review of the built macro"), and the review of the WRITE1 assist (WA-1
+"Review of the built macro"), the review of the WRITE1 assist (WA-1
 onwards, held on doc/architecture.md, section "WRITE1 assist within the
-rating", by a reviewer who had no part in it). Figures are
+rating", by a reviewer who had no part in it), and RC-4 of the review of
+the regulated assist ("MARTA design review", section "Review of the
+regulated WRITE1 assist"). Figures are
 schematic figures unless marked extracted. "CI run" is the whole
 ``signoff run`` of signoff/marta.toml and signoff/mlseg8.toml in ``.ci/run``
 on a clean clone of commit e99bece (2026-12-23); the figures quoted from it
@@ -390,3 +392,20 @@ OPEN on the two stress rows, mlseg8 and pc_cell SIGNOFF PASS).
      - Corrected; every figure in the section now comes from one stress
        run of the tree. The 1.70 V case is stated as not covered by a row.
      - Review of the page.
+   * - RC-4
+     - The stress rows count off-state drain to source voltage (xsan1 at
+       30 pA, the compare stack's XMS1 at 11 pA) with oxide stress, and
+       take the longest piece over the rating instead of the sum.
+     - medium
+     - The stress bench sums time over the rating within each operation
+       and adds the gate pairs (oxide) and drain to source while
+       conducting (hot carriers; gate 0.32 V past the lower of source and
+       drain for an nfet, 0.10 V below the higher for a pfet, from the
+       lowest thresholds at ff, 85 C less 0.1 V). bl_read's keeper split
+       so that RB no longer follows the bitline; the write driver's
+       bitline pull-down turns on more slowly.
+     - Rows stress_oxide_peak, stress_oxide_over, stress_hot_peak and
+       stress_hot_over (stress bench, every corner, 0 and 85 C): open at
+       1.95 V, in signoff/pending, with the cases that remain (the cell's
+       SkB dip in WRITE0, the read wordline's lift of the '1' nodes, the
+       drawn amplifier); doc/failures.md, items 59 to 64.

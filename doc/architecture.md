@@ -242,9 +242,12 @@ worst margin 0.409 V.
   more than 0.2 ns. At 1.95 V the supply leaves no room: edge coupling
   takes nodes past a rail, and 56 devices outside the cells and the
   amplifier are above 1.95 V for more than 0.5 ns at one corner or more
-  (mostly logic gates after an edge, 0.5 to 3 ns); the worst is the read inverter of
-  bl_read (2.18 V for 4.2 ns, when WL's rise lifts a floated '1' bitline
-  above VDD and its output below ground). In the drawn blocks the compare
+  (mostly logic gates after an edge, 0.5 to 3 ns). bl_read's read
+  inverter was the worst (2.18 V, and 4.2 ns with RB held 4 mV below
+  ground by its keeper's gate); with the split keeper and the slower
+  bitline fall (doc/failures.md, items 61 to 65) its worst gate pair is
+  2.02 V and over 1.951 V for 3.5 ns at ss, 85 C (4.9 ns before), and its
+  read PMOS conducts with more than 1.951 V for 1.7 ns (3.1 ns before). In the drawn blocks the compare
   stack's inner node of a cell is cut off below ground after its storage
   node falls or after a miss, so its searchline device holds 2.19 V for as
   long as the node stays cut off (106 ns in the bench); the storage nodes
@@ -252,4 +255,4 @@ worst margin 0.409 V.
   after a fast WRITE0 fall); and the sense amplifier's NSA node dips
   0.30 V below ground after a miss (2.25 V for 3.6 ns at ss, 0 C). Rows
   stress_peak and stress_over stay in signoff/pending (doc/failures.md,
-  item 57).
+  item 57), with the oxide and hot-carrier rows (items 59 to 63).

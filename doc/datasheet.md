@@ -306,11 +306,26 @@ bench at ss and ff.
   halves that store 0 ride on SRC; they stay at least 0.31 V below their
   trip (write bench), and 0.41 V with one rider under mismatch (200
   samples at fs, 0 C). The foot draws nothing in hold or idle.
-- Device stress: two stress rows are still open (signoff/pending). After
-  a WRITE0 or a miss an inner compare-stack node of a cell can sit 0.24 V
-  below ground, so one off device holds up to 2.19 V at 1.95 V until the
-  next search; the matchline amplifier reaches 2.25 V for 3.6 ns after a
-  miss; at 1.95 V logic nodes are coupled past a rail after edges for up
-  to a few ns. No junction is forward biased by more than 0.33 V.
+- Device stress: the stress bench runs a column with its drivers and
+  sense amplifier through two writes, a read and two searches at 1.6, 1.75
+  and 1.95 V and judges every MOS device against the kit's 1.95 V range.
+  Besides the largest voltage across any two terminals it reports the gate
+  pairs (gate to source, drain or body) and drain to source while the
+  device conducts. A device counts as conducting when its gate is more
+  than 0.32 V above the lower of source and drain (nfet), or more than
+  0.10 V below the higher (pfet): the lowest constant-current threshold of
+  the sizes used at ff, 85 C, less 0.1 V (`python3 tools/vt_floor.py ff
+  85`). Time above 1.951 V is summed within each operation (each write,
+  the read, each search and the idle tail). At 1.6 and 1.75 V every gate
+  pair stays within 2.04 V and above 1.951 V for at most 0.19 ns, and no
+  conducting device holds more than 1.951 V for over 0.43 ns. At 1.95 V
+  six stress rows are still open (signoff/pending): a fast WRITE0 fall
+  couples the cell's SkB node 0.28 V below ground (2.23 V across its
+  pull-up and on the coupling PMOS's gate), the read wordline lifts the
+  selected row's '1' nodes about 50 mV above VDD for 4 to 6 ns, the
+  matchline amplifier reaches 2.25 V after a miss, and an inner
+  compare-stack node cut off below ground holds 2.20 V across a searchline
+  device that is off until the next search. No junction is forward biased
+  by more than 0.33 V.
 - Reads are for test only: the read-level wordline and the skewed read
   inverter trade speed for a small cell.

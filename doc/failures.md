@@ -423,3 +423,89 @@ tree, at the corner named, unless a `signoff sim` run is named.
     3.6 ns (fs, 0 C, 1.6 V, stress bench). Fix: XKNS 0.42/0.5, a swing of
     1.74 to 1.90 V. The loop still oscillates (doc/architecture.md, "Costs
     and limits" of the assist).
+59. **Summed time and the oxide and hot-carrier rows fail at every corner.**
+    With the stress bench's time over the rating summed within each
+    operation and the new figures (`signoff sim signoff/marta.toml stress
+    --corner X` for tt, ss, ff, sf and fs at 0 and 85 C, before any circuit
+    change), stress_over is 101.5 ns everywhere (the compare stack node of
+    item 57, within the held WRITE1), stress_oxide_v 2.201 to 2.229 V,
+    stress_oxide_ns 3.8 to 6.2 ns, stress_hot_v 2.201 to 2.229 V and
+    stress_hot_ns 1.6 to 3.1 ns. Cause: the peaks are the cell's SkB dip in
+    WRITE0 (item 57 (b): XMC2 gate to body and the SkB pull-up conducting,
+    at every corner) and the amplifier's NSA node (xsan1 conducting by the
+    bench's rule with Vgs 0.32 to 0.33 V, 2.227 V at ss, 0 C and 2.208 V at
+    fs, 0 C). The times are at 1.95 V, where a node coupled 2 to 50 mV past
+    a rail for a few ns is enough: at fs, 0 C about 190 devices have a gate
+    pair above 1.951 V for more than 0.5 ns within one operation (the read
+    wordline's rise lifts every '1' storage node of the selected row about
+    50 mV above VDD for 4 to 6 ns; the search and the WRITE1 wordline do
+    the same in other cells, the amplifiers and the wordline driver), and
+    bl_read's read PMOS conducted with RB 4 mV below ground for 2.5 to
+    3.1 ns. Fix: item 61 for bl_read; the rest is open (signoff/pending).
+60. **A slower bitline fall does not save SkB in WRITE0.** Study decks
+    (the stress bench's 1.95 V deck at fs, 0 C cut to 4 ns, BL2 forced
+    through 100 ohm in place of write_driver's XO2N, raised to VDD at WE0's
+    rise and ramped down from WL's rise) gave S2B minima of -0.293 V as
+    built (10 ps steps), -0.348, -0.250 and -0.167 V for ramps of 0.3, 0.6
+    and 1.0 ns, and -0.177 V for a fast step to 0.8 V followed by 0.7 ns to
+    0; S2B stayed below -1 mV for 0.21 to 0.43 ns in each, and with the
+    1.0 ns ramp S2 was still at 1.24 V at 1.9 ns, too late for the 2.0 ns
+    WRITE0. Cause: S2B is cut off while S2 passes below about 0.7 V (the
+    pull-down XMN2 is off and the 0.42/0.5 pull-up barely on) and the
+    pull-up needs about 1 ns to restore it, so any fall of S2 that fits the
+    WRITE0 couples it below ground; the dip does not come from the bitline.
+    Not fixed: it needs the cell (a stronger SkB pull-up, less S-to-SkB
+    coupling) or a slower wordline rise in WRITE0 (wl_driver), and neither
+    was changed here.
+61. **The bitline keeper coupled RB to the bitline.** bl_read's keeper was
+    one 0.42/4 PMOS gated by RB, 14 fF of gate between RB and the bitline.
+    When a neighbouring '0' read pulls a '1' bitline down by 0.3 V, RB was
+    held 3.8 mV below ground for about 4 ns (fs, 0 C, 1.95 V), so the
+    output inverter had 1.954 V from gate to drain (stress_oxide_ns 4.26 ns
+    on xr2.xqn) and the read PMOS conducted with 1.954 V across it
+    (stress_hot_ns 2.50 ns on xr2.xrp). A study deck without the keeper
+    gave 0.29 ns. Fix: the keeper's weakness moved to an always-on 0.42/4
+    PMOS with its gate on VSS (XKL), switched by a 0.42/0.25 PMOS on RB
+    (XKS). Run on the stress bench at every corner, 0 and 85 C: xr2.xrp
+    is no longer the worst of stress_hot_ns anywhere (its own worst is
+    1.67 ns at ss, 85 C, with RB 1.2 mV below ground), and stress_hot_ns
+    fell from 2.50 to 2.16 ns at fs, 0 C (now xwld.xdn1). Rows read_access (8.50 ns at ss, 0 C),
+    read_margin (0.437 V at fs, 85 C) and case2_bl_hold stay met (`signoff
+    sim signoff/marta.toml read rdhold`).
+62. **A keeper node left floating jumped to -6 V.** The first split keeper
+    put the 0.42/4 device (gate on VSS) on the bitline side. In idle the
+    bitline is at 0, so that device was off and KX floated at about
+    0.67 V; as XKS turned on, KX jumped to -6.05 V for one step (fs, 0 C,
+    1.6 V) and stress_peak_v read 7.7 to 12.8 V. Fix: the long device on
+    the VDD side, so that KX is always held by an on device.
+63. **A slower release of the bitline pull-down at the start of a read.**
+    RD's rise turns off the write driver's bitline pull-down 0.5 ns before
+    the precharge starts, and the pull-down's gate edge couples the floating
+    bitline to -43 mV (fs, 0 C, 1.95 V), which puts 2.02 V across bl_read's
+    devices from gate to drain for 0.9 to 1.6 ns. A study deck with the
+    RD-gated NOR devices XD1N2 and XD2N2 at 0.42/1.0 (PD falls in about
+    0.4 ns instead of 0.2 ns) still left -30 mV for 0.46 ns. Not kept:
+    the gain does not bring the pairs within the rating, and the write
+    driver was left as it was.
+64. **The bitline fell in 0.07 ns at the end of a WRITE1 or a read.** The
+    write driver's bitline pull-down (2.0/0.15) is turned on by a NOR whose
+    series PMOS were 2.0/0.15, so a bitline at VDD fell in 0.066 ns at the
+    end of a WRITE1 and 0.116 ns at the end of a read (study deck of the
+    stress bench at ff, 85 C, 1.95 V, with item 61). That edge kicked
+    bl_read's RB to -0.09 V and Q to 2.04 V, and at the end of the read
+    left Q at -0.16 V and the tester's input buffer 2.214 V from gate to
+    drain, a new oxide peak above 2.2 V at ff, 85 C and sf, 0 C once RB
+    had lost the old keeper's load. Fix: the NOR's series PMOS at
+    0.42/0.15 (XD1P1, XD1P2, XD2P1, XD2P2): the bitline falls in 0.14 and
+    0.15 ns and RB dips to -0.06 V (0.42/0.25 gave 0.17 ns, no better).
+    Rows write0 (1.8 ns), write1, write_flip (0.656), case1_* and
+    column_hold_peak stay met at every corner (`signoff sim
+    signoff/marta.toml write`). The buffer's pair fell to 2.08 V at ff,
+    85 C but rose to 2.216 V at ff, 0 C (item 65).
+65. **Q rang with the tester's buffer at the end of a read.** With item 64
+    the stress bench at ff, 0 C still had Q at -0.165 V and 2.216 V from
+    gate to drain on the tester's input buffer at the end of the read: the
+    0.42/0.15 XQN pulls the small node Q down fast, and the buffer's output
+    rising couples it below ground. Fix: XQN at 0.42/0.25. A study deck at
+    ff, 0 C gave 2.131 V (0.42/0.5 gave 2.118 V but a '0' read 50 ps
+    later; 0.42/0.25 left it where it was).
