@@ -245,9 +245,10 @@ worst margin 0.409 V.
   (mostly logic gates after an edge, 0.5 to 3 ns). bl_read's read
   inverter was the worst (2.18 V, and 4.2 ns with RB held 4 mV below
   ground by its keeper's gate); with the split keeper and the slower
-  bitline fall (doc/failures.md, items 61 to 65) its worst gate pair is
-  2.02 V and over 1.951 V for 3.5 ns at ss, 85 C (4.9 ns before), and its
-  read PMOS conducts with more than 1.951 V for 1.7 ns (3.1 ns before). In the drawn blocks the compare
+  bitline fall (doc/failures.md, items 61 to 65) its worst pair is
+  2.13 V (2.18 V before), a gate pair is over 1.951 V for at most 3.5 ns
+  in one operation (4.9 ns before, both at ss, 85 C), and its read PMOS
+  conducts with more than 1.951 V for 1.7 ns (3.1 ns before). In the drawn blocks the compare
   stack's inner node of a cell is cut off below ground after its storage
   node falls or after a miss, so its searchline device holds 2.19 V for as
   long as the node stays cut off (106 ns in the bench); the storage nodes
