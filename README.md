@@ -158,7 +158,7 @@ whole CI run took 57 minutes on 8 cores, against about 30 wanted: the
 whole-macro runs (macro, idle, power, replay) took 113 CPU-minutes against
 58.5 in the CI run of commit e99bece, and the faults now rerun the stress
 bench. The macro bench ran at ngspice's 20 ps print step, and the macro
-and idle benches ran on the default solver (doc/failures.md, item 59). With
+and idle benches ran on the default solver (doc/failures.md, item 66). With
 KLU in both and a 200 ps step limit in the macro and power benches, a
 macro run takes about 110 s of CPU at tt and ss, and the table above
 comes to about 160 CPU-minutes; the faults' serial reruns are unchanged.
