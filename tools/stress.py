@@ -31,7 +31,7 @@ CONDUCT = {"n": 0.32, "p": 0.10}
 
 # pulse widths and offsets (ns), as the column benches use them
 W0 = 1.2; C0 = 1.8
-W1 = 6.0; C1 = 7.0
+W1 = 7.5; C1 = 8.5
 W1_LONG = 100.0
 TWLI = 0.1; TWLO = 0.3; TDSET = 0.5; TDHOLD = 0.3
 TPRE = 1.2; TS = 5.0
