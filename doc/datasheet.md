@@ -90,23 +90,28 @@ RD.
 Pulse widths and pin rules, verified on transistors at every corner (write,
 read and macro benches):
 
-| parameter | symbol | min | unit |
-|---|---|---|---|
-| WE0 pulse (WRITE0 cycle 1.8 ns) | t_we0 | 1.2 | ns |
-| WE1 pulse (WRITE1 cycle 7.0 ns) | t_we1 | 6.0 | ns |
-| WL_IN high in WRITE0 | t_w0 | 0.8 | ns |
-| WL_IN high in WRITE1 | t_w1 | 5.6 | ns |
-| WL_IN rises after its mode pin | t_mode | 0.1 | ns |
-| WL_IN falls before its mode pin | t_wlo | 0.3 | ns |
-| D1, D2 set before WE1 rises | t_dset | 0.5 | ns |
-| D1, D2 held after WE1 falls | t_dhold | 0.3 | ns |
-| PRE_N low before the key edge | t_pre | 1.0 | ns |
-| BLPRE_N low | t_blp | 2.0 | ns |
-| read: Q sampled after WL_IN rises | t_acc | 12.0 | ns |
+| parameter | symbol | min | max | unit |
+|---|---|---|---|---|
+| WE0 pulse (WRITE0 cycle 1.8 ns) | t_we0 | 1.2 | | ns |
+| WE1 pulse (WRITE1 cycle 8.5 ns) | t_we1 | 7.5 | 100 | ns |
+| WL_IN high in WRITE0 | t_w0 | 0.8 | | ns |
+| WL_IN high in WRITE1 | t_w1 | 7.1 | | ns |
+| WL_IN rises after its mode pin | t_mode | 0.1 | | ns |
+| WL_IN falls before its mode pin | t_wlo | 0.3 | | ns |
+| D1, D2 set before WE1 rises | t_dset | 0.5 | | ns |
+| D1, D2 held after WE1 falls | t_dhold | 0.3 | | ns |
+| PRE_N low before the key edge | t_pre | 1.0 | | ns |
+| BLPRE_N low | t_blp | 2.0 | | ns |
+| read: Q sampled after WL_IN rises | t_acc | 12.0 | | ns |
 
 Only one of WE0, WE1 and RD may be high at a time, with at most one WL_IN
 high. A WL_IN raised with no mode pin leaves its word untouched. BLPRE_N may
 go low only while RD is high, and must be high again before WL_IN rises.
+WL_IN must stay high, without a glitch, for the whole of a WRITE1: a WL_IN
+low for 0.3 ns inside WE1 restarts the boost window, and the flip then
+comes at 4.71 ns (fs, 0 C) instead of within the budget. WE1 may be held
+up to 100 ns, the length over which the wordline sweep verifies that the
+boosted wordline stays within the rating.
 
 Characterised times (maximum over the corners and both temperature ends):
 
@@ -114,8 +119,8 @@ Characterised times (maximum over the corners and both temperature ends):
 |---|---|---|---|
 | search latency t_search, PRE_N falling to MATCH valid, t_pre = 1.2 ns | 2.364 | ns | extracted segments, ss, 0 C |
 | WRITE0 cycle, start to column ready | 1.8 | ns | schematic periphery, extracted cell |
-| WRITE1 cycle, start to column ready | 7.0 | ns | schematic periphery, extracted cell |
-| WRITE1 flip, WE1 rising to the cell flipped | 3.94 (ss, 85 C) | ns | schematic periphery, extracted cell |
+| WRITE1 cycle, start to column ready | 8.5 | ns | schematic periphery, extracted cell |
+| WRITE1 flip, WE1 rising to the cell flipped | 4.67 (ss, 0 C) | ns | schematic periphery, extracted cell |
 | read access, BLPRE_N falling to Q valid | 9.20 | ns | schematic periphery, extracted cell, ss, 0 C |
 
 ## Electrical characteristics
@@ -198,7 +203,10 @@ power bench runs the whole macro with the matchline segments extracted over
 
 In WRITE1 the unselected halves of the column that store 0 ride on the
 floating SRC node. The table is the rider sweep (`make riders`, schematic
-write bench with the drawn segment extracted), from doc/rider_sweep.md.
+write bench with the drawn segment extracted), from doc/rider_sweep.md. It
+was made on an earlier tree (the fixed kick and a 6.0 ns WE1) and has not
+been rerun with the plate regulator; the write bench's rider margins of the
+current tree are in the electrical table.
 
 | corner, 0 C | riders on SRC1 / SRC2 | flip half 1 / half 2 | rider margin SRC1 / SRC2 | column ready |
 |---|---|---|---|---|
@@ -209,7 +217,7 @@ write bench with the drawn segment extracted), from doc/rider_sweep.md.
 | ss | 8 / 8 | 2.89 / 2.89 ns | 0.403 / 0.404 V | 6.43 ns |
 | ss | 1 / 15 | 2.84 / 2.94 ns | 0.369 / 0.436 V | 6.43 ns |
 
-The flip stays within half of the 6.0 ns WE1 pulse whatever the number of
+On that tree the flip stayed within half of a 6.0 ns WE1 pulse whatever the number of
 riders, and the riders stay at least 0.369 V below their trip.
 
 ### Idle current against supply and temperature

@@ -510,6 +510,65 @@ tree, at the corner named, unless a `signoff sim` run is named.
     ff, 0 C gave 2.131 V (0.42/0.5 gave 2.118 V but a '0' read 50 ps
     later; 0.42/0.25 left it where it was).
 
+## The WRITE1 regulator (review RC-1 to RC-3)
+
+Study runs are the write bench's column (schematic periphery on the
+extracted cell) with the detector's offset as a DC source on the replica's
+gate; the sweep figures come from `signoff sim signoff/marta.toml wlsweep`.
+
+67. **A plate driven by a PMOS source tracked VDD.** The first linear
+    plate stage, a PMOS 3.0/0.5 with its gate on QB against the sink on RS,
+    settled without ripple, but its current has VDD across the gate: the
+    target rose 0.35 V per volt, to 2.006 V at 1.85 V (fs, 0 C) and 2.04 V
+    with the detector 40 mV high. Fix: a pull-up current set by WL
+    (item 70).
+68. **A follower from TR2 onto the plate ran out of headroom.** An NMOS
+    from VDD with its gate on TR2 lifts the plate to at most VDD minus a
+    threshold, about 0.56 V at 1.6 V: WL held at 1.78 V at fs, 0 C and
+    the flip took 3.7 ns. Fix: as item 67.
+69. **A differential pair on RS was slow.** RS and a diode reference sit at
+    about 0.75 V, so the pair's tail had no headroom and the pair ran in
+    weak inversion: the plate took 2 to 5 ns to rise and the flip up to
+    6 ns at fs, 0 C. Larger devices made it slower. Fix: as item 67.
+70. **The plate sink's barrier lowering moved the target with VDD.** With
+    the WL-set pull-up (NMOS 0.84/1.0, gate on WL, into a PMOS mirror) and
+    a sink 20/0.15 on RS, the plate settles lower at a higher VDD and the
+    short sink's threshold falls with its drain: 0.33 V per volt. A sink
+    36/0.35 gave 0.2 V per volt. What is left comes from the pull-up's drain
+    on the mirror's diode (VDD minus a PMOS Vgs), in triode: a DC study with
+    the mirror on a fixed 1.6 V took the pull-up's VDD dependence away.
+71. **The latch set at 1.90 V with the detector 40 mV high.** With the
+    sink 36/0.35 and TR2 a replica tripping 20 mV below the target, the
+    wordline sweep at fs, 0 C held WL at 1.971 V for 97.4 ns at 1.90 V
+    (wl_write1_over 97.39 ns; every other corner 0.13 to 0.20 ns). Cause:
+    the target's rise with VDD (item 70) keeps it above VDD up to 1.90 V.
+    Fix: sink 44/0.35 and TR2's sink 15/0.35, the target 30 mV lower; the
+    sweep then gives at most 0.196 ns (ss, 0 C, at 1.95 V, where WL only
+    overshoots VDD at its edges).
+72. **The VDD-flat comparator refused the hot boost.** TR2 as the old
+    comparator (sense 6.0/0.15 against a PMOS reference with its gate on
+    VSS) moves little with VDD but falls 0.15 V from 0 to 85 C. Set low
+    enough (reference 0.42/1.0) to stay clear at 1.90 V at fs, 0 C, it
+    left the latch clear at fs, 85 C, 1.6 V with the detector 40 mV low,
+    and that half did not flip. Fix: the replica TR2 of item 71.
+73. **A pull-up in saturation was too slow.** A source follower on WL into
+    a diode and two mirrors (each device in saturation) took the VDD
+    dependence away (the target fell 26 mV from 1.6 to 1.85 V), but at
+    WL = VDD the follower carries little current: the flip took 7 to 12 ns
+    at fs, 0 C, 1.6 V. Not kept.
+74. **The plate-release fault no longer fails a row.** Without XKNX the
+    plate now dips 0.255 V below ground at the end of the held WRITE1
+    (wordline sweep, fs, 0 C; 0.13 V with it), within the 0.4 V junction
+    row, because the regulator keeps the plate near 1 V instead of 1.5 V
+    and the hold-down XKNE pulls it as the window ends. The fault
+    (fault-circuit-3) was taken out; XKNX stays for the halved dip.
+75. **The wordline sweep on the whole column fixture took minutes.** Its
+    first form ran the write bench's column (16 cells, three row drivers,
+    the searchline and matchline periphery): more than 6 minutes for the
+    16 points of one corner on the loaded machine. Fix: the row's and the
+    column's other cells each as one pc_cell with m = 15, one wordline
+    driver, the write driver and the read circuits: about 15 s a corner.
+
 ## CI time
 
 66. **A whole CI run took 57 minutes.** The CI run of e63ca9d took 57
