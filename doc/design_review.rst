@@ -392,6 +392,45 @@ OPEN on the two stress rows, mlseg8 and pc_cell SIGNOFF PASS).
      - Corrected; every figure in the section now comes from one stress
        run of the tree. The 1.70 V case is stated as not covered by a row.
      - Review of the page.
+   * - RC-1
+     - WRITE1 fails under mismatch at fs, 85 C, 1.6 V: 2 of 200 samples do
+       not flip within the 6.0 ns WE1, and no row runs mismatch there.
+     - high
+     - The plate regulator (doc/architecture.md, "A WRITE1 regulator
+       without ripple") holds WL at the target without troughs, and WE1
+       goes to 7.5 ns (WRITE1 cycle 8.5 ns).
+     - Rows mc_fs_write_hot and mc_fs_column_hold_hot (200 samples, fs,
+       85 C), beside mc_fs_write and the locked ss rows; write_flip at
+       every corner (0.622, ss, 0 C). ``signoff sim signoff/marta.toml mc
+       --corner fs`` on the first cut of the regulator: 0 of 200 at 0 and
+       at 85 C, slowest flip 4.82 and 5.44 ns.
+   * - RC-2
+     - The boosted wordline goes above 1.95 V between the benched supplies
+       (1.965 V at 1.70 V, fs, 0 C) and on every ripple cycle with the
+       detector 3 sigma high (2.021 V, 4.72 ns over in 30 ns); WE1 has no
+       maximum.
+     - high
+     - No ripple (the regulator), a target set so that the highest
+       supply at which the latch sets leaves WL at 1.94 V with the
+       detector 40 mV high, and WE1 at most 100 ns in the datasheet.
+     - Wordline sweep (tools/wlsweep.py; every corner, 0 and 85 C, VDD
+       1.60 to 1.95 V in 50 mV steps, detector offset +-40 mV, above
+       5 sigma of the 7.6 mV measured, WE1 held 100 ns), rows
+       wl_write1_peak (1.990 V), wl_write1_over (0.196 ns), wl_write1_fail
+       (0) and wl_plate_forward (0.133 V), all met; fault-circuit-4 (the
+       plate sink 29 um instead of 44) fails wl_write1_over (97.9 ns at
+       fs, 0 C).
+   * - RC-3
+     - The target's fall from 0 to 85 C, its ripple and its spread take
+       more room than lies between the flip's need at 85 C and the rating
+       at 0 C.
+     - high (architecture)
+     - Ripple removed; the spread is now 7.6 mV (40 samples, fs, 0 C);
+       the decision to boost follows the target over temperature; WE1
+       gives the hot flip its time. The target still falls about 0.13 V
+       from 0 to 85 C and rises about 0.2 V per volt of VDD, both stated.
+     - As RC-1 and RC-2; one fresh reviewer worked RC-1 to RC-3 through
+       the change (rows RR-1 onwards).
    * - RC-4
      - The stress rows count off-state drain to source voltage (xsan1 at
        30 pA, the compare stack's XMS1 at 11 pA) with oxide stress, and
@@ -409,3 +448,33 @@ OPEN on the two stress rows, mlseg8 and pc_cell SIGNOFF PASS).
        1.95 V, in signoff/pending, with the cases that remain (the cell's
        SkB dip in WRITE0, the read wordline's lift of the '1' nodes, the
        drawn amplifier); doc/failures.md, items 59 to 64.
+   * - RC-5
+     - A WL_IN low for 0.3 ns inside WE1 restarts the boost window; the
+       flip then comes at 4.71 ns (fs, 0 C), 5.13 ns (ss, 0 C).
+     - low
+     - Pin rule in the datasheet: WL_IN stays high through the whole of a
+       WRITE1. The model's X for a broken rule comes with the issue "A
+       model and timing that an integrator can use".
+     - Datasheet, "Timing". Model: open (that issue).
+   * - RC-6
+     - The assist costs 41 devices a row and a detector current in each
+       of sixteen untrimmed copies.
+     - medium
+     - The regulator takes the wordline driver from 97 to 84 devices a
+       row; the detector stays in each row, because with the plate
+       regulator its spread (7.6 mV) no longer sets the window, and a
+       shared one would need a switch on each row's wordline and plate.
+       The driver's width at the 6.76 um row pitch is stated with its
+       drawing (issue "Draw the row and the periphery at the array's
+       pitch").
+     - Device count from cells/wl_driver.spice; idle_current row.
+   * - RC-7
+     - CI takes 54 minutes on 8 cores and 234 CPU-minutes; the main job
+       announces 7 minutes and takes 15.
+     - medium
+     - KLU and a 200 ps step in the macro bench, KLU in the idle bench,
+       a 200 ps step in the power bench (doc/failures.md, item 66); the
+       plate-release fault, which reran the stress bench at every corner,
+       is gone, and the new fault runs the short wordline sweep; the demo
+       states its measured time.
+     - The CI run quoted in the README (time and CPU-minutes per bench).
