@@ -27,7 +27,7 @@
 *     against a sink on RS (XPN); they balance at the target, so the plate
 *     settles without ripple; the target rises about 0.2 V/V with VDD
 *   TR2: a quarter-size replica of that balance, high while WL is below
-*     the target (it trips about 20 mV below)
+*     the target
 *   Q latches at the window's start if TR2 is high (WL = VDD is short of
 *     the target); only then is the pull-up released (WRN = NAND3(WL_IN, WE,
 *     QB)) and the plate BST left to the regulator
@@ -138,16 +138,19 @@ XPH PD BA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 * L = 0.15 its drain-induced barrier lowering, as the plate settles lower at a
 * higher VDD, lifted the target 0.33 V/V. The target still rises about
 * 0.2 V/V, through XPU's drain on the diode (PD = VDD - Vsg), so W = 44 rather
-* than the first 36 sets it 30 mV lower: with the detector 40 mV high, WL
-* then settles at 1.94 V at 1.90 V, the highest supply where the latch sets
+* than the first 36 sets it 30 mV lower: with the detector 30 mV high (about
+* 4 sigma) WL then settles at most at 1.94 V, at the highest supply where
+* the latch sets (about 1.91 V at fs, 0 C)
 XPN BST RS VSS VSS sky130_fd_pr__nfet_01v8 w=44.0 l=0.35 ad=12.76 as=12.76 pd=88.58 ps=88.58
 * ---- boost decision ----
-* TR2 is a quarter-size replica of the regulator's balance: high while WL is
-* below the target. XDN2 is 15/0.35 against the exact quarter of 11/0.35, so
-* TR2 trips about 20 mV below the target: with VDD between the two the
-* latch stays clear and WL stays on VDD. It tracks the target over
-* temperature, so a boost is never refused where the write needs it
-XDN2 TR2 RS VSS VSS sky130_fd_pr__nfet_01v8 w=15.0 l=0.35 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* TR2 is a quarter-size replica of the regulator's balance (11/0.35 against
+* 44/0.35, 1/0.5 against 4/0.5): high while WL is below the target. It
+* follows the target over process, temperature and the detector's offset,
+* so the latch sets wherever VDD is short of the target, up to about 15 mV
+* below it (fs, 85 C: boosted at 1.72 V, WL 1.751 V, not at 1.74 V). With
+* 15/0.35 it tripped 36 to 42 mV below the target, and weak cells in that
+* band did not flip at fs, 85 C, 1.70 to 1.72 V under mismatch
+XDN2 TR2 RS VSS VSS sky130_fd_pr__nfet_01v8 w=11.0 l=0.35 ad=3.19 as=3.19 pd=22.58 ps=22.58
 XDP2 TR2 PD VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTH TR2 BA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ---- boost control ----

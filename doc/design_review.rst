@@ -430,7 +430,70 @@ OPEN on the two stress rows, mlseg8 and pc_cell SIGNOFF PASS).
        gives the hot flip its time. The target still falls about 0.13 V
        from 0 to 85 C and rises about 0.2 V per volt of VDD, both stated.
      - As RC-1 and RC-2; one fresh reviewer worked RC-1 to RC-3 through
-       the change (rows RR-1 onwards).
+       the change on commit 40e2295 (rows RR-1 to RR-7).
+   * - RR-1
+     - (review of the regulator, on commit 40e2295) Row wl_write1_over is
+       missed at fs, 0 C: at 1.90 V with the detector 40 mV high the latch
+       sets and WL holds 1.951 V for 97.8 ns; a 10 mV sweep shows the boost
+       latching up to 1.92 V, which the 50 mV grid steps over. The 40 mV
+       offset is about 5 sigma of the target (8.5 to 8.7 mV in 80 samples
+       of every device), and the fault aimed at that row is masked.
+     - high
+     - Plate sink 44/0.35 (target 30 mV lower); the sweep at 25 mV steps
+       with the offset at +-30 mV (about 4 sigma); the fault's sink drawn
+       at 29 um.
+     - Wordline sweep rows at every corner, 0 and 85 C; faults check.
+   * - RR-2
+     - RC-1 moved rather than went: TR2 tripped 36 to 42 mV below the
+       target, so at fs, 85 C, 1.70 and 1.72 V the boost was refused and 2
+       and 4 of 200 mismatch samples did not flip (13 flips past 0.75 of
+       WE1 at 1.72 V); TR2 hovered and Q made runts.
+     - high
+     - TR2's sink the exact quarter of the plate sink (11/0.35): the boost
+       now latches up to about 15 mV below the target (fs, 85 C: at
+       1.72 V, WL 1.751 V). The study's latch-every-WRITE1 variant left
+       WL floating at VDD plus the pull-up's release kick, 1.99 V for 98 ns
+       at 1.95 V, and was not kept.
+     - ``signoff sim signoff/marta.toml mc --corner fs --at temp=85 --at
+       vdd=1.72`` (200 samples), and the wordline sweep's write_fail row.
+       No row runs mismatch between 1.6 V and 1.95 V; stated in
+       signoff/pending (wordline-mismatch-supply).
+   * - RR-3
+     - WL kicks 35 to 40 mV above VDD for 0.13 to 0.19 ns at the end of
+       every write (WRN rising while WL floats, before the pull-down turns
+       on), 1.99 V at 1.95 V; the old driver did the same.
+     - medium
+     - None in this change: the rows bound WL at 2.2 V and its time over
+       1.95 V at 0.5 ns summed, which the kick meets (at most 0.2 ns).
+     - Rows wl_write1_peak and wl_write1_over.
+   * - RR-4
+     - The datasheet still gave WE1 6.0 ns, a 7.0 ns WRITE1 cycle and
+       t_w1 5.6 ns, with no maximum WE1.
+     - medium
+     - Datasheet: WE1 7.5 to 100 ns, WRITE1 cycle 8.5 ns, t_w1 7.1 ns.
+     - Datasheet, "Timing".
+   * - RR-5
+     - The offset injection shifts the target and TR2 together and runs
+       on nominal cells, so it cannot show a decision gap or a weak cell.
+     - medium
+     - Stated in the sweep's description; the mc rows at fs and ss, 0 and
+       85 C, 1.6 V carry the weak cells. The gap between TR2 and the
+       target is narrowed (RR-2).
+     - As RR-2.
+   * - RR-6
+     - A 0.3 ns glitch on WL_IN inside WE1 can now leave the half
+       unwritten (fs, 0 C, 1.6 V, detector 40 mV low).
+     - low
+     - Pin rule in the datasheet (WL_IN stays high for the whole WRITE1);
+       the model's X comes with the issue "A model and timing that an
+       integrator can use".
+     - Datasheet, "Timing"; model open.
+   * - RR-7
+     - An unboosted WRITE1 draws 515 uA in its driver at ff, 85 C, 1.95 V
+       (330 uA before), more than the page's "about 0.1 mA".
+     - low
+     - The page states the measured figure.
+     - Review run (one driver, ff, 85 C).
    * - RC-4
      - The stress rows count off-state drain to source voltage (xsan1 at
        30 pA, the compare stack's XMS1 at 11 pA) with oxide stress, and

@@ -12,14 +12,17 @@ sys.path.insert(0, HERE)
 from colbench import pwl   # noqa: E402
 from gen_netlists import N, STUB_WL_UM, WIRE   # noqa: E402
 
-SUPPLIES = [round(1.60 + 0.05 * i, 2) for i in range(8)]
+# 25 mV steps: the highest WL sits at the last supply where the boost
+# latches, which a 50 mV grid can step over
+SUPPLIES = [round(1.600 + 0.025 * i, 3) for i in range(15)]
 RATING = 1.95                  # V, the kit's limit for its 1.8 V devices
 MARGIN = 0.001                 # V, as the stress bench counts a pair above it
 # The detector's offset, applied as a DC source in series with the replica
 # access device's gate in this bench's copy of wl_driver. A positive offset
-# makes the detector read WL high, so the target falls. 40 mV is above 3
-# sigma of the target (7.6 mV in 40 mismatch samples at fs, 0 C, 1.6 V).
-OFFSETS = (-0.040, 0.040)
+# makes the detector read WL high, so the target falls. 30 mV moves the
+# target about 34 mV, about 4 sigma of its spread (8.7 mV in 80 mismatch
+# samples of every device at fs, 0 C, 1.85 V).
+OFFSETS = (-0.030, 0.030)
 REPLICA = "XDA"
 
 W0 = 1.2; C0 = 1.8
@@ -134,7 +137,7 @@ def deck():
              "save vdd wl0 xwld.bst xc0.s1 xc0.s1b"]
     for vdd in SUPPLIES:
         for off in OFFSETS:
-            tag = f"{vdd:.2f} V, offset {off * 1000:+.0f} mV"
+            tag = f"{vdd:.3f} V, offset {off * 1000:+.0f} mV"
             lines += [f"alterparam vdd={vdd}",
                       f"alterparam voff={off}",
                       "reset",
@@ -185,7 +188,7 @@ def main():
     if len(points) != count:
         fail(f"{len(points)} points of {count}")
     for vdd, off, peak, over, plate, written in points:
-        say(f"{vdd:.2f} V, offset {off:+.0f} mV: WL peak {peak:.4f} V, above {RATING} V for {over:.3f} ns, "
+        say(f"{vdd:.3f} V, offset {off:+.0f} mV: WL peak {peak:.4f} V, above {RATING} V for {over:.3f} ns, "
             f"plate down to {-plate:.3f} V{'' if written else ', NOT WRITTEN'}")
 
     # figures, worst over the sweep
@@ -195,7 +198,7 @@ def main():
     print(f"wl_over_ns = {longest[3]:.3f}")
     print(f"plate_forward_v = {max(p[4] for p in points):.4f}")
     print(f"write_fail = {sum(1 for p in points if not p[5])}")
-    say(f"wl_peak_v at {top[0]:.2f} V, offset {top[1]:+.0f} mV; wl_over_ns at {longest[0]:.2f} V, offset {longest[1]:+.0f} mV")
+    say(f"wl_peak_v at {top[0]:.3f} V, offset {top[1]:+.0f} mV; wl_over_ns at {longest[0]:.3f} V, offset {longest[1]:+.0f} mV")
     say("done")
 
 

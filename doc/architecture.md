@@ -288,14 +288,14 @@ boost capacitor and every pin stay as they were.
    0.2 V per volt, because the pull-up's drain sits on the diode (VDD minus
    a PMOS Vgs) and it works in triode.
 2. **Boost decision.** TR2, which sets the latch at the window's start, is
-   a quarter-size replica of the same balance (sink 15/0.35 against the
-   exact quarter, 11/0.35, and a 1/0.5 mirror output), so it trips about
-   20 mV below the target and follows it over process, temperature and the
-   detector's offset. With VDD between the two, the latch stays clear and
-   WL stays on VDD. Because the target rises with VDD, the latch sets up to
-   about 1.90 V at fs, 0 C with the detector 40 mV high, and the target is
-   set so that WL then settles at 1.94 V. The coarse comparator TR1 and
-   its reference go.
+   a quarter-size replica of the same balance (sink 11/0.35 and a 1/0.5
+   mirror output), so it follows the target over process, temperature and
+   the detector's offset and sets the latch wherever VDD is short of the
+   target by more than about 15 mV (fs, 85 C: boosted at 1.72 V to
+   1.751 V, not at 1.74 V). Above that WL stays on VDD. Because the target
+   rises with VDD, the latch sets up to about 1.91 V at fs, 0 C with the
+   detector 30 mV high, and the target is set so that WL then settles
+   below 1.95 V. The coarse comparator TR1 and its reference go.
 3. **Enable.** The regulator's pull-up and TR2's mirror run only while BA
    (WL_IN and WE1) is high; outside it, PD and TR2 are pulled to VDD, so
    neither floats and nothing draws current in idle, in WRITE0 or in a read.
@@ -324,8 +324,18 @@ The wordline driver goes from 97 to 84 devices a row.
   VSS) falls 0.15 V from 0 to 85 C: set low enough that the latch stays
   clear at 1.90 V at fs, 0 C, it refused the boost at fs, 85 C, 1.6 V with
   the detector 40 mV low, and that half did not flip.
+- TR2 as a replica tripping 20 mV below the target (sink 15/0.35) in fact
+  tripped 36 to 42 mV below it, and the review found weak cells that did
+  not flip in that band at fs, 85 C, 1.70 and 1.72 V.
+- A latch set in every WRITE1, with the regulator left to hold the plate
+  at 0 where VDD is above the target, left WL floating at VDD plus the
+  pull-up's release kick: 1.99 V for 98 ns at 1.95 V.
 
 ### Figures (wordline sweep and write bench, schematic periphery on the extracted cell)
+
+The figures below come from the tree with TR2's sink at 15/0.35; the
+exact quarter (11/0.35) moves the decision, not the target. The README
+quotes the CI run of the final tree.
 
 `signoff sim signoff/marta.toml wlsweep` (every corner, 0 and 85 C, VDD
 1.60 to 1.95 V in 50 mV steps, the detector offset by -40 and +40 mV,
@@ -352,9 +362,10 @@ the column and the driver, sink 36/0.35) the settled WL had a sigma of
 ### Costs and limits
 
 - **WRITE1 cycle.** 8.5 ns instead of 7.0 ns; WRITE0 is unchanged.
-- **Current in WRITE1.** The mirror draws about 0.1 mA from the window's
-  start, also where no boost is latched; the plate's hold-down then
-  carries it.
+- **Current in WRITE1.** One driver draws 515 uA in an unboosted WRITE1
+  at ff, 85 C, 1.95 V (330 uA before, review run): the detector and the
+  mirror run from the window's start, also where no boost is latched, and
+  the plate's hold-down then carries the mirror's current.
 - **Target against temperature.** The target still falls about 0.13 V
   from 0 to 85 C at fs. Without ripple the WL level at 85 C is steady at
   the target, and the 7.5 ns WE1 gives the slower hot flip its room; mc
