@@ -129,6 +129,11 @@ XDR RS ENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 * XPU: 0.84/1.0, strong inversion at WL near VDD; sets the slew of the plate
 XPU PD WL PUX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1.0 ad=0.24 as=0.12 pd=2.26 ps=1.12
 XPQ PUX BA VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.28 as=0.58 pd=2.28 ps=4.58
+* stack-node pull-up: at the window's end BA falls before WL, and WL's
+* fall then coupled the cut-off PUX 0.45 V below ground (a forward-biased
+* source junction and 2.40 V across XPU, stress bench at fs, 0 C); on only
+* while BA is low, when XPU carries no current
+XPUK PUX BA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * mirror 1:4 into the plate; L = 0.5 for its output resistance
 XPD PD PD VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPS BST PD VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
