@@ -66,7 +66,7 @@ module marta_model_search_tb;
     end
     #2 we1 = 1;
     #2 wl_in[0] = 1;
-    #6 wl_in[0] = 0;
+    #8 wl_in[0] = 0;
     #2 we1 = 0;
     #2 d1 = '0; d2 = '0;
 

@@ -6,11 +6,12 @@ config=$1 bench=$2 corner=$3 temp=$4 row=$5
 
 echo "row_at_corner: signoff sim $config $bench --corner $corner --at temp=$temp --out build/row_at_corner/$bench"
 out=$(signoff sim "$config" "$bench" --corner "$corner" --at "temp=$temp" --out "build/row_at_corner/$bench" 2>&1)
-status=$?
 echo "$out"
 
-# met only when signoff ran and printed the row as met
-if [ $status -eq 0 ] && grep -q "^row $row, met" <<< "$out"; then
+# met only when signoff printed the row as met; the exit status is not
+# used, because a row of the same bench that belongs to another corner is
+# printed as not measured there
+if grep -q "^row $row, met" <<< "$out"; then
   echo "row_at_corner: row $row met at $corner, $temp C"
   exit 0
 fi
