@@ -13,9 +13,12 @@ while the sequencer, its flow and the replay were built against it, the
 review of the built macro (RB-1 to RB-9, "MARTA design review", section
 "Review of the built macro"), the review of the WRITE1 assist (WA-1
 onwards, held on doc/architecture.md, section "WRITE1 assist within the
-rating", by a reviewer who had no part in it), and RC-4 of the review of
-the regulated assist ("MARTA design review", section "Review of the
-regulated WRITE1 assist"). Figures are
+rating", by a reviewer who had no part in it), the review of the regulated
+assist (RC-1 to RC-7, "MARTA design review", section "Review of the
+regulated WRITE1 assist"), and the review of the plate regulator that
+answers it (RR-1 onwards, held on doc/architecture.md, section "A WRITE1
+regulator without ripple", on commit 40e2295, by a reviewer who had no part
+in it and ran its own decks). Figures are
 schematic figures unless marked extracted. "CI run" is the whole
 ``signoff run`` of signoff/marta.toml and signoff/mlseg8.toml in ``.ci/run``
 on a clean clone of commit e99bece (2026-12-23); the figures quoted from it

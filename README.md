@@ -9,9 +9,11 @@ for leakage reduction in ternary CAM", sections II.D and III): two 5T half
 cells whose storage pull-ups are fed from the other half, so that a stored 0
 or 1 loses a PMOS leakage path and the unused fourth state cannot be held.
 WRITE1 releases the column's driver source SRC onto a weak foot and, where
-VDD is short of what the flip needs, lifts the selected wordline to a level
-that tracks the access device's threshold; reading back runs only in test,
-with the wordline at VDD minus an NMOS threshold. Supply 1.6 to 1.95 V,
+VDD is short of what the flip needs, lifts the selected wordline through a
+boost capacitor whose plate a current-balance regulator holds at a level
+that tracks the access device's threshold, without ripple and within the
+devices' 1.95 V rating; reading back runs only in test, with the wordline
+at VDD minus an NMOS threshold. Supply 1.6 to 1.95 V,
 0 to 85 C, no trim.
 
 Every block is on transistors and meets its rows at every corner, at 0 and
@@ -107,14 +109,19 @@ The project's own rows (doc/design_review.rst), same run:
 
 Planted faults, each a patch applied to a copy and caught by the row named:
 fault-circuit-1 (the boost plate's hold-down gated by Q instead of QB, so
-the plate is clamped while a boost is latched, row write1), fault-circuit-3
-(the plate pull-down that acts before WL falls left out, so the plate is
-dragged below ground, row stress_forward),
-fault-circuit-2 (the matchline precharge at minimum width in the schematic,
-so the model needs a longer precharge than the search gives, row
-model_latency), fault-logic (the sequencer's read burst ends one word early,
-row logic_bench), and fault-layout (an ML contact missing in the drawn
-segment, LVS in mlseg8.toml).
+the plate is clamped while a boost is latched, row write1 at fs, 0 C),
+fault-circuit-4 (the regulator's plate sink drawn at 29 um instead of
+44 um, so the WRITE1 target sits about 50 mV high, row wl_write1_over at
+fs, 0 C: the access devices' gate above 1.95 V), fault-circuit-2 (the
+matchline precharge at minimum width in the schematic, so the model needs
+a longer precharge than the search gives, row model_latency at ss, 0 C),
+fault-logic (the sequencer's read burst ends one word early, row
+logic_bench), and fault-layout (an ML contact missing in the drawn segment,
+LVS in mlseg8.toml). The three circuit faults run their bench at that one
+corner through `tests/row_at_corner.sh`. The earlier fault-circuit-3 (the
+plate pull-down XKNX left out) was taken out: with the regulator the plate
+then dips 0.26 V below ground, within the junction row (doc/failures.md,
+item 74).
 
 Outside CI: `make full` runs the macro bench and the replay on the whole
 16 x 16 macro (doc/full_macro.md); `make riders` (doc/rider_sweep.md) and

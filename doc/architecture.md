@@ -93,7 +93,7 @@ ss, 0 C: 7.7 ns, read disturb margin 0.50 V. Leakage at ff: 0.084 nA a cell.
 | pulse or rule | value |
 |---|---|
 | WE0 pulse | 1.2 ns |
-| WE1 pulse | 6.0 ns (the worst nominal flip, 3.94 ns at ss, 85 C with the regulated assist below, within 75% of it) |
+| WE1 pulse | 7.5 ns since the plate regulator (section "A WRITE1 regulator without ripple"); 6.0 ns before, with the worst nominal flip at 3.94 ns (ss, 85 C) |
 | WL_IN rises after the mode pin | 0.1 ns |
 | t_wlo, WL_IN falls before the mode pin | 0.3 ns |
 | D set before WE1 / held after it | 0.5 ns / 0.3 ns |

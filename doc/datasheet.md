@@ -269,7 +269,7 @@ The equations, in ns with fF, uA and V:
 | t_hit | t_pbf + c_ml v_sa / i_pre + t_sar |
 | t_pre min | max(1.0, t_pbf + 0.9 c_ml VDD / i_pre90) |
 | t_w0 min | max(0.8, t_wl0 + 0.5 c_s VDD / i_w0) |
-| t_w1 min | max(5.6, t_wl1 + (c_s + c_src) v_sw / i_w1) |
+| t_w1 min | max(7.1, t_wl1 + (c_s + c_src) v_sw / i_w1) |
 | t_access | t_wlr + c_bl (VDD - v_rd) / i_rd + t_rdo |
 | t_blp min | max(2.0, 0.9 c_bl VDD / i_blp) |
 | idle current | sum over blocks of count x exp(a + b dV + c dT + d dV dT + e dT^2 + f dV dT^2) |
