@@ -108,7 +108,7 @@ def plot_write1():
     names = ["WE1 pin", "WL0", "S1", "S1B", "SRC1", "BL1"]
     vecs = ["v(we1)", "v(wl0)", "v(xcol.xc0.s1)", "v(xcol.xc0.s1b)", "v(xcol.src1)", "v(xcol.bl1)"]
     t, cols = waves(folder, "write_waves", ["we1"], vecs)
-    wave_plot(t, cols, names, (2.0, 10.5), "WRITE1 of half 1 at fs, 1.6 V, 0 C (extracted cell)",
+    wave_plot(t, cols, names, (2.0, 12.0), "WRITE1 of half 1 at fs, 1.6 V, 0 C (extracted cell)",
               "center right", "write1_fs.png")
 
 

@@ -50,34 +50,35 @@ drives SLB, a don't-care drives neither.
 
 ## Results
 
-Figures come from the CI run of commit e63ca9d on a clean clone
-(`CI=true HOME=<empty> bash .ci/run`, 2026-12-23: 57 minutes on 8 cores,
-233 CPU-minutes, exit 0). `signoff run signoff/marta.toml` ends **SIGNOFF
-OPEN**: every row is met except stress_peak and stress_over, which stand in
-`signoff/pending` with their causes. `signoff run signoff/mlseg8.toml` and
-`signoff run signoff/pc_cell.toml` end SIGNOFF PASS. Each figure says where
-it comes from: **extracted** (the matchline segments or the cell simulated
-as extracted from their drawn layout, capacitance only, the other blocks as
-schematics), **schematic** (junction areas, wire loads estimated from the
-drawn pitch) or **model** (the timed model in Icarus, parameters from block
-simulations at the same corner). Every column bench (write, read, mc,
-mcrider, rdhold, snm, leak, stress) simulates the extracted cell with the
-periphery as schematics. Corners: tt 1.8 V 27 C; ss 1.6 V 0 C; ff 1.95 V
-85 C; sf (fast NMOS, slow PMOS) 1.6 V 85 C; fs (slow NMOS, fast PMOS)
-1.6 V 0 C; rows marked "0/85" run at both temperature ends at each corner.
-The datasheet, [doc/datasheet.md](doc/datasheet.md), has the pins, the
-timing, the electrical table and the plots.
+Figures come from the CI run of commit 9653655 on a clean clone
+(`CI=true HOME=<empty> bash .ci/run`, 2026-12-24: @WALL@ on 8 cores,
+@CPU@ CPU-minutes, exit 0). `signoff run signoff/marta.toml` ends **SIGNOFF
+OPEN**: every row is met except the WRITE1 mismatch row at fs, 85 C and the
+device-stress rows, which stand in `signoff/pending` with their causes.
+`signoff run signoff/mlseg8.toml` and `signoff run signoff/pc_cell.toml`
+end SIGNOFF PASS. Each figure says where it comes from: **extracted** (the
+matchline segments or the cell simulated as extracted from their drawn
+layout, capacitance only, the other blocks as schematics), **schematic**
+(junction areas, wire loads estimated from the drawn pitch) or **model**
+(the timed model in Icarus, parameters from block simulations at the same
+corner). Every column bench (write, read, mc, mcrider, rdhold, snm, leak,
+stress, wlsweep) simulates the extracted cell with the periphery as
+schematics. Corners: tt 1.8 V 27 C; ss 1.6 V 0 C; ff 1.95 V 85 C; sf (fast
+NMOS, slow PMOS) 1.6 V 85 C; fs (slow NMOS, fast PMOS) 1.6 V 0 C; rows
+marked "0/85" run at both temperature ends at each corner. The datasheet,
+[doc/datasheet.md](doc/datasheet.md), has the pins, the timing, the
+electrical table and the plots.
 
 | row (specification) | limit | worst figure | where | source |
 |---|---|---|---|---|
 | search latency, one-symbol miss (0/85) | <= 3.0 ns | 2.364 ns | ss, 0 C | extracted |
 | WRITE0 cycle (0/85) | <= 2.0 ns | 1.8 ns | every corner | schematic periphery, extracted cell |
-| WRITE1 cycle, SRC released onto its foot (0/85) | <= 10 ns | 7.0 ns | every corner | schematic periphery, extracted cell |
+| WRITE1 cycle, SRC released onto its foot (0/85) | <= 10 ns | 8.5 ns | every corner | schematic periphery, extracted cell |
 | mismatch: hold, read, write, search, column hold (200 samples, ss, 0/85) | 0 | 0 of 400 each | | extracted cell (search: extracted segments) |
 | hold noise margin, mean - 3 sigma | >= 100 mV | 586.9 mV | ss, 0 C | extracted cell |
 | hold noise margin, mean - 4 sigma (goal) | >= 100 mV | 581.2 mV | ss | extracted cell (sigma 5.6 mV) |
 | leakage per cell, worst state, searchlines at mask | <= 10 nA | 0.085 nA | ff | extracted cell |
-| supply power, 100 M searches/s, one hit in 16 | <= 1.0 mW | 0.695 mW | tt | schematic, extracted segments |
+| supply power, 100 M searches/s, one hit in 16 | <= 1.0 mW | 0.694 mW | tt | schematic, extracted segments |
 | model search latency error (0/85) | <= 15 % | 8.46 % | sf, 0 C | model against extracted |
 | function at tt and at every corner (macro bench) | 0 | 0 of 356 checks | all five | extracted segments |
 | sequencer on the model, read-back errors | 0 | 0 | ss, ff | model |
@@ -86,26 +87,42 @@ timing, the electrical table and the plots.
 | sequencer slack, slow / fast corner, 5% derate | >= 0 | +0.068 / +0.083 ns | 2.5 ns clock | routed (ORFS, sky130hd) |
 | sequencer routing violations | 0 | 0 | | routed |
 | stretch: leakage over a 6T-based cell | <= 0.8 | 0.574 | ff | extracted cell against schematic 6T cells |
-| stretch: tester read-back access (0/85) | <= 15 ns | 9.20 ns | ss, 0 C | schematic periphery, extracted cell |
+| stretch: tester read-back access (0/85) | <= 15 ns | 8.50 ns | ss, 0 C | schematic periphery, extracted cell |
 
 The project's own rows (doc/design_review.rst), same run:
 
 | row | limit | worst figure | where |
 |---|---|---|---|
 | case1_column_hold, column_hold_peak: no unselected cell flips in a WRITE1 (0/85) | 1 | 1 | every corner |
-| case1_margin_half1 / half2: riders' peak below their trip (0/85) | >= 0.2 V | 0.308 / 0.379 V | sf, 0 C |
-| write_flip: the selected cell flips within 75% of WE1 (0/85) | <= 0.75 | 0.656 | ss, 85 C |
+| case1_margin_half1 / half2: riders' peak below their trip (0/85) | >= 0.2 V | 0.307 / 0.377 V | sf, 0 C |
+| write_flip: the selected cell flips within 75% of WE1 (0/85) | <= 0.75 | 0.636 | ss, 0 C |
 | mc_fs_write, mc_fs_column_hold: mismatch at fs, 0 C, 200 samples | 0 | 0 and 0 | fs |
+| mc_fs_write_hot: mismatch at fs, 85 C, 200 samples | 0 | **5 of 200, open** | fs, 85 C |
+| mc_fs_column_hold_hot: mismatch at fs, 85 C, 200 samples | 0 | 0 | fs, 85 C |
+| wl_write1_peak: highest WRITE1 wordline, VDD 1.60 to 1.95 V in 25 mV steps, detector +-30 mV, WE1 100 ns (0/85) | <= 2.2 V | 1.990 V | fs, 0 C, 1.95 V |
+| wl_write1_over: WRITE1 wordline above 1.95 V, summed over the write, same sweep (0/85) | <= 0.5 ns | 0.178 ns | ss, 0 C |
+| wl_plate_forward: boost plate's junctions at the end of the held WRITE1, same sweep (0/85) | <= 0.4 V | 0.141 V | sf, 0 C |
+| wl_write1_fail: sweep points where WRITE1 does not flip within 7.5 ns (0/85) | 0 | 0 | |
 | case2_ml_hold: a hit holds 10 us with PRE_N high (0/85) | 1 | 1 | every corner |
 | case2_bl_hold: a '1' read holds over 1 us | 1 | 1 | ff |
-| idle_current: the whole macro in idle | <= 2.56 uA | 0.500 uA | ff (8.1 nA at tt) |
-| model_idle: model idle current against the whole macro | <= 20 % | 2.62 % | tt |
-| model_rules: the model's X on short pulses and broken pin rules | 0 | 0 of 15 checks failed | tt |
-| read_margin: read margin with the BL1-BL2 coupling of the extracted cells (0/85) | >= 0.2 V | 0.443 V | fs, 85 C |
-| mc_fs_rider, mc_fs_rider_margin: one rider on SRC2, 200 samples | 0; >= 0.2 V | 0; 0.409 V | fs, 0 C |
+| idle_current: the whole macro in idle | <= 2.56 uA | 0.428 uA | ff (7.7 nA at tt) |
+| model_idle: model idle current against the whole macro | <= 20 % | 2.42 % | tt |
+| model_rules: the model's X on short pulses and broken pin rules | 0 | 0 | tt |
+| read_margin: read margin with the BL1-BL2 coupling of the extracted cells (0/85) | >= 0.2 V | 0.437 V | fs, 85 C |
+| mc_fs_rider, mc_fs_rider_margin: one rider on SRC2, 200 samples | 0; >= 0.2 V | 0; 0.411 V | fs, 0 C |
 | stress_peak: largest voltage across two terminals of any MOS device (0/85, 1.6, 1.75, 1.95 V) | <= 2.2 V | **2.247 V, open** | ss, 0 C (ml_sense) |
-| stress_over: longest time above 1.95 V (0/85, three supplies) | <= 0.5 ns | **106.2 ns, open** | fs, 0 C (pc_cell compare stack) |
+| stress_over: time above 1.95 V summed within one operation (0/85, three supplies) | <= 0.5 ns | **101.5 ns, open** | every corner (pc_cell compare stack) |
 | stress_forward: worst forward-biased junction (0/85, three supplies) | <= 0.4 V | 0.328 V | fs, 0 C |
+| stress_oxide_peak: largest gate pair (0/85, three supplies) | <= 2.2 V | **2.231 V, open** | sf, 0 C (pc_cell, in WRITE0) |
+| stress_oxide_over: gate pair above 1.95 V, summed within one operation | <= 0.5 ns | **6.14 ns, open** | ss, 85 C (the read wordline's lift of '1' nodes) |
+| stress_hot_peak: drain to source while conducting | <= 2.2 V | **2.231 V, open** | sf, 0 C (pc_cell SkB pull-up) |
+| stress_hot_over: drain to source above 1.95 V while conducting, summed | <= 0.5 ns | **2.17 ns, open** | ss, 85 C |
+
+Every open stress case is at the 1.95 V supply; at 1.6 and 1.75 V the
+oxide and conducting pairs stay within the bound (worst gate pair 2.036 V,
+at most 0.19 ns over in gate pairs and 0.43 ns in conducting pairs). The
+wordline itself is within its rows at every supply; what remains is in the
+drawn cell and amplifier and after logic edges (signoff/pending).
 
 Planted faults, each a patch applied to a copy and caught by the row named:
 fault-circuit-1 (the boost plate's hold-down gated by Q instead of QB, so

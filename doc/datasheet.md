@@ -239,9 +239,11 @@ one word at tt (search bench).
 ![write1](write1_fs.png)
 
 WRITE1 of half 1 of the critical column at fs, 1.6 V, 0 C (write bench,
-schematic periphery on the extracted cell). Once WL has reached VDD the
-assist lifts it towards its target, S1 climbs through the access device
-while SRC1 rises on its foot, and S1B trips.
+schematic periphery on the extracted cell; `make plots`, tree of commit
+9653655). Once WL has reached VDD the boost window opens and the plate
+regulator lifts WL to its target, 1.83 V here, and holds it flat; S1
+climbs through the access device while SRC1 rises on its foot, and S1B
+trips at 4.0 ns after WE1 rises.
 
 ![layout](mlseg8_layout.png)
 
@@ -300,12 +302,16 @@ bench at ss and ff.
 
 ## Limits of use
 
-- WL_LEVEL: in WRITE1 the selected wordline is held near a target that
-  tracks the NMOS threshold, only where VDD is below it. At fs, 1.6 V, 0 C
-  it peaks at 1.92 V and then swings between 1.76 and 1.90 V for as long
-  as WE1 is held (stress bench, `signoff sim signoff/marta.toml stress`,
-  schematic periphery on the extracted cell). At 1.95 V the wordline stays
-  at VDD at every corner.
+- WL_LEVEL: in WRITE1 the selected wordline is held at a target that
+  tracks the NMOS threshold, wherever VDD is short of it: at 1.6 V about
+  1.83 V at fs, 0 C and 1.70 V at fs, 85 C, flat for as long as WE1 is
+  held. The target rises about 0.2 V per volt of VDD. Over VDD from 1.60
+  to 1.95 V in 25 mV steps, every corner, 0 and 85 C, with the detector
+  offset by 30 mV either way (about 4 sigma) and WE1 held 100 ns, WL
+  peaks at 1.990 V and is above 1.95 V for at most 0.178 ns in a write,
+  as WL_IN falls or at 1.95 V from the pull-up's release (wordline sweep,
+  CI run of commit 9653655, schematic periphery on the extracted cell).
+  WE1 may be held at most 100 ns.
 - SRC is released onto a weak foot. In WRITE1 the SRC switch opens, as the
   cell's mechanism needs, but an always-on NMOS of 0.42/1.0 a half column
   stays on SRC. It carries the selected cell's write current to ground, so
