@@ -333,17 +333,17 @@ The wordline driver goes from 97 to 84 devices a row.
 
 ### Figures (wordline sweep and write bench, schematic periphery on the extracted cell)
 
-The figures below come from the tree with TR2's sink at 15/0.35; the
-exact quarter (11/0.35) moves the decision, not the target. The README
-quotes the CI run of the final tree.
-
-`signoff sim signoff/marta.toml wlsweep` (every corner, 0 and 85 C, VDD
-1.60 to 1.95 V in 50 mV steps, the detector offset by -40 and +40 mV,
-WE1 held 100 ns): the highest WL is 1.990 V, at 1.95 V at fs, 0 C, where
-no boost is latched and WL overshoots VDD for a moment at its edges; WL is
-above 1.95 V for at most 0.196 ns summed over a write (ss, 0 C); every
-point writes. The boosted level, from study runs of the same column at
-1.6 V (WE1 held 20 ns):
+The wordline sweep in the CI run of commit 9653655 (`tools/wlsweep.py`:
+every corner, 0 and 85 C, VDD 1.60 to 1.95 V in 25 mV steps, the
+detector offset by -30 and +30 mV, WE1 held 100 ns): the highest WL is
+1.990 V, at 1.95 V at fs, 0 C, where no boost is latched and WL overshoots
+VDD for a moment as the pull-up is released and as WL_IN falls; WL is
+above 1.95 V for at most 0.178 ns summed over a write (ss, 0 C); every
+point writes. With the detector 30 mV high at fs, 0 C the boost latches up
+to 1.925 V, where WL peaks at 1.965 V for 0.056 ns. The boosted level at
+1.6 V, from study runs of the same column with TR2's sink at 15/0.35 and
+the offset at 40 mV (WE1 held 20 ns; TR2 moves the decision, not the
+target):
 
 | corner, temp | WL, offset -40 / +40 mV | flip from WE1, offset -40 / +40 mV |
 |---|---|---|
@@ -353,11 +353,19 @@ point writes. The boosted level, from study runs of the same column at
 | ss, 85 C | 1.720 / 1.638 V | 3.57 / 3.90 ns |
 | tt, 27 C | 1.743 / 1.653 V | 3.16 / 3.41 ns |
 
-At fs, 0 C, 1.90 V with the detector 40 mV high the latch sets and WL
-settles at 1.939 V (peak 1.958 V as WL_IN falls, 0.027 ns above 1.95 V).
 In 40 mismatch samples of the first cut at fs, 0 C, 1.6 V (every device of
 the column and the driver, sink 36/0.35) the settled WL had a sigma of
-7.6 mV, so 40 mV is above 5 sigma.
+7.6 mV; the review found 8.5 to 8.7 mV in 80 samples at 1.6 and 1.85 V,
+and a 40 mV offset moves the target about 45 mV, so the sweep's 30 mV is
+about 4 sigma.
+
+Under mismatch at 1.6 V (CI run of commit 9653655, 200 samples each) no
+write, hold, read or column-hold failure occurs at ss, 0 and 85 C, nor at
+fs, 0 C; at fs, 85 C five of 200 samples do not flip within WE1 (two at
+7.48 ns, three hold WL at the target while the half does not trip). That
+row is open in signoff/pending: at 85 C the target is about 0.13 V lower
+than at 0 C while a weak cell's need falls only about 70 mV, and at 0 C
+it already sits at the rating's edge.
 
 ### Costs and limits
 
@@ -368,8 +376,8 @@ the column and the driver, sink 36/0.35) the settled WL had a sigma of
   the plate's hold-down then carries the mirror's current.
 - **Target against temperature.** The target still falls about 0.13 V
   from 0 to 85 C at fs. Without ripple the WL level at 85 C is steady at
-  the target, and the 7.5 ns WE1 gives the slower hot flip its room; mc
-  rows at fs, 85 C show it.
+  the target, and the 7.5 ns WE1 gives the slower hot flip its room, but
+  not enough for the weakest cells (the mc row at fs, 85 C, open).
 - **Target against supply.** The rise of about 0.2 V per volt is what
   limits how high the target can sit; a pull-up in saturation would keep
   it flat, and needs a mirror with more headroom than 1.6 V leaves.
