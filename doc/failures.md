@@ -569,6 +569,29 @@ gate; the sweep figures come from `signoff sim signoff/marta.toml wlsweep`.
     column's other cells each as one pc_cell with m = 15, one wordline
     driver, the write driver and the read circuits: about 15 s a corner.
 
+76. **Five of 200 samples do not flip at fs, 85 C in the CI run.** The
+    CI run of 1aae12a gave mc_fs_write_hot 5 of 200: two flip at 7.48 ns,
+    at the end of WE1, and three hold WL at the target (1.69 V in sample
+    92, a rerun of its deck with WL saved) while the written half's SkB
+    sags only to 1.41 V. A `signoff sim` run of the tree before TR2's sink
+    changed gave 0 of 200 on its own samples. Cause: the target falls about
+    0.13 V from 0 to 85 C at fs, the weak cell's need about 70 mV, and the
+    target cannot rise at 0 C. Tried: a wider replica foot (2.0/0.5 for
+    1.2/0.5) flattens the slope (fs, 85 C at 1.83 V with the sink at
+    32/0.35) but pulls RS so low that at 0 C the plate runs to its limit
+    (1.55 V) and WL is set by the plate's range, not by the loop. Open in
+    signoff/pending.
+77. **The regulator's pull-up stack node was cut off below ground.** The
+    stress bench at every corner (before the fix) gave stress_forward
+    0.468 V and stress_peak 2.40 V at fs, 0 C: at the window's end BA falls
+    before WL, and WL's fall coupled PUX, between XPU and its enable, 0.45 V
+    below ground. Fix: a pull-up on PUX gated by BA (stress_forward 0.328 V
+    again at fs, 0 C).
+78. **The model's search testbench wrote with a 6 ns WL_IN.** With the
+    7.1 ns minimum of WL_IN in WRITE1 the model flagged the write, the
+    search words went unknown and model_latency read 4,088 % at ss, 0 C.
+    Fix: the testbench holds WL_IN 8 ns.
+
 ## CI time
 
 66. **A whole CI run took 57 minutes.** The CI run of e63ca9d took 57
