@@ -510,6 +510,48 @@ tree, at the corner named, unless a `signoff sim` run is named.
     ff, 0 C gave 2.131 V (0.42/0.5 gave 2.118 V but a '0' read 50 ps
     later; 0.42/0.25 left it where it was).
 
+## CI time
+
+66. **A whole CI run took 57 minutes.** The CI run of e63ca9d took 57
+    minutes on 8 cores and 233 CPU-minutes, against at most 35 minutes and
+    180 CPU-minutes wanted, and each macro bench run took up to 921 s.
+    Cause, measured with `rusage all` in copies of the run decks (run by
+    hand under /tmp with a `.spiceinit` holding `set ngbehavior=hsa`): the
+    macro bench gave its transient no step limit, so ngspice held every
+    step to the 20 ps print step (10,266 time points for 195 ns, none
+    rejected), and it ran on the default sparse solver, as did the idle
+    bench. Matrix loading took three quarters of the time. In a
+    whole-macro run (idle, power and the model's idle run at tt) a further
+    140 to 190 s go to the operating point: on each of its 27 iterations
+    ngspice clears the matrix row of every node set by .ic (1,056 of them)
+    against every node of the circuit. Fix: KLU and a 200 ps step limit in
+    the macro bench (2,152 time points, 172 rejected), KLU in the idle
+    bench and a 200 ps limit in the power bench, which already used KLU.
+    CPU time of one run (`signoff sim signoff/marta.toml BENCH --corner C`,
+    user seconds, on a machine shared with other runs):
+
+    | bench, corner | before | after | figures before and after |
+    |---|---|---|---|
+    | macro, tt | 747 s | 110 s | 0 errors of 356 checks; every check level within 0.45 mV |
+    | macro, ss | 821 s | 110 s | 0 errors of 356 checks; every check level within 4.3 mV |
+    | idle, tt | 400 s | 203 s | macro_ua 8.078 and 8.088 nA (+0.13 %); 0 state errors |
+    | idle, ff | 401 s | 294 s | macro_ua 500.30 and 500.29 nA (-0.003 %); 0 state errors |
+    | power, tt | 470 s | 401 s | supply_mw 0.69503 and 0.69362 mW (-0.20 %); 0 search and state errors |
+    | replay, ss | 415 s | not changed | 0 errors of 292 checks |
+
+    The macro bench at ss before and at tt after, the idle bench at ff
+    before and both power figures come from the same run decks run by
+    hand. The power bench's own signoff runs took 395 and 414 s under
+    different load, so its gain shows best in its time points (2,108 and
+    1,435). The macro bench prints the same search and read lines before
+    and after at both corners; the largest level change, at ss, is a MATCH
+    low level (-0.005 and -4.3 mV, judged against 0.16 V). Tried and not
+    kept: the replay at a 500 ps limit (337 s against 414 s at ss, levels
+    within 3.1 mV, too little gain), and .ic on S1 and S2 alone in the idle
+    bench, whose operating point then took longer (stopped after 7 minutes
+    against 3). The faults' serial reruns at the end of a run (911 s in the
+    CI run above) are unchanged.
+
 ## The WRITE1 regulator (review RC-1 to RC-3)
 
 Study runs are the write bench's column (schematic periphery on the
@@ -591,45 +633,3 @@ gate; the sweep figures come from `signoff sim signoff/marta.toml wlsweep`.
     7.1 ns minimum of WL_IN in WRITE1 the model flagged the write, the
     search words went unknown and model_latency read 4,088 % at ss, 0 C.
     Fix: the testbench holds WL_IN 8 ns.
-
-## CI time
-
-66. **A whole CI run took 57 minutes.** The CI run of e63ca9d took 57
-    minutes on 8 cores and 233 CPU-minutes, against at most 35 minutes and
-    180 CPU-minutes wanted, and each macro bench run took up to 921 s.
-    Cause, measured with `rusage all` in copies of the run decks (run by
-    hand under /tmp with a `.spiceinit` holding `set ngbehavior=hsa`): the
-    macro bench gave its transient no step limit, so ngspice held every
-    step to the 20 ps print step (10,266 time points for 195 ns, none
-    rejected), and it ran on the default sparse solver, as did the idle
-    bench. Matrix loading took three quarters of the time. In a
-    whole-macro run (idle, power and the model's idle run at tt) a further
-    140 to 190 s go to the operating point: on each of its 27 iterations
-    ngspice clears the matrix row of every node set by .ic (1,056 of them)
-    against every node of the circuit. Fix: KLU and a 200 ps step limit in
-    the macro bench (2,152 time points, 172 rejected), KLU in the idle
-    bench and a 200 ps limit in the power bench, which already used KLU.
-    CPU time of one run (`signoff sim signoff/marta.toml BENCH --corner C`,
-    user seconds, on a machine shared with other runs):
-
-    | bench, corner | before | after | figures before and after |
-    |---|---|---|---|
-    | macro, tt | 747 s | 110 s | 0 errors of 356 checks; every check level within 0.45 mV |
-    | macro, ss | 821 s | 110 s | 0 errors of 356 checks; every check level within 4.3 mV |
-    | idle, tt | 400 s | 203 s | macro_ua 8.078 and 8.088 nA (+0.13 %); 0 state errors |
-    | idle, ff | 401 s | 294 s | macro_ua 500.30 and 500.29 nA (-0.003 %); 0 state errors |
-    | power, tt | 470 s | 401 s | supply_mw 0.69503 and 0.69362 mW (-0.20 %); 0 search and state errors |
-    | replay, ss | 415 s | not changed | 0 errors of 292 checks |
-
-    The macro bench at ss before and at tt after, the idle bench at ff
-    before and both power figures come from the same run decks run by
-    hand. The power bench's own signoff runs took 395 and 414 s under
-    different load, so its gain shows best in its time points (2,108 and
-    1,435). The macro bench prints the same search and read lines before
-    and after at both corners; the largest level change, at ss, is a MATCH
-    low level (-0.005 and -4.3 mV, judged against 0.16 V). Tried and not
-    kept: the replay at a 500 ps limit (337 s against 414 s at ss, levels
-    within 3.1 mV, too little gain), and .ic on S1 and S2 alone in the idle
-    bench, whose operating point then took longer (stopped after 7 minutes
-    against 3). The faults' serial reruns at the end of a run (911 s in the
-    CI run above) are unchanged.
