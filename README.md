@@ -51,8 +51,8 @@ drives SLB, a don't-care drives neither.
 ## Results
 
 Figures come from the CI run of commit 9653655 on a clean clone
-(`CI=true HOME=<empty> bash .ci/run`, 2026-12-24: @WALL@ on 8 cores,
-@CPU@ CPU-minutes, exit 0). `signoff run signoff/marta.toml` ends **SIGNOFF
+(`CI=true HOME=<empty> bash .ci/run`, 2026-12-24: 31 minutes 36 s on 8 cores,
+162 CPU-minutes, exit 0). `signoff run signoff/marta.toml` ends **SIGNOFF
 OPEN**: every row is met except the WRITE1 mismatch row at fs, 85 C and the
 device-stress rows, which stand in `signoff/pending` with their causes.
 `signoff run signoff/mlseg8.toml` and `signoff run signoff/pc_cell.toml`
@@ -152,40 +152,39 @@ on its own.
 CPU time per bench (DR-8), from the CI run above; `make test` prints it
 from the run folders. Each run is one single-thread process, or for the
 model bench a sequence of them; the flow bench runs OpenROAD on two threads.
-signoff ran six runs at a time, because a whole-macro run holds 4.6 GB.
+signoff ran six runs at a time, because a whole-macro run holds 5.2 GB.
 
 | bench | runs | CPU minutes | longest run |
 |---|---|---|---|
-| search | 10 | 3.7 | 27 s |
-| write | 10 | 4.2 | 31 s |
-| read | 10 | 0.6 | 5 s |
-| rdhold | 1 | 0.1 | 6 s |
-| mc | 600 | 38.1 | 7.9 s |
-| mcrider | 200 | 8.2 | 4.3 s |
-| mcsearch | 400 | 21.4 | 5.9 s |
-| snm | 400 | 10.4 | 2.6 s |
-| leak | 1 | 0.2 | 12 s |
-| idle | 2 | 15.2 | 482 s |
-| power | 1 | 9.1 | 547 s |
-| macro | 5 | 73.6 | 921 s |
-| model | 13 | 11.8 | 278 s |
-| replay | 2 | 15.4 | 483 s |
-| seqtb | 1 | 0.2 | 10 s |
-| stress | 10 | 17.1 | 118 s |
-| flow | 1 | 3.3 | 200 s |
-| all | 1667 | 232.6 | 921 s |
+| search | 10 | 2.5 | 20 s |
+| write | 10 | 4.1 | 35 s |
+| read | 10 | 0.4 | 4 s |
+| rdhold | 1 | 0.1 | 5 s |
+| mc | 800 | 39.4 | 4.8 s |
+| mcrider | 200 | 5.4 | 2.3 s |
+| mcsearch | 400 | 20.2 | 4.4 s |
+| snm | 400 | 7.7 | 1.5 s |
+| leak | 1 | 0.2 | 10 s |
+| idle | 2 | 12.3 | 560 s |
+| power | 1 | 6.8 | 409 s |
+| macro | 5 | 10.7 | 141 s |
+| model | 13 | 9.2 | 237 s |
+| replay | 2 | 14.9 | 466 s |
+| seqtb | 1 | 0.1 | 9 s |
+| stress | 10 | 11.5 | 76 s |
+| wlsweep | 10 | 4.1 | 27 s |
+| flow | 1 | 3.2 | 191 s |
+| all | 1877 | 152.8 | 560 s |
 
-The faults reran their rows in 911 s (marta, the stress bench at every
-corner for fault-circuit-3 among them) and 2 s (mlseg8). The run stays
-within the budget of 300 CPU-minutes and 20 minutes a bench run, but the
-whole CI run took 57 minutes on 8 cores, against about 30 wanted: the
-whole-macro runs (macro, idle, power, replay) took 113 CPU-minutes against
-58.5 in the CI run of commit e99bece, and the faults now rerun the stress
-bench. The macro bench ran at ngspice's 20 ps print step, and the macro
-and idle benches ran on the default solver (doc/failures.md, item 66). With
-KLU in both and a 200 ps step limit in the macro and power benches, a
-macro run takes about 110 s of CPU at tt and ss, and the table above
-comes to about 160 CPU-minutes; the faults' serial reruns are unchanged.
+The faults took 49 s (marta: the three circuit faults run their bench at
+one corner through `tests/row_at_corner.sh`) and 2 s (mlseg8). The whole
+CI run took 31 minutes 36 s on 8 cores and 162 CPU-minutes (user and
+system time of `.ci/run`), against 57 minutes and 233 CPU-minutes in the
+CI run of commit e63ca9d. The macro bench had run at ngspice's 20 ps print
+step and, with the idle bench, on the default solver (doc/failures.md,
+item 66); the plate-release fault had rerun the stress bench at every
+corner, one run at a time. On a machine with two cores the same run needs
+at least 81 minutes of wall time, within CI's 120.
 
 ## Layout
 
