@@ -11,19 +11,24 @@ WIDTHS = [0.42, 0.84, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0]
 RESCAP = {"ff": "low", "ss": "high"}
 
 
-def deck(process, vdd, temp):
+def kit_lines(title, process, temp, vdd):
+    """Title, the kit's MOS models at a process corner, temperature and supply."""
     lib = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined")
     rc = RESCAP.get(process, "nom")
-    L = ["pfet_01v8 sweep",
-         ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
-         f".include {lib}/continuous/parameters_fet_{process}.spice",
-         f".include {lib}/continuous/parameters_res_{rc}.spice",
-         f".include {lib}/continuous/parameters_cap_{rc}.spice",
-         f".include {lib}/continuous/models_global.spice",
-         f".include {lib}/continuous/models_fet.spice",
-         f".include {lib}/corners/{process}.spice",
-         f".temp {temp}",
-         f"Vdd vdd 0 {vdd}"]
+    return [title,
+            ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
+            f".include {lib}/continuous/parameters_fet_{process}.spice",
+            f".include {lib}/continuous/parameters_res_{rc}.spice",
+            f".include {lib}/continuous/parameters_cap_{rc}.spice",
+            f".include {lib}/continuous/models_global.spice",
+            f".include {lib}/continuous/models_fet.spice",
+            f".include {lib}/corners/{process}.spice",
+            f".temp {temp}",
+            f"Vdd vdd 0 {vdd}"]
+
+
+def deck(process, vdd, temp):
+    L = kit_lines("pfet_01v8 sweep", process, temp, vdd)
 
     # off: gate and source at VDD, drain at 0; on: gate and drain at 0
     for i, length in enumerate(LENGTHS):

@@ -9,6 +9,9 @@ import tempfile
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from pfet_sweep import kit_lines   # noqa: E402
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 CELLS = ("pc_cell", "write_driver", "wl_driver", "bl_read", "sl_driver", "ml_sense")
@@ -17,7 +20,6 @@ DRAINS = (0.05, SUPPLY)
 # constant-current threshold: drain current of 100 nA x W/L
 CURRENT = 100e-9
 SIZE = re.compile(r"sky130_fd_pr__([np])fet_01v8\s.*\bw=([\d.]+)\s+l=([\d.]+)", re.I)
-RESCAP = {"ff": "low", "ss": "high"}
 
 
 def sizes():
@@ -36,19 +38,7 @@ def sizes():
 
 
 def deck(process, temp, devices, table):
-    lib = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined")
-    rc = RESCAP.get(process, "nom")
-    lines = ["threshold sweep",
-             ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
-             f".include {lib}/continuous/parameters_fet_{process}.spice",
-             f".include {lib}/continuous/parameters_res_{rc}.spice",
-             f".include {lib}/continuous/parameters_cap_{rc}.spice",
-             f".include {lib}/continuous/models_global.spice",
-             f".include {lib}/continuous/models_fet.spice",
-             f".include {lib}/corners/{process}.spice",
-             f".temp {temp}",
-             f"Vdd vdd 0 {SUPPLY}",
-             "Vg g 0 0"]
+    lines = kit_lines("threshold sweep", process, temp, SUPPLY) + ["Vg g 0 0"]
 
     # nfet: source and body at 0; pfet: source and body at VDD, gate at VDD - Vg
     lines.append(f"Egp gp 0 vol='{SUPPLY} - v(g)'")
