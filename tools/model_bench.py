@@ -9,6 +9,7 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
+from benchenv import needer, reporter, run_folder   # noqa: E402
 import gen_idle      # noqa: E402
 import gen_netlists as nl   # noqa: E402
 import gen_search    # noqa: E402
@@ -23,31 +24,14 @@ C_OUT = 10                   # fF on MATCH and Q, as in the macro bench
 LISTED = ("mlseg8", "pc_cell", "ml_sense", "sl_driver", "write_driver", "wl_driver", "bl_read")
 
 
-def need(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"model bench: {name} is not set (run it through signoff)")
-    return value
-
-
+need = needer("model bench")
 HEADER = need("SIGNOFF_HEADER")
 NETLIST = need("SIGNOFF_NETLIST")
 CORNER = need("SIGNOFF_CORNER")
 VDD = float(need("SIGNOFF_VDD"))
 TEMP = float(need("SIGNOFF_TEMP"))
-RUN = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "model")
-os.makedirs(RUN, exist_ok=True)
-with open(os.path.join(RUN, ".spiceinit"), "w") as f:
-    f.write("set ngbehavior=hsa\n")
-
-
-def say(text):
-    print(f"model bench: {text}", flush=True)
-
-
-def fail(text):
-    print(f"model bench: FAILED: {text}", flush=True)
-    sys.exit(1)
+RUN = run_folder("model")
+say, fail = reporter("model bench")
 
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")

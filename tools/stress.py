@@ -11,6 +11,7 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
+from benchenv import needer, reporter, run_folder   # noqa: E402
 from colbench import fixture   # noqa: E402
 
 SUPPLIES = (1.6, 1.75, 1.95)
@@ -45,30 +46,13 @@ GATE_PAIRS = PAIRS[:3]
 TERMINALS = "dgsb"
 
 
-def need(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"stress: {name} is not set (run it through signoff)")
-    return value
-
-
+need = needer("stress")
 HEADER = need("SIGNOFF_HEADER")
 NETLIST = need("SIGNOFF_NETLIST")
 PROCESS = need("SIGNOFF_PROCESS")
 TEMP = float(need("SIGNOFF_TEMP"))
-RUN = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "stress")
-os.makedirs(RUN, exist_ok=True)
-with open(os.path.join(RUN, ".spiceinit"), "w") as f:
-    f.write("set ngbehavior=hsa\n")
-
-
-def say(text):
-    print(f"stress: {text}", flush=True)
-
-
-def fail(text):
-    print(f"stress: FAILED: {text}", flush=True)
-    sys.exit(1)
+RUN = run_folder("stress")
+say, fail = reporter("stress")
 
 
 # ---- the run: column, drivers and sense amplifier through one sequence ------

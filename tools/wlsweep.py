@@ -9,6 +9,7 @@ import time
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
+from benchenv import needer, reporter, run_folder   # noqa: E402
 from colbench import pwl   # noqa: E402
 from gen_netlists import N, STUB_WL_UM, WIRE   # noqa: E402
 
@@ -30,30 +31,13 @@ W1_HELD = 100.0
 TWLI = 0.1; TWLO = 0.3; TDSET = 0.5; TDHOLD = 0.3
 
 
-def need(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"wlsweep: {name} is not set (run it through signoff)")
-    return value
-
-
+need = needer("wlsweep")
 HEADER = need("SIGNOFF_HEADER")
 NETLIST = need("SIGNOFF_NETLIST")
 PROCESS = need("SIGNOFF_PROCESS")
 TEMP = float(need("SIGNOFF_TEMP"))
-RUN = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "wlsweep")
-os.makedirs(RUN, exist_ok=True)
-with open(os.path.join(RUN, ".spiceinit"), "w") as f:
-    f.write("set ngbehavior=hsa\n")
-
-
-def say(text):
-    print(f"wlsweep: {text}", flush=True)
-
-
-def fail(text):
-    print(f"wlsweep: FAILED: {text}", flush=True)
-    sys.exit(1)
+RUN = run_folder("wlsweep")
+say, fail = reporter("wlsweep")
 
 
 def offset_driver():
