@@ -144,8 +144,8 @@ XPH PD BA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 * higher VDD, lifted the target 0.33 V/V. The target still rises about
 * 0.2 V/V, through XPU's drain on the diode (PD = VDD - Vsg), so W = 44 rather
 * than the first 36 sets it 30 mV lower: with the detector 30 mV high (about
-* 4 sigma) WL then settles at most at 1.94 V, at the highest supply where
-* the latch sets (about 1.91 V at fs, 0 C)
+* 4 sigma) the latch sets up to 1.925 V at fs, 0 C, where WL passes 1.95 V
+* only as WL_IN falls (0.056 ns, wordline sweep)
 XPN BST RS VSS VSS sky130_fd_pr__nfet_01v8 w=44.0 l=0.35 ad=12.76 as=12.76 pd=88.58 ps=88.58
 * ---- boost decision ----
 * TR2 is a quarter-size replica of the regulator's balance (11/0.35 against
