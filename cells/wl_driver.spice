@@ -25,16 +25,16 @@
 *     gives RS, which depends on WL and the NMOS threshold only
 *   the plate regulator: a pull-up current set by WL alone (XPU, mirrored)
 *     against a sink on RS (XPN); they balance at the target, so the plate
-*     settles without ripple; the target rises about 0.2 V/V with VDD
-*   TR2: a quarter-size replica of that balance, high while WL is below
+*     settles without ripple; the target rises about 0.27 V/V with VDD
+*   TR2: a smaller replica of that balance, high while WL is below
 *     the target
 *   Q latches at the window's start if TR2 is high (WL = VDD is short of
 *     the target); only then is the pull-up released (WRN = NAND3(WL_IN, WE,
 *     QB)) and the plate BST left to the regulator
 * With VDD above the target the latch stays clear, the pull-up holds WL at
 * VDD and nothing floats. The target follows the NMOS threshold (1.6 V,
-* nominal: 1.83 V at fs, 0 C, 1.70 V at fs, 85 C and at tt, 27 C), so it
-* falls with temperature as the flip's need does.
+* nominal: 1.84 V at fs, 0 C, 1.76 V at fs, 85 C, 1.77 V at tt, 0 C), so it
+* falls with temperature about as the flip's need does.
 * A write with WE0 and a read are never boosted.
 * Load: 16 cells x 2 access gates (W 0.84, L 0.15) plus 19 fF of wire.
 * Junction areas: contacted diffusion 0.29 um long, as = ad = W*0.29,
@@ -103,18 +103,22 @@ XBO4 BOX BD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.1
 * left open in the stress bench
 XBOK BOX BD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ---- WL level detector ----
-* replica of the cell's access device (L = 0.15, gate WL) over a long NMOS
-* with its gate on WL too, so RS depends on WL and the NMOS only, not on
-* VDD. The pair's mismatch sets the target's spread: 1.68/0.15 over 0.6/0.5
-* gave a sigma of 20 mV at fs, 0 C, 1.75 V (60 DC mismatch samples);
-* 3.36/0.15 over 1.2/0.5 gave 13 mV with the relaxation loop (100 samples);
-* with the plate regulator the settled WL has a sigma of 7.6 mV (40 transient
-* samples of the whole column and driver at fs, 0 C, 1.6 V).
-* It draws current only while WL is up in a write (about 0.3 mA); an off
-* NMOS leaks 45 pA/um at ff, 85 C
-XDA VDD WL RS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
-* divider foot: RS about 1.1 V below WL at the target
-XDD RS WL VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 ad=0.35 as=0.35 pd=2.98 ps=2.98
+* replica of the cell's access device (L = 0.15, gate WL) over a short NMOS
+* foot with its gate on WL too, so RS depends on WL and the NMOS only, not
+* on VDD. The foot is short so that the pair runs at a high current
+* density, where the replica's gate-source drop loses less with temperature
+* (WL - RS 1.046 V at fs, 0 C, 0.990 V at 85 C; 1.120 and 1.029 V with the
+* long 1.2/0.5 foot of the first cut, DC study of the loop): with the
+* narrower sink below, the target falls 80 mV from 0 to 85 C instead of
+* 130 to 147 mV, close to the 70 mV by which a weak cell's need falls.
+* The pair's mismatch sets the target's spread: 3.36/0.15 over 0.42/0.15
+* gave a sigma of 15 mV (80 DC mismatch samples of the loop, fs, 0 C,
+* 1.6 V), so both are twice that: 7.8 mV, as the long foot's 8.4 mV.
+* It draws current only while WL is up in a write (0.35 mA at WL = 1.85 V,
+* fs, 0 C); an off NMOS leaks 45 pA/um at ff, 85 C
+XDA VDD WL RS VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
+* divider foot: RS about 1.05 V below WL at the target
+XDD RS WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * RS held at 0 while WL is not enabled
 XDR RS ENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ---- plate regulator ----
@@ -124,7 +128,7 @@ XDR RS ENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 * with WL; XPN sits near its threshold and grows fast, so their currents
 * cross at one WL level, the target, and the plate settles there with no
 * relaxation ripple. No gate in the loop has VDD on it, so the target rises
-* about 0.2 V/V (fs, 0 C), where a PMOS reference with its gate on VSS moved
+* about 0.27 V/V (fs, 0 C), where a PMOS reference with its gate on VSS moved
 * it 0.35 V/V. Enabled by BA (WL_IN and WE1) only
 * XPU: 0.84/1.0, strong inversion at WL near VDD; sets the slew of the plate
 XPU PD WL PUX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1.0 ad=0.24 as=0.12 pd=2.26 ps=1.12
@@ -139,23 +143,30 @@ XPD PD PD VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps
 XPS BST PD VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * mirror held off outside the WRITE1 window, so that PD and TR2 never float
 XPH PD BA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* plate sink: 44/0.35 near its threshold at the target; L = 0.35 because at
+* plate sink: 13/0.35 near its threshold at the target; L = 0.35 because at
 * L = 0.15 its drain-induced barrier lowering, as the plate settles lower at a
 * higher VDD, lifted the target 0.33 V/V. The target still rises about
-* 0.2 V/V, through XPU's drain on the diode (PD = VDD - Vsg), so W = 44 rather
-* than the first 36 sets it 30 mV lower: with the detector 30 mV high (about
-* 4 sigma) the latch sets up to 1.925 V at fs, 0 C, where WL passes 1.95 V
-* only as WL_IN falls (0.056 ns, wordline sweep)
-XPN BST RS VSS VSS sky130_fd_pr__nfet_01v8 w=44.0 l=0.35 ad=12.76 as=12.76 pd=88.58 ps=88.58
+* 0.27 V/V, through XPU's drain on the diode (PD = VDD - Vsg). W = 13, not
+* the 44 of the first cut, runs the sink at a higher current density, where
+* its threshold's fall with temperature is partly offset by its mobility:
+* RS at the target falls 25 mV from 0 to 85 C instead of 37 mV (fs). With
+* the detector 30 mV high (about 4 sigma) the latch sets up to 1.875 V at
+* fs, 0 C, where WL peaks at 1.954 V, above 1.95 V for 0.029 ns; elsewhere
+* it passes 1.95 V only at its edges (at most 0.197 ns, ss, 0 C, 1.95 V,
+* wordline sweep)
+XPN BST RS VSS VSS sky130_fd_pr__nfet_01v8 w=13.0 l=0.35 ad=3.77 as=3.77 pd=26.58 ps=26.58
 * ---- boost decision ----
-* TR2 is a quarter-size replica of the regulator's balance (11/0.35 against
-* 44/0.35, 1/0.5 against 4/0.5): high while WL is below the target. It
+* TR2 is a smaller replica of the regulator's balance (5/0.35 against
+* 13/0.35, 1/0.5 against 4/0.5): high while WL is below the target. It
 * follows the target over process, temperature and the detector's offset,
-* so the latch sets wherever VDD is short of the target, up to about 15 mV
-* below it (fs, 85 C: boosted at 1.72 V, WL 1.751 V, not at 1.74 V). With
-* 15/0.35 it tripped 36 to 42 mV below the target, and weak cells in that
-* band did not flip at fs, 85 C, 1.70 to 1.72 V under mismatch
-XDN2 TR2 RS VSS VSS sky130_fd_pr__nfet_01v8 w=11.0 l=0.35 ad=3.19 as=3.19 pd=22.58 ps=22.58
+* so the latch sets wherever VDD is short of the target. Its sink is wider
+* than a quarter (3.25 um) so that it trips about 10 mV below the target at
+* 1.6 V and 34 mV below it at 1.75 V (DC study, fs, 0 C): the latch edge at
+* the top of the supply moves down, where the target's rise with VDD would
+* hold WL above 1.95 V. With the first cut's 15/0.35 against 44/0.35 it
+* tripped 36 to 42 mV below the target, and weak cells in that band did not
+* flip at fs, 85 C, 1.70 to 1.72 V under mismatch
+XDN2 TR2 RS VSS VSS sky130_fd_pr__nfet_01v8 w=5.0 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XDP2 TR2 PD VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTH TR2 BA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ---- boost control ----
