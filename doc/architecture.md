@@ -385,3 +385,93 @@ it already sits at the rating's edge.
   offset with a DC source in series with the replica's gate in its own
   copy of wl_driver. It stands for the detector's mismatch; the product
   has no such source.
+
+## A WRITE1 target that follows the flip's need over temperature
+
+The regulator above held WL without ripple, but its target fell 0.13 V
+(transient) to 0.147 V (DC) from 0 to 85 C at fs, while a weak cell's
+need falls about 70 mV. In the CI run of commit 1aae12a five of 200
+mismatch samples at fs, 85 C, 1.6 V did not flip within the 7.5 ns WE1.
+The target could not rise as a whole: at 0 C it already sat at the
+rating's edge at the highest supply where the boost latches.
+
+### Why the target fell twice as fast as the need
+
+The target is the WL at which the sink on RS takes the mirror's current.
+RS is WL less the replica's gate-source drop, and the sink needs a set
+gate voltage for that current, so the target is the sum of two NMOS
+gate-source voltages, each falling with temperature as its threshold does.
+The flip's need is one access device's drop above the storage inverter's
+trip, which moves little. In a DC study of the loop
+(`tools/target_study.py`, which reads the detector, the regulator and TR2
+from cells/wl_driver.spice and sets the plate by the boost ratio), the
+first cut's replica drop fell from 1.120 to 1.029 V and RS at the target
+from 0.708 to 0.671 V between 0 and 85 C (fs, 1.6 V).
+
+### The change
+
+Sizes only; no device is added and none of the loop's nodes change.
+
+1. **Replica foot.** The foot under the replica goes from 1.2/0.5 to
+   0.84/0.15 and the replica from 3.36/0.15 to 6.72/0.15. The pair now
+   runs at a current density where the replica's overdrive, which grows
+   with temperature as the mobility falls, offsets most of its threshold's
+   fall: the drop is 1.046 V at 0 C and 0.990 V at 85 C. Both are twice
+   the size first tried (3.36/0.15 over 0.42/0.15), whose target had a
+   sigma of 15 mV in 80 DC mismatch samples; doubled, it is 7.9 mV at
+   fs, 0 C and 8.9 mV at fs, 85 C (8.3 mV for the first cut), so the
+   sweep's 30 mV offset stays about 4 sigma.
+2. **Plate sink.** 13/0.35 instead of 44/0.35: the sink runs at a higher
+   current density, nearer the bias at which its current does not move
+   with temperature; RS at the target falls 25 mV instead of 37 mV.
+3. **TR2.** Its sink is 5/0.35 against the plate sink's 13/0.35, wider
+   than the quarter, so that it trips about 10 mV below the target at
+   1.6 V and 34 mV below it at 1.75 V (fs, 0 C): the latch's upper edge
+   moves from 1.925 to 1.875 V at fs, 0 C with the detector 30 mV high,
+   where the target's rise with VDD (now about 0.27 V per volt) would
+   otherwise hold WL above 1.95 V.
+
+### Tried on the way (DC study of the loop)
+
+- A narrower plate sink alone (10 um, long foot) flattens the slope as
+  much (82 mV from 0 to 85 C) but lowers the loop's gain, so the target's
+  rise with VDD went to 0.3 V per volt and the latch's edge above 1.95 V.
+- A wider long foot (2.0/0.5), tried first in the previous change, made
+  the DC drift larger (0.19 V) once the sink was re-centred.
+- A cascode on the pull-up, with its gate on WL or on RS, did not take the
+  slope with VDD away: with its gate on WL it has no headroom under the
+  mirror's diode at 1.6 V, and with its gate on RS the pull-up's current
+  follows RS as the sink does and the balance has no crossing.
+- A larger boost capacitor (ratio 0.3 or 0.4 for 0.21) moved the target
+  by 5 to 10 mV only: the slope with VDD comes from the mirror's supply,
+  not from the plate's headroom.
+
+### Figures (schematic periphery on the extracted cell)
+
+From `signoff sim` runs of commit 18f5f80 (wordline sweep, write bench
+and mismatch bench at every corner of their rows):
+
+| figure | first cut (CI run of 9653655) | now |
+|---|---|---|
+| target at 1.6 V, fs, 0 / 85 C (sweep, mean of +-30 mV) | about 1.83 / 1.70 V | 1.845 / 1.764 V |
+| target at 1.6 V, ss, 0 / 85 C | about 1.81 / 1.68 V | 1.824 / 1.740 V |
+| highest supply that latches, fs, 0 C, detector 30 mV high | 1.925 V (WL 1.965 V) | 1.875 V (WL 1.954 V, 0.029 ns over 1.95 V) |
+| wl_write1_peak / wl_write1_over, every corner | 1.990 V / 0.178 ns | 1.990 V / 0.197 ns |
+| write_flip, worst | 0.636 (ss, 0 C) | 0.616 (ss, 0 C) |
+| mc_fs_write_hot, 200 samples | 5 of 200 (CI) | 0 of 200, slowest flip 5.46 ns |
+| slowest flip under mismatch, ss 0 / ss 85 / fs 0 C | | 5.80 / 5.17 / 5.54 ns |
+
+The mismatch figures come from `signoff sim`, whose samples differ from
+`signoff run`'s; the CI run quoted in the README gives the rows' own.
+
+### Costs and limits
+
+- **Detector current.** 0.35 mA at WL = 1.85 V (fs, 0 C, DC) while WL is
+  up in a WRITE1, about as before; the replica adds about 5 fF of gate to
+  the wordline.
+- **Target against supply.** About 0.27 V per volt instead of 0.2; the
+  wider TR2 sink keeps the latch's edge below where that would hold WL
+  above 1.95 V.
+- **What remains.** The target still falls 80 mV from 0 to 85 C against
+  the need's 70 mV; the margin at 85 C now comes from the higher level
+  (about 45 mV above the first cut's at fs) rather than from WE1.
