@@ -154,7 +154,7 @@ XPH PD BA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 * fs, 0 C, where WL peaks at 1.954 V, above 1.95 V for 0.029 ns; elsewhere
 * it passes 1.95 V only at its edges (at most 0.197 ns, ss, 0 C, 1.95 V,
 * wordline sweep)
-XPN BST RS VSS VSS sky130_fd_pr__nfet_01v8 w=13.0 l=0.35 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XPN BST RS VSS VSS sky130_fd_pr__nfet_01v8 w=14.0 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
 * ---- boost decision ----
 * TR2 is a smaller replica of the regulator's balance (5/0.35 against
 * 13/0.35, 1/0.5 against 4/0.5): high while WL is below the target. It
@@ -166,7 +166,7 @@ XPN BST RS VSS VSS sky130_fd_pr__nfet_01v8 w=13.0 l=0.35 ad=3.77 as=3.77 pd=26.5
 * hold WL above 1.95 V. With the first cut's 15/0.35 against 44/0.35 it
 * tripped 36 to 42 mV below the target, and weak cells in that band did not
 * flip at fs, 85 C, 1.70 to 1.72 V under mismatch
-XDN2 TR2 RS VSS VSS sky130_fd_pr__nfet_01v8 w=5.0 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XDN2 TR2 RS VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.35 ad=1.31 as=1.31 pd=9.58 ps=9.58
 XDP2 TR2 PD VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTH TR2 BA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ---- boost control ----
