@@ -33,7 +33,7 @@
 *     QB)) and the plate BST left to the regulator
 * With VDD above the target the latch stays clear, the pull-up holds WL at
 * VDD and nothing floats. The target follows the NMOS threshold (1.6 V,
-* nominal: 1.84 V at fs, 0 C, 1.76 V at fs, 85 C, 1.77 V at tt, 0 C), so it
+* nominal: 1.84 V at fs, 0 C, 1.76 V at fs, 85 C and at tt, 0 C), so it
 * falls with temperature about as the flip's need does.
 * A write with WE0 and a read are never boosted.
 * Load: 16 cells x 2 access gates (W 0.84, L 0.15) plus 19 fF of wire.
@@ -109,11 +109,12 @@ XBOK BOX BD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42
 * density, where the replica's gate-source drop loses less with temperature
 * (WL - RS 1.046 V at fs, 0 C, 0.990 V at 85 C; 1.120 and 1.029 V with the
 * long 1.2/0.5 foot of the first cut, DC study of the loop): with the
-* narrower sink below, the target falls 80 mV from 0 to 85 C instead of
-* 130 to 147 mV, close to the 70 mV by which a weak cell's need falls.
+* narrower sink below, the target falls 83 mV from 0 to 85 C instead of
+* 130 to 147 mV, close to the 70 to 90 mV by which a weak cell's need falls.
 * The pair's mismatch sets the target's spread: 3.36/0.15 over 0.42/0.15
 * gave a sigma of 15 mV (80 DC mismatch samples of the loop, fs, 0 C,
-* 1.6 V), so both are twice that: 7.8 mV, as the long foot's 8.4 mV.
+* 1.6 V), so both are twice that: 7.9 mV at 0 C, 10.0 mV at 85 C, against
+* the long foot's 8.3 mV
 * It draws current only while WL is up in a write (0.35 mA at WL = 1.85 V,
 * fs, 0 C); an off NMOS leaks 45 pA/um at ff, 85 C
 XDA VDD WL RS VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
@@ -143,29 +144,31 @@ XPD PD PD VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps
 XPS BST PD VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * mirror held off outside the WRITE1 window, so that PD and TR2 never float
 XPH PD BA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* plate sink: 13/0.35 near its threshold at the target; L = 0.35 because at
+* plate sink: 14/0.35 near its threshold at the target; L = 0.35 because at
 * L = 0.15 its drain-induced barrier lowering, as the plate settles lower at a
 * higher VDD, lifted the target 0.33 V/V. The target still rises about
-* 0.27 V/V, through XPU's drain on the diode (PD = VDD - Vsg). W = 13, not
+* 0.27 V/V, through XPU's drain on the diode (PD = VDD - Vsg). W = 14, not
 * the 44 of the first cut, runs the sink at a higher current density, where
 * its threshold's fall with temperature is partly offset by its mobility:
 * RS at the target falls 25 mV from 0 to 85 C instead of 37 mV (fs). With
-* the detector 30 mV high (about 4 sigma) the latch sets up to 1.875 V at
-* fs, 0 C, where WL peaks at 1.954 V, above 1.95 V for 0.029 ns; elsewhere
-* it passes 1.95 V only at its edges (at most 0.197 ns, ss, 0 C, 1.95 V,
-* wordline sweep)
+* the detector 30 mV high (about 4 sigma) WL peaks at 1.9505 V at 1.90 V
+* (fs, 0 C) and passes 1.95 V only at its edges above that (at most
+* 0.117 ns, ss, 0 C, 1.95 V, wordline sweep); 13 um put it 1.954 V at
+* 1.875 V
 XPN BST RS VSS VSS sky130_fd_pr__nfet_01v8 w=14.0 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
 * ---- boost decision ----
-* TR2 is a smaller replica of the regulator's balance (5/0.35 against
-* 13/0.35, 1/0.5 against 4/0.5): high while WL is below the target. It
+* TR2 is a smaller replica of the regulator's balance (4.5/0.35 against
+* 14/0.35, 1/0.5 against 4/0.5): high while WL is below the target. It
 * follows the target over process, temperature and the detector's offset,
 * so the latch sets wherever VDD is short of the target. Its sink is wider
-* than a quarter (3.25 um) so that it trips about 10 mV below the target at
-* 1.6 V and 34 mV below it at 1.75 V (DC study, fs, 0 C): the latch edge at
-* the top of the supply moves down, where the target's rise with VDD would
-* hold WL above 1.95 V. With the first cut's 15/0.35 against 44/0.35 it
-* tripped 36 to 42 mV below the target, and weak cells in that band did not
-* flip at fs, 85 C, 1.70 to 1.72 V under mismatch
+* than a quarter (3.5 um), so that it trips 12 mV below the target at
+* 1.75 V (fs, 0 C; 9 mV above it at 1.6 V, DC study): the latch's upper
+* edge stays where the target's rise with VDD still leaves WL within
+* 1.95 V. A quarter tripped about 45 mV above the target; 5/0.35 tripped
+* 29 mV below it at 85 C and refused the boost for weak cells at fs, 85 C,
+* 1.72 to 1.74 V (6 of 200 at 1.72 V). Near the decision weak cells still
+* fail at fs, 85 C, 1.73 to 1.75 V and fs, 0 C, 1.84 V (1 to 3 of 200); the
+* first cut failed there too (8 of 200 at 1.73 V)
 XDN2 TR2 RS VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.35 ad=1.31 as=1.31 pd=9.58 ps=9.58
 XDP2 TR2 PD VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTH TR2 BA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -234,11 +237,13 @@ XH4 H3X WL_IN VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.24 as=0.49 pd=1
 * at ss and leaks 0.7 nA at ff, 85 C instead of 140 nA
 XK1 RG ENN VDD VDD sky130_fd_pr__pfet_01v8 w=5.5 l=0.18 ad=1.6 as=1.6 pd=11.58 ps=11.58
 XK2 RG ENN VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-* WL pull-up for writes: about 60 fF of wordline to VDD in about 0.3 ns at
-* ss. Off in idle with VDD across it (WL low), so L = 0.18: 0.6 nA at ff,
-* 85 C instead of 140 nA for a 4.0/0.15. W = 4.5 keeps WRN's load, and with
-* it the pull-up's release at the end of WRITE0 (5.5 um cost 40 ps there)
-XWP WL WRN VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.18 ad=1.31 as=1.31 pd=9.58 ps=9.58
+* WL pull-up for writes: W = 2.0, slow enough that a WRITE0 cannot pull Sk
+* down fast enough to couple the cell's SkB more than 0.25 V below ground
+* (2.199 V from the coupling PMOS's gate to its body at sf, 0 C, 1.95 V;
+* 2.231 V at 4.5 um), fast enough that WRITE0 completes within WE0 under
+* mismatch at ss (1.5 um left 6 of 400 samples unwritten). Off in idle with
+* VDD across it (WL low), so L = 0.18
+XWP WL WRN VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * WL pull-down: the falling WL ends a write before the bitlines return (DR-3)
 XWN WL ENN VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * read-level follower: L = 1.0 for the lowest Vt; W = 20 um, so that the

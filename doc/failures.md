@@ -621,8 +621,8 @@ gate; the sweep figures come from `signoff sim signoff/marta.toml wlsweep`.
     target cannot rise at 0 C. Tried: a wider replica foot (2.0/0.5 for
     1.2/0.5) flattens the slope (fs, 85 C at 1.83 V with the sink at
     32/0.35) but pulls RS so low that at 0 C the plate runs to its limit
-    (1.55 V) and WL is set by the plate's range, not by the loop. Open in
-    signoff/pending.
+    (1.55 V) and WL is set by the plate's range, not by the loop. Fixed
+    by item 79.
 77. **The regulator's pull-up stack node was cut off below ground.** The
     stress bench at every corner (before the fix) gave stress_forward
     0.468 V and stress_peak 2.40 V at fs, 0 C: at the window's end BA falls
@@ -633,3 +633,60 @@ gate; the sweep figures come from `signoff sim signoff/marta.toml wlsweep`.
     7.1 ns minimum of WL_IN in WRITE1 the model flagged the write, the
     search words went unknown and model_latency read 4,088 % at ss, 0 C.
     Fix: the testbench holds WL_IN 8 ns.
+
+## The target's temperature slope (review RC-1, again)
+
+Study figures come from `python3 tools/target_study.py` (a DC study of the
+regulator's balance, read from the cell) and from `signoff sim` runs of the
+mismatch bench at the supplies named, 200 samples each.
+
+79. **The target fell twice as fast as the flip's need.** The target is the
+    sum of two NMOS gate-source drops (the replica's and the plate sink's),
+    and each falls with temperature. In the DC study the first cut's
+    replica drop fell from 1.120 to 1.029 V and RS at the target from 0.708
+    to 0.671 V between 0 and 85 C (fs, 1.6 V): 147 mV in all, 130 mV in the
+    transient sweep. Fix: a short replica foot (0.84/0.15 under a 6.72/0.15
+    replica) and a narrower plate sink (14/0.35), which run both drops at a
+    current density nearer their zero-temperature bias: the target falls
+    83 mV (1.838 V at fs, 0 C and 1.755 V at 85 C, wordline sweep), and
+    mc_fs_write_hot gives 0 of 200 with its slowest flip at 5.94 ns.
+80. **A small replica foot doubled the target's spread.** With 3.36/0.15
+    over 0.42/0.15 the target had a sigma of 15 mV in 80 DC mismatch
+    samples (fs, 0 C, 1.6 V), against 8.3 mV for the first cut, so the
+    sweep's 30 mV offset was only 2 sigma. Fix: both devices doubled
+    (7.9 mV at 0 C, 10.0 mV at 85 C).
+81. **A wider TR2 sink refused the boost at 85 C between the supplies.**
+    To keep the latch's upper edge at fs, 0 C below where the target's rise
+    with VDD holds WL above 1.95 V, TR2's sink went to 5/0.35 against a
+    13/0.35 plate sink. It then tripped 29 mV below the target at fs, 85 C,
+    and the review of the change found 7 of 200 unwritten at fs, 85 C,
+    1.73 V and 4 of 200 at fs, 0 C, 1.83 V, each with the latch clear and
+    the half's SkB stuck near 1.4 V (6 of 200 at 1.72 V here). Fix: plate
+    sink 14/0.35 and TR2's sink 4.5/0.35; 0 of 200 at fs, 85 C, 1.6 and
+    1.72 V and at fs, 0 C, 1.80 to 1.90 V, but 3, 3 and 1 of 200 at fs,
+    85 C, 1.73, 1.74 and 1.75 V and 1 of 200 at fs, 0 C, 1.84 V. The first
+    cut fails in the same band (8, 5 and 1 of 200 at fs, 85 C, 1.73, 1.74
+    and 1.75 V). Open in signoff/pending (wordline-mismatch-supply).
+82. **The target's rise with VDD could not be taken out by sizing.** It
+    sets the latch's upper edge and with it the band of item 81. In the DC
+    study a cascode on the pull-up with its gate on WL had no headroom under
+    the mirror's diode at 1.6 V, and with its gate on RS the pull-up
+    followed RS as the sink does and the balance lost its crossing. A sink
+    gated by VDD lowered the target at 1.6 V more than at 1.9 V, and a
+    boost capacitor ratio of 0.3 or 0.4 for 0.21 moved the target 5 to
+    10 mV. A mirror on a fixed 1.6 V supply took the slope away, so the
+    slope is the pull-up's drain on the mirror's diode. Not fixed.
+
+## The cell's SkB dip in WRITE0 (stress rows)
+
+83. **A slower WRITE0 wordline trades WRITE0 under mismatch for oxide
+    stress.** The cell's SkB is coupled 0.25 to 0.28 V below ground when a
+    fast WRITE0 pulls Sk down (item 60), 2.231 V across the coupling PMOS's
+    gate at sf, 0 C, 1.95 V. A weaker WL pull-up in wl_driver slows the
+    wordline's rise: at 1.5 um (4.5 before) the stress bench gave 2.182 V
+    but mc_write failed 6 of 400 at ss, 0 C (WRITE0 incomplete at the end
+    of WE0); at 2.5 um it gave 2.202 V. Fix: 2.0 um, 2.199 V at sf, 0 C
+    (stress_oxide_peak met at every corner) and 0 of 400 at ss; write_flip
+    goes from 0.616 to 0.635 (ss, 0 C). stress_hot_peak stays open at
+    2.227 V at ss, 0 C (the drawn amplifier's xsan1).
+
