@@ -18,7 +18,10 @@ assist (RC-1 to RC-7, "MARTA design review", section "Review of the
 regulated WRITE1 assist"), and the review of the plate regulator that
 answers it (RR-1 onwards, held on doc/architecture.md, section "A WRITE1
 regulator without ripple", on commit 40e2295, by a reviewer who had no part
-in it and ran its own decks). Figures are
+in it and ran its own decks), and the review of the target's temperature
+slope (RT-1 onwards, held on doc/architecture.md, section "A WRITE1 target
+that follows the flip's need over temperature", on commit 0f64dba, by a
+reviewer who had no part in it and ran its own decks). Figures are
 schematic figures unless marked extracted. "CI run" is the whole
 ``signoff run`` of signoff/marta.toml and signoff/mlseg8.toml in ``.ci/run``
 on a clean clone of commit e99bece (2026-12-23); the figures quoted from it
@@ -401,12 +404,15 @@ OPEN on the two stress rows, mlseg8 and pc_cell SIGNOFF PASS).
      - high
      - The plate regulator (doc/architecture.md, "A WRITE1 regulator
        without ripple") holds WL at the target without troughs, and WE1
-       goes to 7.5 ns (WRITE1 cycle 8.5 ns).
+       goes to 7.5 ns (WRITE1 cycle 8.5 ns). With the first cut's target
+       (0.13 V lower at 85 C than at 0 C) the CI run of 1aae12a still gave
+       5 of 200 at fs, 85 C; the target's slope was then halved (section
+       "A WRITE1 target that follows the flip's need over temperature").
      - Rows mc_fs_write_hot and mc_fs_column_hold_hot (200 samples, fs,
        85 C), beside mc_fs_write and the locked ss rows; write_flip at
-       every corner (0.622, ss, 0 C). ``signoff sim signoff/marta.toml mc
-       --corner fs`` on the first cut of the regulator: 0 of 200 at 0 and
-       at 85 C, slowest flip 4.82 and 5.44 ns.
+       every corner (0.635, ss, 0 C, commit 2f076d2). ``signoff sim
+       signoff/marta.toml mc`` on commit 2f076d2: 0 of 200 at fs and ss,
+       0 and 85 C, slowest flip 5.98 ns. Between the supplies: RT-1.
    * - RC-2
      - The boosted wordline goes above 1.95 V between the benched supplies
        (1.965 V at 1.70 V, fs, 0 C) and on every ripple cycle with the
@@ -419,10 +425,10 @@ OPEN on the two stress rows, mlseg8 and pc_cell SIGNOFF PASS).
      - Wordline sweep (tools/wlsweep.py; every corner, 0 and 85 C, VDD
        1.60 to 1.95 V in 50 mV steps, detector offset +-40 mV, above
        5 sigma of the 7.6 mV measured, WE1 held 100 ns), rows
-       wl_write1_peak (1.990 V), wl_write1_over (0.196 ns), wl_write1_fail
-       (0) and wl_plate_forward (0.133 V), all met; fault-circuit-4 (the
-       plate sink 29 um instead of 44) fails wl_write1_over (97.9 ns at
-       fs, 0 C).
+       wl_write1_peak (1.981 V), wl_write1_over (0.117 ns), wl_write1_fail
+       (0) and wl_plate_forward (0.168 V), all met (commit 2f076d2, 25 mV
+       steps, offset +-30 mV); fault-circuit-4 (the plate sink 9 um
+       instead of 14) fails wl_write1_over at fs, 0 C.
    * - RC-3
      - The target's fall from 0 to 85 C, its ripple and its spread take
        more room than lies between the flip's need at 85 C and the rating
@@ -430,10 +436,12 @@ OPEN on the two stress rows, mlseg8 and pc_cell SIGNOFF PASS).
      - high (architecture)
      - Ripple removed; the spread is now 7.6 mV (40 samples, fs, 0 C);
        the decision to boost follows the target over temperature; WE1
-       gives the hot flip its time. The target still falls about 0.13 V
-       from 0 to 85 C and rises about 0.2 V per volt of VDD, both stated.
-     - As RC-1 and RC-2; one fresh reviewer worked RC-1 to RC-3 through
-       the change on commit 40e2295 (rows RR-1 to RR-7).
+       gives the hot flip its time. The target's fall from 0 to 85 C went
+       from 0.13 V to 83 mV (short replica foot, plate sink 14/0.35); it
+       rises about 0.27 V per volt of VDD, stated.
+     - As RC-1 and RC-2; fresh reviewers worked RC-1 to RC-3 through the
+       regulator on commit 40e2295 (rows RR-1 to RR-7) and through the
+       target's slope on commit 0f64dba (rows RT-1 to RT-5).
    * - RR-1
      - (review of the regulator, on commit 40e2295) Row wl_write1_over is
        missed at fs, 0 C: at 1.90 V with the detector 40 mV high the latch
@@ -544,3 +552,54 @@ OPEN on the two stress rows, mlseg8 and pc_cell SIGNOFF PASS).
        is gone, and the new fault runs the short wordline sweep; the demo
        states its measured time.
      - The CI run quoted in the README (time and CPU-minutes per bench).
+   * - RT-1
+     - (review of the target's slope, on commit 0f64dba) WRITE1 fails under
+       mismatch at fs, 85 C, 1.73 V: 7 of 200 unwritten, the latch clear
+       and the half's SkB stuck near 1.43 V. TR2, with its sink at 5/0.35,
+       trips 48 to 53 mV below the target at 1.70 to 1.72 V.
+     - high
+     - Plate sink 14/0.35 and TR2's sink 4.5/0.35, so that TR2 trips
+       closer to the target at 85 C. With the 2.0 um WL pull-up (commit 2f076d2) study runs give 0 of
+       200 at fs, 85 C, 1.72 to 1.75 and 1.77 V, and 1 of 200 at 1.76 V
+       (slowest flip 6.88 ns at 1.75 V).
+       The first cut fails there too (8 of 200 at 1.73 V). Closing it needs
+       a target that does not rise with VDD (doc/failures.md, items 81 and
+       82).
+     - Study runs of the mismatch bench at the supplies named; open in
+       signoff/pending (wordline-mismatch-supply).
+   * - RT-2
+     - WRITE1 fails under mismatch at fs, 0 C, 1.83 V: 4 of 200 unwritten
+       where the boost is refused; sample 92 flips unboosted at 1.84 V in
+       6.96 ns, 0.93 of WE1.
+     - high
+     - As RT-1. On commit 2f076d2: 0 of 200 at fs, 0 C, 1.83, 1.84 and
+       1.86 V (slowest flip 4.91 ns).
+     - As RT-1.
+   * - RT-3
+     - A weak cell's need falls about 90 mV from 0 to 85 C, not 70 mV, and
+       rises with VDD: at 1.74 V a WL of 1.740 V does not flip sample 92,
+       which a WL of 1.741 V flips at 1.6 V.
+     - low
+     - The page and the cell's comments give 70 to 90 mV and state the
+       rise with VDD as the cause of the band of RT-1.
+     - doc/architecture.md.
+   * - RT-4
+     - The detector draws 0.347 mA at fs, 0 C (0.26 mA before) and
+       0.44 mA at ff, 85 C, 1.95 V (0.27 mA), more than "about as before".
+     - low
+     - The page states the review's figures.
+     - Review run (DC, replica pair).
+   * - RT-5
+     - Smaller items: Q pulses to about 1 V at the end of an unboosted
+       window as WE1 falls (TR2 sits near 0.8 V all window); the mismatch
+       bench judges the write at 8.95 ns while WE1 ends at 8.0 ns, so a flip
+       just after WE1 would pass; signoff/pending still listed
+       mc_fs_write_hot.
+     - low
+     - The runt clears with WL_IN already low and drives nothing that
+       matters then; none. The write is judged after the storage nodes
+       settle, and every flip is also timed (flip_max_ns, slowest 5.98 ns
+       of 7.5 ns); the judging time stays. mc_fs_write_hot left
+       signoff/pending once met.
+     - Mismatch bench; signoff/pending.
+

@@ -127,8 +127,8 @@ drawn cell and amplifier and after logic edges (signoff/pending).
 Planted faults, each a patch applied to a copy and caught by the row named:
 fault-circuit-1 (the boost plate's hold-down gated by Q instead of QB, so
 the plate is clamped while a boost is latched, row write1 at fs, 0 C),
-fault-circuit-4 (the regulator's plate sink drawn at 29 um instead of
-44 um, so the WRITE1 target sits about 50 mV high, row wl_write1_over at
+fault-circuit-4 (the regulator's plate sink drawn at 9 um instead of
+14 um, so the WRITE1 target sits too high, row wl_write1_over at
 fs, 0 C: the access devices' gate above 1.95 V), fault-circuit-2 (the
 matchline precharge at minimum width in the schematic, so the model needs
 a longer precharge than the search gives, row model_latency at ss, 0 C),

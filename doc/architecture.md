@@ -390,7 +390,7 @@ it already sits at the rating's edge.
 
 The regulator above held WL without ripple, but its target fell 0.13 V
 (transient) to 0.147 V (DC) from 0 to 85 C at fs, while a weak cell's
-need falls about 70 mV. In the CI run of commit 1aae12a five of 200
+need falls 70 to 90 mV. In the CI run of commit 1aae12a five of 200
 mismatch samples at fs, 85 C, 1.6 V did not flip within the 7.5 ns WE1.
 The target could not rise as a whole: at 0 C it already sat at the
 rating's edge at the highest supply where the boost latches.
@@ -419,17 +419,22 @@ Sizes only; no device is added and none of the loop's nodes change.
    fall: the drop is 1.046 V at 0 C and 0.990 V at 85 C. Both are twice
    the size first tried (3.36/0.15 over 0.42/0.15), whose target had a
    sigma of 15 mV in 80 DC mismatch samples; doubled, it is 7.9 mV at
-   fs, 0 C and 8.9 mV at fs, 85 C (8.3 mV for the first cut), so the
-   sweep's 30 mV offset stays about 4 sigma.
-2. **Plate sink.** 13/0.35 instead of 44/0.35: the sink runs at a higher
+   fs, 0 C and 10.0 mV at fs, 85 C (8.3 mV for the first cut), so the
+   sweep's 30 mV offset is 3 to 4 sigma.
+2. **Plate sink.** 14/0.35 instead of 44/0.35: the sink runs at a higher
    current density, nearer the bias at which its current does not move
    with temperature; RS at the target falls 25 mV instead of 37 mV.
-3. **TR2.** Its sink is 5/0.35 against the plate sink's 13/0.35, wider
-   than the quarter, so that it trips about 10 mV below the target at
-   1.6 V and 34 mV below it at 1.75 V (fs, 0 C): the latch's upper edge
-   moves from 1.925 to 1.875 V at fs, 0 C with the detector 30 mV high,
-   where the target's rise with VDD (now about 0.27 V per volt) would
-   otherwise hold WL above 1.95 V.
+3. **TR2.** Its sink is 4.5/0.35 against the plate sink's 14/0.35, a
+   little wider than the quarter, so that it trips 12 mV below the target
+   at 1.75 V (fs, 0 C, DC study): the latch's upper edge stays where the
+   target's rise with VDD (about 0.27 V per volt) still leaves WL within
+   1.95 V with the detector 30 mV high.
+
+The WL pull-up of writes also goes from 4.5 to 2.0 um, so that a WRITE0
+no longer couples the cell's SkB past the oxide rating (doc/failures.md,
+item 83). It slows the write's first rise; write_flip goes from 0.616 to
+0.635 at ss, 0 C, and the wordline's release kick at the end of a write
+falls (wl_write1_over 0.117 ns instead of 0.178 ns).
 
 ### Tried on the way (DC study of the loop)
 
@@ -442,36 +447,80 @@ Sizes only; no device is added and none of the loop's nodes change.
   slope with VDD away: with its gate on WL it has no headroom under the
   mirror's diode at 1.6 V, and with its gate on RS the pull-up's current
   follows RS as the sink does and the balance has no crossing.
-- A larger boost capacitor (ratio 0.3 or 0.4 for 0.21) moved the target
-  by 5 to 10 mV only: the slope with VDD comes from the mirror's supply,
-  not from the plate's headroom.
+- A sink gated by VDD lowered the target at 1.6 V more than at 1.9 V, and
+  a larger boost capacitor (ratio 0.3 or 0.4 for 0.21) moved the target by
+  5 to 10 mV only: the slope with VDD comes from the mirror's supply.
+- TR2's sink at 5/0.35 with a 13/0.35 plate sink put the latch's upper
+  edge 50 mV lower at fs, 0 C, but tripped 29 mV below the target at 85 C
+  and refused the boost for weak cells at fs, 85 C, 1.72 to 1.74 V (the
+  review below).
 
 ### Figures (schematic periphery on the extracted cell)
 
-From `signoff sim` runs of commit 18f5f80 (wordline sweep, write bench
-and mismatch bench at every corner of their rows):
+From `signoff sim` runs of commit 2f076d2 (wordline sweep, write bench,
+stress bench and mismatch bench at every corner of their rows, macro bench
+at all five corners, replay at ss and ff):
 
 | figure | first cut (CI run of 9653655) | now |
 |---|---|---|
-| target at 1.6 V, fs, 0 / 85 C (sweep, mean of +-30 mV) | about 1.83 / 1.70 V | 1.845 / 1.764 V |
-| target at 1.6 V, ss, 0 / 85 C | about 1.81 / 1.68 V | 1.824 / 1.740 V |
-| highest supply that latches, fs, 0 C, detector 30 mV high | 1.925 V (WL 1.965 V) | 1.875 V (WL 1.954 V, 0.029 ns over 1.95 V) |
-| wl_write1_peak / wl_write1_over, every corner | 1.990 V / 0.178 ns | 1.990 V / 0.197 ns |
-| write_flip, worst | 0.636 (ss, 0 C) | 0.616 (ss, 0 C) |
-| mc_fs_write_hot, 200 samples | 5 of 200 (CI) | 0 of 200, slowest flip 5.46 ns |
-| slowest flip under mismatch, ss 0 / ss 85 / fs 0 C | | 5.80 / 5.17 / 5.54 ns |
+| target at 1.6 V, fs, 0 / 85 C (sweep, mean of +-30 mV) | about 1.83 / 1.70 V | 1.838 / 1.755 V |
+| target at 1.6 V, ss, 0 / 85 C | about 1.81 / 1.68 V | 1.817 / 1.731 V |
+| WL at fs, 0 C with the detector 30 mV high | 1.965 V at 1.925 V | 1.9505 V at 1.90 V, 0 ns over 1.95 V |
+| wl_write1_peak / wl_write1_over, every corner | 1.990 V / 0.178 ns | 1.981 V / 0.117 ns |
+| write_flip, worst | 0.636 (ss, 0 C) | 0.635 (ss, 0 C) |
+| mc_fs_write_hot, 200 samples | 5 of 200 (CI) | 0 of 200 |
+| slowest flip under mismatch, fs 0 / fs 85 / ss 0 / ss 85 C | | 5.89 / 5.94 / 5.98 / 5.54 ns |
+| stress_oxide_peak | 2.231 V (sf, 0 C) | 2.199 V (sf, 0 C) |
 
 The mismatch figures come from `signoff sim`, whose samples differ from
 `signoff run`'s; the CI run quoted in the README gives the rows' own.
 
+### Review
+
+A reviewer who had no part in the change worked RC-1 to RC-3 through
+commit 0f64dba (TR2's sink 5/0.35, plate sink 13/0.35) with its own runs.
+The 1.6 V rows, the sweep and the section's DC figures held, but between
+the supplies the wider TR2 refused the boost where weak cells still need
+it: 7 of 200 unwritten at fs, 85 C, 1.73 V and 4 of 200 at fs, 0 C,
+1.83 V, where no row runs (doc/design_review.rst, RT-1 to RT-5). The plate
+sink at 14/0.35 and TR2's at 4.5/0.35, with the slower WL pull-up, narrow
+that band to one sample at one supply of those run:
+
+| supply | fs, 85 C: unwritten of 200, slowest flip | fs, 0 C |
+|---|---|---|
+| 1.72 V | 0, 5.34 ns | |
+| 1.73 V | 0, 5.34 ns | |
+| 1.74 V | 0, 5.13 ns | |
+| 1.75 V | 0, 6.88 ns | |
+| 1.76 V | 1, 6.44 ns | |
+| 1.77 V | 0, 6.75 ns | |
+| 1.83 V | | 0, 4.46 ns |
+| 1.84 V | | 0, 4.48 ns |
+| 1.86 V | | 0, 4.91 ns |
+
+(`signoff sim signoff/marta.toml mc --corner fs --at temp=T --at vdd=V`
+on commit 2f076d2; the slowest flip counts the samples that flip.) Before
+the WL pull-up went to 2.0 um the same sizes left 3, 3 and 1 of 200 at
+fs, 85 C, 1.73, 1.74 and 1.75 V and 1 of 200 at fs, 0 C, 1.84 V: the
+slower rise moves the decision.
+
+The first cut fails in the same band (8, 5 and 1 of 200 at fs, 85 C,
+1.73, 1.74 and 1.75 V). The band is listed in signoff/pending
+(wordline-mismatch-supply).
+
 ### Costs and limits
 
-- **Detector current.** 0.35 mA at WL = 1.85 V (fs, 0 C, DC) while WL is
-  up in a WRITE1, about as before; the replica adds about 5 fF of gate to
-  the wordline.
-- **Target against supply.** About 0.27 V per volt instead of 0.2; the
-  wider TR2 sink keeps the latch's edge below where that would hold WL
-  above 1.95 V.
-- **What remains.** The target still falls 80 mV from 0 to 85 C against
-  the need's 70 mV; the margin at 85 C now comes from the higher level
-  (about 45 mV above the first cut's at fs) rather than from WE1.
+- **Detector current.** 0.35 mA at WL = 1.85 V (fs, 0 C) and 0.44 mA at
+  ff, 85 C, 1.95 V while WL is up in a WRITE1, against 0.26 and 0.27 mA
+  for the first cut (review run), boosted or not.
+- **Target against supply.** About 0.27 V per volt at 0 C and up to
+  0.4 V per volt at fs, 85 C (review run). This sets the latch's upper
+  edge, and with it the band above: a boost decision within about 10 mV
+  of the target at every temperature needs a target that does not rise
+  with VDD, or a cut-off set by VDD against an absolute level, and the
+  window between the weak cells' need and the rating's edge at fs, 0 C
+  is about 15 mV of supply wide with today's slope.
+- **What remains.** The target still falls 83 mV from 0 to 85 C against
+  the need's 70 to 90 mV; the margin at 85 C, 1.6 V now comes from the
+  higher level (about 55 mV above the first cut's at fs) rather than from
+  WE1.

@@ -240,10 +240,10 @@ one word at tt (search bench).
 
 WRITE1 of half 1 of the critical column at fs, 1.6 V, 0 C (write bench,
 schematic periphery on the extracted cell; `make plots`, tree of commit
-9653655). Once WL has reached VDD the boost window opens and the plate
+2f076d2). Once WL has reached VDD the boost window opens and the plate
 regulator lifts WL to its target, 1.83 V here, and holds it flat; S1
 climbs through the access device while SRC1 rises on its foot, and S1B
-trips at 4.0 ns after WE1 rises.
+trips at 4.07 ns after WE1 rises.
 
 ![layout](mlseg8_layout.png)
 
@@ -304,14 +304,19 @@ bench at ss and ff.
 
 - WL_LEVEL: in WRITE1 the selected wordline is held at a target that
   tracks the NMOS threshold, wherever VDD is short of it: at 1.6 V about
-  1.83 V at fs, 0 C and 1.70 V at fs, 85 C, flat for as long as WE1 is
-  held. The target rises about 0.2 V per volt of VDD. Over VDD from 1.60
+  1.84 V at fs, 0 C and 1.76 V at fs, 85 C, flat for as long as WE1 is
+  held. The target rises about 0.27 V per volt of VDD. Over VDD from 1.60
   to 1.95 V in 25 mV steps, every corner, 0 and 85 C, with the detector
-  offset by 30 mV either way (about 4 sigma) and WE1 held 100 ns, WL
-  peaks at 1.990 V and is above 1.95 V for at most 0.178 ns in a write,
+  offset by 30 mV either way (3 to 4 sigma) and WE1 held 100 ns, WL
+  peaks at 1.981 V and is above 1.95 V for at most 0.117 ns in a write,
   as WL_IN falls or at 1.95 V from the pull-up's release (wordline sweep,
-  CI run of commit 9653655, schematic periphery on the extracted cell).
-  WE1 may be held at most 100 ns.
+  `signoff sim` runs of commit 2f076d2, schematic periphery on the
+  extracted cell). WE1 may be held at most 100 ns.
+- WRITE1 between the supplies: near the supply where the boost decision
+  sits, a weak cell can be left unwritten under mismatch (study runs of
+  commit 2f076d2, 200 samples: 1 of 200 at fs, 85 C, 1.76 V; none at
+  1.72 to 1.75 and 1.77 V, nor at fs, 0 C, 1.83 to 1.86 V). The mismatch
+  rows run at 1.6 V only; this band is open.
 - SRC is released onto a weak foot. In WRITE1 the SRC switch opens, as the
   cell's mechanism needs, but an always-on NMOS of 0.42/1.0 a half column
   stays on SRC. It carries the selected cell's write current to ground, so

@@ -666,7 +666,10 @@ mismatch bench at the supplies named, 200 samples each.
     1.72 V and at fs, 0 C, 1.80 to 1.90 V, but 3, 3 and 1 of 200 at fs,
     85 C, 1.73, 1.74 and 1.75 V and 1 of 200 at fs, 0 C, 1.84 V. The first
     cut fails in the same band (8, 5 and 1 of 200 at fs, 85 C, 1.73, 1.74
-    and 1.75 V). Open in signoff/pending (wordline-mismatch-supply).
+    and 1.75 V). With the slower WL pull-up of item 83 the decision moves:
+    0 of 200 at fs, 85 C, 1.72 to 1.75 and 1.77 V and at fs, 0 C, 1.83 to
+    1.86 V, 1 of 200 at fs, 85 C, 1.76 V. Open in signoff/pending
+    (wordline-mismatch-supply).
 82. **The target's rise with VDD could not be taken out by sizing.** It
     sets the latch's upper edge and with it the band of item 81. In the DC
     study a cascode on the pull-up with its gate on WL had no headroom under
