@@ -50,11 +50,11 @@ drives SLB, a don't-care drives neither.
 
 ## Results
 
-Figures come from the CI run of commit 9653655 on a clean clone
-(`CI=true HOME=<empty> bash .ci/run`, 2026-12-24: 31 minutes 36 s on 8 cores,
-162 CPU-minutes, exit 0). `signoff run signoff/marta.toml` ends **SIGNOFF
-OPEN**: every row is met except the WRITE1 mismatch row at fs, 85 C and the
-device-stress rows, which stand in `signoff/pending` with their causes.
+Figures come from the CI run of commit e407844 on a clean clone
+(`CI=true HOME=<empty> bash .ci/run`, 2026-12-24: 37 minutes 13 s on 8 cores,
+203 CPU-minutes, exit 0). `signoff run signoff/marta.toml` ends **SIGNOFF
+OPEN**: every row is met except five device-stress rows, which stand in
+`signoff/pending` with their causes.
 `signoff run signoff/mlseg8.toml` and `signoff run signoff/pc_cell.toml`
 end SIGNOFF PASS. Each figure says where it comes from: **extracted** (the
 matchline segments or the cell simulated as extracted from their drawn
@@ -94,29 +94,29 @@ The project's own rows (doc/design_review.rst), same run:
 | row | limit | worst figure | where |
 |---|---|---|---|
 | case1_column_hold, column_hold_peak: no unselected cell flips in a WRITE1 (0/85) | 1 | 1 | every corner |
-| case1_margin_half1 / half2: riders' peak below their trip (0/85) | >= 0.2 V | 0.307 / 0.377 V | sf, 0 C |
-| write_flip: the selected cell flips within 75% of WE1 (0/85) | <= 0.75 | 0.636 | ss, 0 C |
+| case1_margin_half1 / half2: riders' peak below their trip (0/85) | >= 0.2 V | 0.311 / 0.368 V | sf, 0 C |
+| write_flip: the selected cell flips within 75% of WE1 (0/85) | <= 0.75 | 0.635 | ss, 0 C |
 | mc_fs_write, mc_fs_column_hold: mismatch at fs, 0 C, 200 samples | 0 | 0 and 0 | fs |
-| mc_fs_write_hot: mismatch at fs, 85 C, 200 samples | 0 | **5 of 200, open** | fs, 85 C |
+| mc_fs_write_hot: mismatch at fs, 85 C, 200 samples | 0 | 0 | fs, 85 C |
 | mc_fs_column_hold_hot: mismatch at fs, 85 C, 200 samples | 0 | 0 | fs, 85 C |
-| wl_write1_peak: highest WRITE1 wordline, VDD 1.60 to 1.95 V in 25 mV steps, detector +-30 mV, WE1 100 ns (0/85) | <= 2.2 V | 1.990 V | fs, 0 C, 1.95 V |
-| wl_write1_over: WRITE1 wordline above 1.95 V, summed over the write, same sweep (0/85) | <= 0.5 ns | 0.178 ns | ss, 0 C |
-| wl_plate_forward: boost plate's junctions at the end of the held WRITE1, same sweep (0/85) | <= 0.4 V | 0.141 V | sf, 0 C |
+| wl_write1_peak: highest WRITE1 wordline, VDD 1.60 to 1.95 V in 25 mV steps, detector +-30 mV, WE1 100 ns (0/85) | <= 2.2 V | 1.981 V | fs, 0 C, 1.95 V |
+| wl_write1_over: WRITE1 wordline above 1.95 V, summed over the write, same sweep (0/85) | <= 0.5 ns | 0.117 ns | ss, 0 C |
+| wl_plate_forward: boost plate's junctions at the end of the held WRITE1, same sweep (0/85) | <= 0.4 V | 0.168 V | fs, 85 C |
 | wl_write1_fail: sweep points where WRITE1 does not flip within 7.5 ns (0/85) | 0 | 0 | |
 | case2_ml_hold: a hit holds 10 us with PRE_N high (0/85) | 1 | 1 | every corner |
 | case2_bl_hold: a '1' read holds over 1 us | 1 | 1 | ff |
-| idle_current: the whole macro in idle | <= 2.56 uA | 0.428 uA | ff (7.7 nA at tt) |
-| model_idle: model idle current against the whole macro | <= 20 % | 2.42 % | tt |
+| idle_current: the whole macro in idle | <= 2.56 uA | 0.440 uA | ff (7.7 nA at tt) |
+| model_idle: model idle current against the whole macro | <= 20 % | 2.30 % | tt |
 | model_rules: the model's X on short pulses and broken pin rules | 0 | 0 | tt |
 | read_margin: read margin with the BL1-BL2 coupling of the extracted cells (0/85) | >= 0.2 V | 0.437 V | fs, 85 C |
-| mc_fs_rider, mc_fs_rider_margin: one rider on SRC2, 200 samples | 0; >= 0.2 V | 0; 0.411 V | fs, 0 C |
+| mc_fs_rider, mc_fs_rider_margin: one rider on SRC2, 200 samples | 0; >= 0.2 V | 0; 0.408 V | fs, 0 C |
 | stress_peak: largest voltage across two terminals of any MOS device (0/85, 1.6, 1.75, 1.95 V) | <= 2.2 V | **2.247 V, open** | ss, 0 C (ml_sense) |
 | stress_over: time above 1.95 V summed within one operation (0/85, three supplies) | <= 0.5 ns | **101.5 ns, open** | every corner (pc_cell compare stack) |
 | stress_forward: worst forward-biased junction (0/85, three supplies) | <= 0.4 V | 0.328 V | fs, 0 C |
-| stress_oxide_peak: largest gate pair (0/85, three supplies) | <= 2.2 V | **2.231 V, open** | sf, 0 C (pc_cell, in WRITE0) |
+| stress_oxide_peak: largest gate pair (0/85, three supplies) | <= 2.2 V | 2.199 V | sf, 0 C (pc_cell, in WRITE0) |
 | stress_oxide_over: gate pair above 1.95 V, summed within one operation | <= 0.5 ns | **6.14 ns, open** | ss, 85 C (the read wordline's lift of '1' nodes) |
-| stress_hot_peak: drain to source while conducting | <= 2.2 V | **2.231 V, open** | sf, 0 C (pc_cell SkB pull-up) |
-| stress_hot_over: drain to source above 1.95 V while conducting, summed | <= 0.5 ns | **2.17 ns, open** | ss, 85 C |
+| stress_hot_peak: drain to source while conducting | <= 2.2 V | **2.227 V, open** | ss, 0 C (ml_sense xsan1) |
+| stress_hot_over: drain to source above 1.95 V while conducting, summed | <= 0.5 ns | **2.16 ns, open** | ss, 85 C |
 
 Every open stress case is at the 1.95 V supply; at 1.6 and 1.75 V the
 oxide and conducting pairs stay within the bound (worst gate pair 2.036 V,
@@ -156,35 +156,37 @@ signoff ran six runs at a time, because a whole-macro run holds 5.2 GB.
 
 | bench | runs | CPU minutes | longest run |
 |---|---|---|---|
-| search | 10 | 2.5 | 20 s |
-| write | 10 | 4.1 | 35 s |
-| read | 10 | 0.4 | 4 s |
-| rdhold | 1 | 0.1 | 5 s |
-| mc | 800 | 39.4 | 4.8 s |
-| mcrider | 200 | 5.4 | 2.3 s |
-| mcsearch | 400 | 20.2 | 4.4 s |
-| snm | 400 | 7.7 | 1.5 s |
-| leak | 1 | 0.2 | 10 s |
-| idle | 2 | 12.3 | 560 s |
-| power | 1 | 6.8 | 409 s |
-| macro | 5 | 10.7 | 141 s |
-| model | 13 | 9.2 | 237 s |
-| replay | 2 | 14.9 | 466 s |
-| seqtb | 1 | 0.1 | 9 s |
-| stress | 10 | 11.5 | 76 s |
-| wlsweep | 10 | 4.1 | 27 s |
-| flow | 1 | 3.2 | 191 s |
-| all | 1877 | 152.8 | 560 s |
+| search | 10 | 4.0 | 29 s |
+| write | 10 | 5.3 | 48 s |
+| read | 10 | 0.5 | 4 s |
+| rdhold | 1 | 0.1 | 6 s |
+| mc | 800 | 55.0 | 10.5 s |
+| mcrider | 200 | 7.6 | 3.7 s |
+| mcsearch | 400 | 25.4 | 6.1 s |
+| snm | 400 | 11.5 | 2.6 s |
+| leak | 1 | 0.2 | 13 s |
+| idle | 2 | 11.1 | 524 s |
+| power | 1 | 6.0 | 363 s |
+| macro | 5 | 12.1 | 157 s |
+| model | 13 | 10.6 | 185 s |
+| replay | 2 | 15.3 | 475 s |
+| seqtb | 1 | 0.2 | 12 s |
+| stress | 10 | 16.7 | 110 s |
+| wlsweep | 10 | 6.4 | 45 s |
+| flow | 1 | 3.6 | 215 s |
+| all | 1877 | 191.5 | 524 s |
 
-The faults took 49 s (marta: the three circuit faults run their bench at
+The faults took 74 s (marta: the three circuit faults run their bench at
 one corner through `tests/row_at_corner.sh`) and 2 s (mlseg8). The whole
-CI run took 31 minutes 36 s on 8 cores and 162 CPU-minutes (user and
-system time of `.ci/run`), against 57 minutes and 233 CPU-minutes in the
-CI run of commit e63ca9d. The macro bench had run at ngspice's 20 ps print
-step and, with the idle bench, on the default solver (doc/failures.md,
-item 66); the plate-release fault had rerun the stress bench at every
-corner, one run at a time. On a machine with two cores the same run needs
-at least 81 minutes of wall time, within CI's 120.
+CI run took 37 minutes 13 s on 8 cores and 203 CPU-minutes (user and
+system time of `.ci/run`), **over the budget of 35 minutes and 180
+CPU-minutes**. The CI run of commit 9653655 took 31 minutes 36 s and 162
+CPU-minutes on another machine of the same kind; the benches whose
+circuits did not change took their CPU time of that run
+here 1.26 to 1.6 times (snm 11.5 against 7.7 CPU-minutes, mcsearch 25.4 against 20.2,
+search 4.0 against 2.5), and the whole run 1.25 times. No bench was added
+and no run count changed. On a machine with two cores the same run needs
+at least 102 minutes of wall time, within CI's 120 but with little room.
 
 ## Layout
 

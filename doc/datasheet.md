@@ -127,7 +127,7 @@ Characterised times (maximum over the corners and both temperature ends):
 
 <!-- electrical table: written by tools/datasheet_tables.py from the last signoff run -->
 
-From `signoff run signoff/marta.toml` on commit 9653655 (`make test`). Min and max
+From `signoff run signoff/marta.toml` on commit e407844 (`make test`). Min and max
 are over every corner and temperature that the row runs; typ is tt (at 0 and 85 C where
 the row runs both).
 
@@ -136,17 +136,17 @@ the row runs both).
 | Search latency, one-symbol miss | 1.732 | 1.939 / 1.964 | 2.364 | ns | extracted segments |
 | WRITE0 cycle | 1.8 | 1.8 / 1.8 | 1.8 | ns | schematic periphery, extracted cell |
 | WRITE1 cycle | 8.5 | 8.5 / 8.5 | 8.5 | ns | schematic periphery, extracted cell |
-| WRITE1 flip over WE1 width | 0.1181 | 0.2437 / 0.1905 | 0.6357 |  | schematic periphery, extracted cell |
+| WRITE1 flip over WE1 width | 0.16 | 0.3106 / 0.2516 | 0.6353 |  | schematic periphery, extracted cell |
 | Read access from BLPRE_N falling | 7.453 |  | 8.498 | ns | schematic periphery, extracted cell |
-| Rider margin to trip, one rider | 0.3071 | 0.4288 / 0.4795 | 0.5331 | V | schematic periphery, extracted cell |
-| Rider margin to trip, 15 riders | 0.3774 | 0.5225 / 0.5774 | 0.6303 | V | schematic periphery, extracted cell |
+| Rider margin to trip, one rider | 0.3107 | 0.4227 / 0.4587 | 0.5001 | V | schematic periphery, extracted cell |
+| Rider margin to trip, 15 riders | 0.3685 | 0.5046 / 0.5563 | 0.6062 | V | schematic periphery, extracted cell |
 | Hold noise margin, mean - 3 sigma (200 samples) | 586.9 |  | 622.7 | mV | extracted cell |
 | Leakage per cell, worst state | 0.085 |  | 0.085 | nA | extracted cell |
 | Leakage over a 6T-based cell's | 0.5745 |  | 0.5745 |  | extracted cell against schematic 6T cells |
 | Supply power at 100 M searches/s | 0.6936 | 0.6936 | 0.6936 | mW | schematic, extracted segments |
-| Idle current of the macro | 0.007733 | 0.007733 | 0.4285 | uA | schematic |
+| Idle current of the macro | 0.007703 | 0.007703 | 0.4398 | uA | schematic |
 | Model search latency error | 4.378 | 5.773 / 5.177 | 8.463 | % | model against extracted |
-| Model idle current error | 2.416 | 2.416 | 2.416 | % | model against schematic |
+| Model idle current error | 2.302 | 2.302 | 2.302 | % | model against schematic |
 | Function errors (marta_crit) | 0 | 0 | 0 |  | schematic, extracted segments |
 | Replay errors (marta_crit) | 0 |  | 0 |  | schematic, extracted segments |
 | Sequencer read-back errors on the model | 0 |  | 0 |  | model |
