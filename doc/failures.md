@@ -693,3 +693,15 @@ mismatch bench at the supplies named, 200 samples each.
     goes from 0.616 to 0.635 (ss, 0 C). stress_hot_peak stays open at
     2.227 V at ss, 0 C (the drawn amplifier's xsan1).
 
+
+## CI time, again
+
+84. **The CI run of e407844 took 37 minutes 13 s and 203 CPU-minutes.**
+    That is over the 35 minutes and 180 CPU-minutes of the budget. No run
+    was added, and benches whose circuits did not change took 1.26 to 1.6
+    times their CPU time of the CI run of 9653655 (snm 11.5 against 7.7
+    CPU-minutes), so most of the rise is the machine. Tried on one mismatch
+    deck (fs, 85 C): KLU took 5.2 s against 3.6 s, and a 50 ps print step
+    with a 400 ps step limit took 2.8 s but moved the slowest flip from 4.13
+    to 4.56 ns. Neither was kept. The mismatch bench (800 runs, 55
+    CPU-minutes) is where a saving must come from. Open.
