@@ -112,9 +112,9 @@ XBOK BOX BD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42
 * narrower sink below, the target falls 83 mV from 0 to 85 C instead of
 * 130 to 147 mV, close to the 70 to 90 mV by which a weak cell's need falls.
 * The pair's mismatch sets the target's spread: 3.36/0.15 over 0.42/0.15
-* gave a sigma of 15 mV (80 DC mismatch samples of the loop, fs, 0 C,
-* 1.6 V), so both are twice that: 7.9 mV at 0 C, 10.0 mV at 85 C, against
-* the long foot's 8.3 mV
+* gave a sigma of 15.3 mV (80 DC mismatch samples of the loop, fs, 0 C,
+* 1.6 V), so both are twice that: 8.1 mV at 0 C, 9.0 mV at 85 C, against
+* the long foot's 9.7 and 9.8 mV
 * It draws current only while WL is up in a write (0.35 mA at WL = 1.85 V,
 * fs, 0 C); an off NMOS leaks 45 pA/um at ff, 85 C
 XDA VDD WL RS VSS sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02
@@ -153,8 +153,8 @@ XPH PD BA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 * RS at the target falls 25 mV from 0 to 85 C instead of 37 mV (fs). With
 * the detector 30 mV high (about 4 sigma) WL peaks at 1.9505 V at 1.90 V
 * (fs, 0 C) and passes 1.95 V only at its edges above that (at most
-* 0.117 ns, ss, 0 C, 1.95 V, wordline sweep); 13 um put it 1.954 V at
-* 1.875 V
+* 0.117 ns, ss, 0 C, 1.95 V, wordline sweep); the first sizing (13 um,
+* TR2's sink 5 um, the 4.5 um pull-up) reached 1.954 V at 1.875 V
 XPN BST RS VSS VSS sky130_fd_pr__nfet_01v8 w=14.0 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
 * ---- boost decision ----
 * TR2 is a smaller replica of the regulator's balance (4.5/0.35 against
@@ -166,9 +166,10 @@ XPN BST RS VSS VSS sky130_fd_pr__nfet_01v8 w=14.0 l=0.35 ad=4.06 as=4.06 pd=28.5
 * edge stays where the target's rise with VDD still leaves WL within
 * 1.95 V. A quarter tripped about 45 mV above the target; 5/0.35 tripped
 * 29 mV below it at 85 C and refused the boost for weak cells at fs, 85 C,
-* 1.72 to 1.74 V (6 of 200 at 1.72 V). Near the decision weak cells still
-* fail at fs, 85 C, 1.73 to 1.75 V and fs, 0 C, 1.84 V (1 to 3 of 200); the
-* first cut failed there too (8 of 200 at 1.73 V)
+* 1.72 to 1.74 V (6 of 200 at 1.72 V). Near the decision a weak cell can
+* still fail (1 of 200 at fs, 85 C, 1.76 V; none at 1.72 to 1.75 V nor at
+* fs, 0 C, 1.83 to 1.86 V, study runs); the first cut failed 8 of 200 at
+* fs, 85 C, 1.73 V
 XDN2 TR2 RS VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.35 ad=1.31 as=1.31 pd=9.58 ps=9.58
 XDP2 TR2 PD VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTH TR2 BA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
