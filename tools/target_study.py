@@ -10,7 +10,6 @@
 #   python3 tools/target_study.py fs 0 1.6 80         80 mismatch samples
 # WL_DRIVER=path reads another copy of the cell (an earlier commit's).
 import os
-import re
 import statistics
 import subprocess
 import sys
@@ -41,10 +40,12 @@ def devices():
     return [found[d] for d in DEVICES]
 
 
-def deck(process, temp, vdd, mismatch):
+def deck(process, temp, vdd, seed):
     lines = kit_lines("wl_driver regulator balance", process, temp, vdd)
-    if mismatch:
+    # draw mismatch from the deck's own seed, as the signoff decks do
+    if seed is not None:
         lines[1] = lines[1].replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1")
+        lines.append(f".option seed={seed}")
     lines += ["Vss vss 0 0", f"Vwl wl 0 {vdd}", f"Vba ba 0 {vdd}"]
     lines += devices()
     lines += [f"Bbst bst 0 V=max(0.05, min({vdd - 0.05}, (v(wl)-{vdd})/{C_RATIO}))",
@@ -59,11 +60,11 @@ def run(args):
     process, temp, vdd, seed = args
     with tempfile.TemporaryDirectory() as folder:
         with open(os.path.join(folder, "study.sp"), "w") as f:
-            f.write(deck(process, temp, vdd, seed is not None))
+            f.write(deck(process, temp, vdd, seed))
         with open(os.path.join(folder, ".spiceinit"), "w") as f:
-            f.write("set ngbehavior=hsa\n" + (f"set rndseed={seed}\n" if seed is not None else ""))
-        out = subprocess.run(["ngspice", "-b", "study.sp"], cwd=folder,
-                             capture_output=True, text=True, timeout=300).stdout
+            f.write("set ngbehavior=hsa\n")
+        subprocess.run(["ngspice", "-b", "study.sp"], cwd=folder,
+                       capture_output=True, text=True, timeout=300)
         table = os.path.join(folder, "balance.txt")
         if not os.path.exists(table):
             sys.exit(f"target_study: ngspice gave no result at {process}, {temp} C, {vdd} V (seed {seed})")
@@ -98,9 +99,14 @@ def main():
     jobs = [(process, temp, vdd, seed) for seed in range(1, samples + 1)]
     with ProcessPoolExecutor(int(os.environ.get("STUDY_JOBS", "4"))) as pool:
         found = list(pool.map(run, jobs))
-    targets = [r[0] for r in found]
-    gaps = [r[1] - r[0] for r in found]
-    print(f"target_study: {process}, {temp:g} C, {vdd} V, {samples} mismatch samples: "
+    # samples whose target or trip sits at VDD carry no balance above it
+    boosted = [r for r in found if r[0] > vdd and r[1] > vdd]
+    if len(boosted) < 2:
+        sys.exit(f"target_study: {len(boosted)} of {samples} samples balance above VDD")
+    targets = [r[0] for r in boosted]
+    gaps = [r[1] - r[0] for r in boosted]
+    print(f"target_study: {process}, {temp:g} C, {vdd} V, {len(boosted)} of {samples} mismatch samples "
+          f"with a balance above VDD: "
           f"target mean {statistics.mean(targets):.4f} V, sigma {1e3 * statistics.stdev(targets):.1f} mV; "
           f"TR2 trip minus target mean {1e3 * statistics.mean(gaps):.1f} mV, "
           f"sigma {1e3 * statistics.stdev(gaps):.1f} mV")

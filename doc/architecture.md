@@ -418,9 +418,11 @@ Sizes only; no device is added and none of the loop's nodes change.
    with temperature as the mobility falls, offsets most of its threshold's
    fall: the drop is 1.046 V at 0 C and 0.990 V at 85 C. Both are twice
    the size first tried (3.36/0.15 over 0.42/0.15), whose target had a
-   sigma of 15 mV in 80 DC mismatch samples; doubled, it is 7.9 mV at
-   fs, 0 C and 10.0 mV at fs, 85 C (8.3 mV for the first cut), so the
-   sweep's 30 mV offset is 3 to 4 sigma.
+   sigma of 15.3 mV in 80 DC mismatch samples; doubled, it is 8.1 mV at
+   fs, 0 C and 9.0 mV at fs, 85 C (9.7 and 9.8 mV for the first cut), so
+   the sweep's 30 mV offset is 3 to 4 sigma. These figures come from
+   `tools/target_study.py PROCESS TEMP 1.6 80` with the deck's own seed,
+   one to 80.
 2. **Plate sink.** 14/0.35 instead of 44/0.35: the sink runs at a higher
    current density, nearer the bias at which its current does not move
    with temperature; RS at the target falls 25 mV instead of 37 mV.

@@ -650,11 +650,11 @@ mismatch bench at the supplies named, 200 samples each.
     current density nearer their zero-temperature bias: the target falls
     83 mV (1.838 V at fs, 0 C and 1.755 V at 85 C, wordline sweep), and
     mc_fs_write_hot gives 0 of 200 with its slowest flip at 5.94 ns.
-80. **A small replica foot doubled the target's spread.** With 3.36/0.15
-    over 0.42/0.15 the target had a sigma of 15 mV in 80 DC mismatch
-    samples (fs, 0 C, 1.6 V), against 8.3 mV for the first cut, so the
+80. **A small replica foot widened the target's spread.** With 3.36/0.15
+    over 0.42/0.15 the target had a sigma of 15.3 mV in 80 DC mismatch
+    samples (fs, 0 C, 1.6 V), against 9.7 mV for the first cut, so the
     sweep's 30 mV offset was only 2 sigma. Fix: both devices doubled
-    (7.9 mV at 0 C, 10.0 mV at 85 C).
+    (8.1 mV at 0 C, 9.0 mV at 85 C).
 81. **A wider TR2 sink refused the boost at 85 C between the supplies.**
     To keep the latch's upper edge at fs, 0 C below where the target's rise
     with VDD holds WL above 1.95 V, TR2's sink went to 5/0.35 against a
@@ -705,3 +705,10 @@ mismatch bench at the supplies named, 200 samples each.
     with a 400 ps step limit took 2.8 s but moved the slowest flip from 4.13
     to 4.56 ns. Neither was kept. The mismatch bench (800 runs, 55
     CPU-minutes) is where a saving must come from. Open.
+85. **The DC study's mismatch draws did not repeat.** tools/target_study.py
+    first set ngspice's random seed in the run folder's `.spiceinit`; two
+    runs of the same 80 samples gave a sigma of 7.9 and 8.0 mV at fs, 0 C
+    and 10.0 and 7.7 mV at fs, 85 C. Fix: the seed as `.option seed` in the
+    deck, as the signoff decks carry it; repeated runs now agree (8.1 mV at
+    0 C, 9.0 mV at 85 C), and the figures of items 79 and 80 and of the
+    cell's comments are from that form.
