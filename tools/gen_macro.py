@@ -3,13 +3,10 @@ searches it with masks and don't-cares, reads it back, with the DR-3 pin
 cases, and counts every result that differs from the expected one.
 Called by gen_netlists.py (macro)."""
 
-# ---- the datasheet's pulse widths (ns); budgets at ss, 1.6 V, 0 and 85 C ----
+from colbench import TDSET as T_DSET, TWLI as T_MODE, TWLO as T_WLO, W0 as T_W0, W1 as T_W1
+
+# ---- the rest of the datasheet's timing (ns); budgets at ss, 1.6 V, 0 and 85 C ----
 EDGE = 0.1          # pin edges, 10-90
-T_MODE = 0.1        # WL_IN rises this long after the mode pin
-T_DSET = 0.5        # D1/D2 set this long before WE1 rises
-T_WLO = 0.3         # WL_IN falls this long before WE0, WE1 or RD (t_wlo)
-T_W0 = 1.2          # WRITE0: WE0 high
-T_W1 = 7.5          # WRITE1: WE1 high
 T_PRE = 1.0         # search: PRE_N low before the key edge
 T_SRCH = 10.0       # search cycle (100 M searches/s)
 T_STROBE = 3.0      # MATCH strobed this long after PRE_N falls (DR-7)

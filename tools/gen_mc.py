@@ -1,8 +1,8 @@
 # Writes benches/mc.sp to standard output (make decks).
 import sys
 from colbench import *
-W0=1.2; W1=7.5; TWLO=0.3; TWLI=0.1; TR=12.0
-TMAX="200p"
+TR=12.0
+TMAX="100p"
 ta=0.5; tb=ta+W1+1.0; tc=tb+W0+2.0; td=tc+W1+1.0
 trd=td; tp=trd+0.2; TPRE=1.5; tw=tp+TPRE+0.1; twf=tw+TR; trf=twf+0.3; tend=trf+0.8
 pins={
@@ -22,15 +22,20 @@ L.append(f"""* Every device draws its own mismatch (signoff sets MC_MM_SWITCH an
 * floats under row 15's S1), WRITE0 at {tb:.1f} ns, WRITE1 with D2 = 1 at {tc:.1f} ns
 * (row 0 to '1'; SRC2 floats under rows 1-15), then a read of row 0: BLPRE_N
 * low {tp:.1f}-{tp+TPRE:.1f} ns, WL_IN {tw:.1f}-{twf:.1f} ns (BL1 reads 0, BL2 reads 1).
-* Pulse widths as the write bench (WE0 {W0} ns, WE1 {W1} ns).
+* The datasheet's pulse widths (WE0 {W0} ns, WE1 {W1} ns).
 * Figures, each a count of failures in this run:
 *   hold_fail: cells not at their stored state after 0.4 ns of idle
-*   write_fail: row 0 not written (its four nodes past 25% of the rails, and
-*     regenerating) by the end of each write slot; the cycle is the write bench's
+*   write0_fail: the WRITE0 not done at the end of its {C0} ns cycle: one of
+*     row 0's four nodes short of 25% of its rail there, or short of 10% of
+*     it before the next write (not regenerating on its own)
+*   write_fail: write0_fail, plus each WRITE1 with row 0 not written (its
+*     four nodes past 25% of the rails) by the end of its slot
 *   column_hold_fail: rows 1-15 not at their stored state after the WRITE1s
 *   read_fail: a Q1 or Q2 unlike row 0's stored bit at the strobe, or any cell
 *     disturbed by the read
-* flip_max_ns: the later of the two WRITE1 flips (SkB through VDD/2), from WE1""")
+* flip_max_ns: the later of the two WRITE1 flips (SkB through VDD/2), from WE1
+* write0_done_ns: from WE0 rising, the time at which the last of row 0's
+*   nodes comes within 25% of its rail in the WRITE0 (printed as margin)""")
 L.append(fixture(pins,states))
 sv=" ".join(f"xcol.xc{i}.s1 xcol.xc{i}.s2" for i in range(16))
 L.append(f"""
@@ -54,21 +59,21 @@ def wrong_state(i,sym,t):
     c1 = f"({n1} lt hv)" if a else f"({n1} gt hv)"
     c2 = f"({n2} lt hv)" if b else f"({n2} gt hv)"
     return f"({c1} or {c2})"
-def wrong_write(sym,t):
+def wrong_write(sym,t,low="wl",high="wh"):
     a,b=ENC[sym]
     n1=m("xcol.xc0.s1",t); n1b=m("xcol.xc0.s1b",t); n2=m("xcol.xc0.s2",t); n2b=m("xcol.xc0.s2b",t)
     c=[]
-    c.append(f"({n1} lt wh)" if a else f"({n1} gt wl)")
-    c.append(f"({n1b} gt wl)" if a else f"({n1b} lt wh)")
-    c.append(f"({n2} lt wh)" if b else f"({n2} gt wl)")
-    c.append(f"({n2b} gt wl)" if b else f"({n2b} lt wh)")
+    c.append(f"({n1} lt {high})" if a else f"({n1} gt {low})")
+    c.append(f"({n1b} gt {low})" if a else f"({n1b} lt {high})")
+    c.append(f"({n2} lt {high})" if b else f"({n2} gt {low})")
+    c.append(f"({n2b} gt {low})" if b else f"({n2b} lt {high})")
     return "(" + " or ".join(c) + ")"
 L.append("let hf = 0")
 for i,sym in enumerate(states):
     L.append(f"let hf = hf + {wrong_state(i,sym,0.4)}")
-L.append("let wf = 0")
-L.append(f"let wf = wf + {wrong_write('0',tb-0.05)}")
-L.append(f"let wf = wf + {wrong_write('X',tc-0.05)}")
+L.append(f"let wf = {wrong_write('0',tb-0.05)}")
+L.append(f"let w0f = {wrong_write('X',tb+C0)} or {wrong_write('X',tc-0.05,'lo','hi')}")
+L.append("let wf = wf + w0f")
 L.append(f"let wf = wf + {wrong_write('1',td-0.05)}")
 L.append("let cf = 0")
 for i,sym in list(enumerate(states))[1:]:
@@ -89,10 +94,26 @@ for i,sym in list(enumerate(states))[1:]:
     L.append(f"let rf = rf + {wrong_state(i,sym,tend-0.05)}")
 L.append(flip_time("a", "xcol.xc0.s1b", ta, tb))
 L.append(flip_time("c", "xcol.xc0.s2b", tc, td))
-L.append(f"""let flip = (tfa + tfc + abs(tfa - tfc))/2
+# the WRITE0's done time: the last step at which a node is short of its
+# 25%, carried to the crossing by linear interpolation to the next step
+L.append(f"""let w0busy = ((v(xcol.xc0.s1) gt wl) or (v(xcol.xc0.s1b) lt wh) or (v(xcol.xc0.s2) gt wl) or (v(xcol.xc0.s2b) lt wh)) and (time ge {tb}e-9) and (time lt {tc}e-9)
+let i0 = vecmax(w0busy * vector(length(time)))
+let i1 = i0 + 1
+let w0frac = 0""")
+for node, high in (("s1", False), ("s1b", True), ("s2", False), ("s2b", True)):
+    v0 = f"v(xcol.xc0.{node})[i0]"; v1 = f"v(xcol.xc0.{node})[i1]"
+    if high:
+        L.append(f"let b = {v0} lt wh\nlet f = b*(wh - {v0})/(({v1} - {v0}) + (1 - b))")
+    else:
+        L.append(f"let b = {v0} gt wl\nlet f = b*({v0} - wl)/(({v0} - {v1}) + (1 - b))")
+    L.append("let w0frac = (w0frac + f + abs(w0frac - f))/2")
+L.append(f"""let w0done = (time[i0] + w0frac*(time[i1] - time[i0]) - {tb}e-9)*1e9
+echo "write0_done_ns = $&w0done"
+let flip = (tfa + tfc + abs(tfa - tfc))/2
 echo "flip_max_ns = $&flip"
 """)
 L.append("""echo "hold_fail = $&hf"
+echo "write0_fail = $&w0f"
 echo "write_fail = $&wf"
 echo "column_hold_fail = $&cf"
 echo "read_fail = $&rf"

@@ -1,7 +1,6 @@
 # Writes benches/mcrider.sp to standard output (make decks).
 from colbench import *
 
-W1 = 7.5; TWLI = 0.1; TWLO = 0.3; TDSET = 0.5; TDHOLD = 0.3
 SETTLE = 3.0
 ta = 1.0
 tend = ta + W1 + SETTLE

@@ -5,10 +5,7 @@
 import sys
 from colbench import *
 
-# datasheet pulse widths and the cycles that the figures state (ns)
-W0 = 1.2; C0 = 1.8
-W1 = 7.5; C1 = 8.5
-TWLO = 0.3; TWLI = 0.1; TDSET = 0.5; TDHOLD = 0.3
+# the search's own timing (ns); the writes run at the datasheet's cycles
 TPRE = 1.2; TS = 5.0; STROBE = 3.0
 HOLD = 100.0
 

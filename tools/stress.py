@@ -12,7 +12,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 from benchenv import needer, reporter, run_folder   # noqa: E402
-from colbench import fixture   # noqa: E402
+from colbench import (C0, C1, TDHOLD, TDSET, TWLI, TWLO, W0, W1,   # noqa: E402
+                      fixture)
 
 SUPPLIES = (1.6, 1.75, 1.95)
 RATING = 1.95                  # V, the kit's limit for its 1.8 V devices
@@ -30,11 +31,8 @@ SUBSTRATE = {"0", "gnd"}
 # nfet 0.424 V at 0.42/16, pfet 0.209 V at 1.0/0.15 with 1.95 V of DIBL).
 CONDUCT = {"n": 0.32, "p": 0.10}
 
-# pulse widths and offsets (ns), as the column benches use them
-W0 = 1.2; C0 = 1.8
-W1 = 7.5; C1 = 8.5
+# the held WRITE1 and the search (ns); the other pulses are the datasheet's
 W1_LONG = 100.0
-TWLI = 0.1; TWLO = 0.3; TDSET = 0.5; TDHOLD = 0.3
 TPRE = 1.2; TS = 5.0
 IDLE = 160.0
 

@@ -10,7 +10,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 from benchenv import needer, reporter, run_folder   # noqa: E402
-from colbench import pwl   # noqa: E402
+from colbench import C0, TDHOLD, TDSET, TWLI, TWLO, W0, pwl   # noqa: E402
 from gen_netlists import N, STUB_WL_UM, WIRE   # noqa: E402
 
 # 25 mV steps: the highest WL sits at the last supply where the boost
@@ -26,9 +26,7 @@ MARGIN = 0.001                 # V, as the stress bench counts a pair above it
 OFFSETS = (-0.030, 0.030)
 REPLICA = "XDA"
 
-W0 = 1.2; C0 = 1.8
 W1_HELD = 100.0
-TWLI = 0.1; TWLO = 0.3; TDSET = 0.5; TDHOLD = 0.3
 
 
 need = needer("wlsweep")
