@@ -2,7 +2,7 @@
 * Ports: WL_IN RD WE0 WE1 WL VDD VSS
 *
 * DR-3 interlock:
-*   WRN = NAND2(WL_IN, WE)   with WE = WE0 | WE1: PMOS pull-up, WL to VDD
+*   WRN = NOT(WL_IN & (WE0 | WE1)): PMOS pull-up, WL to VDD
 *   ENN = NAND2(WL_IN, WE0 | WE1 | RD): WL pull-down gate, WL held at 0
 *     unless enabled; RG = INV(ENN): gate of the read-level follower
 *   In a read only the follower drives WL (to the read level); in a write the
@@ -29,8 +29,8 @@
 *   TR2: a smaller replica of that balance, high while WL is below
 *     the target
 *   Q latches at the window's start if TR2 is high (WL = VDD is short of
-*     the target); only then is the pull-up released (WRN = NAND3(WL_IN, WE,
-*     QB)) and the plate BST left to the regulator
+*     the target); only then is the pull-up released (WRN also needs QB)
+*     and the plate BST left to the regulator
 * With VDD above the target the latch stays clear, the pull-up holds WL at
 * VDD and nothing floats. The target follows the NMOS threshold (1.6 V,
 * nominal: 1.84 V at fs, 0 C, 1.76 V at fs, 85 C and at tt, 0 C), so it
@@ -40,30 +40,25 @@
 * Junction areas: contacted diffusion 0.29 um long, as = ad = W*0.29,
 * ps = pd = 2*(W + 0.29); shared diffusion in a stack 0.14 um.
 .subckt wl_driver WL_IN RD WE0 WE1 WL VDD VSS
-* WEN = NOR2(WE0, WE1)
-XE1 WEM WE0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.24 pd=3.94 ps=1.96
-XE2 WEN WE1 WEM VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.24 as=0.49 pd=1.96 ps=3.94
-XE3 WEN WE0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XE4 WEN WE1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* WE = INV(WEN); the PMOS is off in idle with VDD across it (WE low), so
-* 1.26/0.18: 2.5 nA at ff, 85 C instead of 35 nA for a 0.84/0.15. Its gate
-* hangs on the NOR's 0.42 um pull-downs: at L = 0.2 it cost WRITE0 20 ps
-XF1 WE WEN VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XF2 WE WEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* WRN = NAND3(WL_IN, WE, QB): drives the 4.5 um pull-up gate, 2x; three
-* series NMOS at 3x
+* WRN = NOT(WL_IN & QB & (WE0 | WE1)), one gate on the mode pins as ENN
+* below: with both, WL starts to rise 0.06 ns sooner than through a NOR and
+* an inverter (ss, 0 C), which the WRITE0 needs within its 2.0 ns cycle
+* under mismatch. Drives the 2.0 um pull-up gate; the NMOS stack at 3x
 XG1 WRN WL_IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XG2 WRN WE VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XG5 WRN QB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XG3 WRN WE G3X VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.35 pd=5.62 ps=2.8
+* the mode pins' PMOS in series: they alone hold WRN high in a read
+XG2 WRN WE1 G2X VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.24 pd=3.94 ps=1.96
+XG7 G2X WE0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.24 as=0.49 pd=1.96 ps=3.94
+XG3 WRN WE0 G3X VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.35 pd=5.62 ps=2.8
+XG8 WRN WE1 G3X VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.35 pd=5.62 ps=2.8
 XG4 G3X QB G4X VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.35 as=0.35 pd=2.8 ps=2.8
 XG6 G4X WL_IN VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.35 as=0.73 pd=2.8 ps=5.62
-* stack-node pull-ups: WL_IN falls on its own in a read or WRITE0 and WE in
-* another row's write, so a cut-off inner node of this stack was coupled
+* stack-node pull-ups: WL_IN falls on its own in a read or WRITE0 and the
+* mode pin in another row's write, so a cut-off inner node of this stack was coupled
 * 0.17 to 0.24 V below ground, which left the device above with VDD plus that
 * dip across it for 100 ns and more. Both inner nodes are held at VDD while
 * WL_IN is low; with WL_IN high they are either grounded or, with QB low in
-* a boost, tied to WRN through the WE device. On only while WL_IN is low,
+* a boost, tied to WRN through the mode pin's device. On only while WL_IN is low,
 * so they draw no current in idle; 0.42/0.15, since a 0.5 um pull-up let
 * WL_IN's rising edge kick its node 0.2 V above VDD before the NMOS below
 * took over
@@ -151,9 +146,9 @@ XPH PD BA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 * the 44 of the first cut, runs the sink at a higher current density, where
 * its threshold's fall with temperature is partly offset by its mobility:
 * RS at the target falls 25 mV from 0 to 85 C instead of 37 mV (fs). With
-* the detector 30 mV high (about 4 sigma) WL peaks at 1.9505 V at 1.90 V
-* (fs, 0 C) and passes 1.95 V only at its edges above that (at most
-* 0.117 ns, ss, 0 C, 1.95 V, wordline sweep); the first sizing (13 um,
+* the detector 30 mV off either way (about 4 sigma) WL peaks at 1.947 V at
+* 1.90 V (fs, 0 C) and passes 1.95 V only at its edges above that (at most
+* 0.123 ns, ss, 85 C, 1.95 V, wordline sweep); the first sizing (13 um,
 * TR2's sink 5 um, the 4.5 um pull-up) reached 1.954 V at 1.875 V
 XPN BST RS VSS VSS sky130_fd_pr__nfet_01v8 w=14.0 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
 * ---- boost decision ----
@@ -214,22 +209,18 @@ XKNX BST XA VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58
 * 45 fF while inverted) against about 170 fF on WL gives up to 0.15 VDD,
 * enough to reach the target at 1.6 V
 XCB BST WL BST VSS sky130_fd_pr__nfet_01v8 w=5.5 l=1.0 ad=1.6 as=1.6 pd=11.58 ps=11.58
-* ANYN = NOR3(WE0, WE1, RD); ANY = INV(ANYN): any mode that enables WL
-XJ1 JA WE0 VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.35 pd=5.62 ps=2.8
-XJ2 JB WE1 JA VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.35 as=0.35 pd=2.8 ps=2.8
-XJ3 ANYN RD JB VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.35 as=0.73 pd=2.8 ps=5.62
-XJ4 ANYN WE0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XJ5 ANYN WE1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XJ6 ANYN RD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* PMOS off in idle (ANY low): sized as XF1
-XL1 ANY ANYN VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XL2 ANY ANYN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* ENN = NAND2(WL_IN, ANY): low while WL is enabled; it is also the gate of
-* the WL pull-down (on only while WL is not enabled); 2x, for that gate and
-* the follower's gate inverter
+* ENN = NOT(WL_IN & (WE0 | WE1 | RD)), one gate on the mode pins as WRN:
+* low while WL is enabled. It is also the gate of the WL pull-down (on only
+* while WL is not enabled); NMOS 2x, for that gate and the follower's gate
+* inverter. The three mode pins' PMOS in series only hold ENN high against
+* a WL_IN without a mode pin, so they are 1.0 um
 XH1 ENN WL_IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XH2 ENN ANY VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XH3 ENN ANY H3X VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.24 pd=3.94 ps=1.96
+XH2 HPA WE0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.14 as=0.29 pd=1.28 ps=2.58
+XH5 HPB WE1 HPA VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.14 as=0.14 pd=1.28 ps=1.28
+XH6 ENN RD HPB VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.14 pd=2.58 ps=1.28
+XH3 ENN WE0 H3X VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.24 pd=3.94 ps=1.96
+XH7 ENN WE1 H3X VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.24 pd=3.94 ps=1.96
+XH8 ENN RD H3X VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.24 pd=3.94 ps=1.96
 XH4 H3X WL_IN VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.24 as=0.49 pd=1.96 ps=3.94
 * RG = INV(ENN): the follower's gate (about 0.2 pF) to VDD whenever WL is
 * enabled, so that in a write the follower lifts WL ahead of the PMOS and its
@@ -238,12 +229,12 @@ XH4 H3X WL_IN VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.24 as=0.49 pd=1
 * at ss and leaks 0.7 nA at ff, 85 C instead of 140 nA
 XK1 RG ENN VDD VDD sky130_fd_pr__pfet_01v8 w=5.5 l=0.18 ad=1.6 as=1.6 pd=11.58 ps=11.58
 XK2 RG ENN VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-* WL pull-up for writes: W = 2.0, slow enough that a WRITE0 cannot pull Sk
-* down fast enough to couple the cell's SkB more than 0.25 V below ground
-* (2.199 V from the coupling PMOS's gate to its body at sf, 0 C, 1.95 V;
-* 2.231 V at 4.5 um), fast enough that WRITE0 completes within WE0 under
-* mismatch at ss (1.5 um left 6 of 400 samples unwritten). Off in idle with
-* VDD across it (WL low), so L = 0.18
+* WL pull-up for writes: W = 2.0. A WRITE0 pulls Sk down and couples the
+* cell's SkB below ground, 0.28 V at sf, 0 C, 1.95 V (10 ps step), and each
+* um of pull-up deepens that dip by about 15 mV (1.0 um 0.27 V, 3.0 um
+* 0.30 V), while at ss, 0 C, 1.6 V the WRITE0 needs the pull-up to finish
+* within its cycle (3.0 um took 0.15 ns off the slowest sample). Off in idle
+* with VDD across it (WL low), so L = 0.18
 XWP WL WRN VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * WL pull-down: the falling WL ends a write before the bitlines return (DR-3)
 XWN WL ENN VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

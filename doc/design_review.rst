@@ -21,7 +21,8 @@ regulator without ripple", on commit 40e2295, by a reviewer who had no part
 in it and ran its own decks), and the review of the target's temperature
 slope (RT-1 onwards, held on doc/architecture.md, section "A WRITE1 target
 that follows the flip's need over temperature", on commit 0f64dba, by a
-reviewer who had no part in it and ran its own decks). Figures are
+reviewer who had no part in it and ran its own decks), and the finding that
+WRITE0 missed its stated cycle under mismatch (W0-1). Figures are
 schematic figures unless marked extracted. "CI run" is the whole
 ``signoff run`` of signoff/marta.toml and signoff/mlseg8.toml in ``.ci/run``
 on a clean clone of commit e99bece (2026-12-23); the figures quoted from it
@@ -602,4 +603,10 @@ OPEN on the two stress rows, mlseg8 and pc_cell SIGNOFF PASS).
        of 7.5 ns); the judging time stays. mc_fs_write_hot left
        signoff/pending once met.
      - Mismatch bench; signoff/pending.
-
+   * - W0-1
+     - At the end of the stated 1.8 ns WRITE0 cycle the cleared half's SkB
+       was short of 0.75 VDD in 180 of 200 samples (ss, 0 C).
+     - high
+     - A 2.0 ns cycle (WE0 1.4, WL_IN 1.0 ns); WRN and ENN one gate on the
+       mode pins.
+     - Row mc_write0_cycle (ss, 0 and 85 C). Met.

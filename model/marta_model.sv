@@ -29,7 +29,7 @@ module marta_model (
 
   // pulse widths verified on transistors at every corner: a pulse must meet
   // both these and the block equations below
-  localparam real T_W0_PIN = 0.8;    // WL_IN high in WRITE0
+  localparam real T_W0_PIN = 1.0;    // WL_IN high in WRITE0
   localparam real T_W1_PIN = 7.1;    // WL_IN high in WRITE1
   localparam real T_PRE_PIN = 1.0;   // PRE_N low before the key edge
   localparam real T_BLP_PIN = 2.0;   // BLPRE_N low

@@ -82,6 +82,10 @@ module marta_model_rules_tb;
     write_word(2, 16'h0001, 16'h0000, 7.5, 0.3);
     check("short WRITE0 pulse leaves the word unknown", !known(dut.mem[32 + 5]));
 
+    // WRITE0 with WL_IN high 0.9 ns, under the 1.0 ns that the transistors need
+    write_word(7, 16'h0001, 16'h0000, 7.5, 0.9);
+    check("0.9 ns WRITE0 leaves the word unknown", !known(dut.mem[112 + 5]));
+
     // D1 = D2 = 1
     write_word(3, 16'h0001, 16'h0001, 7.5, 2.0);
     check("D1 = D2 = 1 leaves the cell unknown", !known(dut.mem[48]) && dut.mem[49] === 2'b00);

@@ -5,7 +5,7 @@ VD="{vdd}"
 ENC={"0":(1,0),"1":(0,1),"X":(0,0)}
 
 # datasheet pulse widths, cycles and pin rules (ns)
-W0 = 1.2; C0 = 1.8          # WRITE0: WE0 high, cycle
+W0 = 1.4; C0 = 2.0          # WRITE0: WE0 high, cycle
 W1 = 7.5; C1 = 8.5          # WRITE1: WE1 high, cycle
 TWLI = 0.1                  # t_mode: WL_IN rises after its mode pin
 TWLO = 0.3                  # t_wlo: WL_IN falls before its mode pin

@@ -92,7 +92,7 @@ ss, 0 C: 7.7 ns, read disturb margin 0.50 V. Leakage at ff: 0.084 nA a cell.
 
 | pulse or rule | value |
 |---|---|
-| WE0 pulse | 1.2 ns |
+| WE0 pulse | 1.4 ns |
 | WE1 pulse | 7.5 ns since the plate regulator (section "A WRITE1 regulator without ripple"); 6.0 ns before, with the worst nominal flip at 3.94 ns (ss, 85 C) |
 | WL_IN rises after the mode pin | 0.1 ns |
 | t_wlo, WL_IN falls before the mode pin | 0.3 ns |
@@ -102,7 +102,9 @@ A write cycle runs from the mode pin's rising edge to the column ready for
 the next operation: WL, SRC1, SRC2, BL1 and BL2 back within 10% of their idle
 rails. The write bench shows readiness directly by running WRITE0, WRITE1, a
 WRITE0 of another word of the same column and a search of the written word
-back to back at the cycle it states.
+back to back at the cycle it states. The mismatch bench judges the WRITE0
+at the end of its cycle: each node of the cleared half within 25% of its
+rail there, and within 10% before the next write.
 
 ## After the review
 
@@ -433,8 +435,9 @@ Sizes only; no device is added and none of the loop's nodes change.
    1.95 V with the detector 30 mV high.
 
 The WL pull-up of writes also goes from 4.5 to 2.0 um, so that a WRITE0
-no longer couples the cell's SkB past the oxide rating (doc/failures.md,
-item 83). It slows the write's first rise; write_flip goes from 0.616 to
+couples the cell's SkB less far below ground; at a 10 ps step the dip still
+puts 2.23 V on the coupling PMOS's gate (doc/failures.md, items 83 and 89).
+It slows the write's first rise; write_flip goes from 0.616 to
 0.635 at ss, 0 C, and the wordline's release kick at the end of a write
 falls (wl_write1_over 0.117 ns instead of 0.178 ns).
 

@@ -712,3 +712,43 @@ mismatch bench at the supplies named, 200 samples each.
     deck, as the signoff decks carry it; repeated runs now agree (8.1 mV at
     0 C, 9.0 mV at 85 C), and the figures of items 79 and 80 and of the
     cell's comments are from that form.
+
+## WRITE0 at its stated cycle
+
+86. **WRITE0 was not done at the end of its 1.8 ns cycle under mismatch.**
+    The mismatch bench judged the WRITE0 3.15 ns after WE0 rose. Judged at
+    the end of the stated cycle (each node of the cleared half within 25%
+    of its rail), 182 of 200 samples failed at ss, 0 C and 13 of 200 at
+    ss, 85 C (WE0 1.2 ns, WL_IN 0.8 ns). Cause: WL starts 0.3 ns after WE0
+    (a NOR, an inverter and the NAND before the pull-up) and rises on the
+    2.0 um pull-up; Sk falls about 0.85 ns after WE0, and the cell's SkB
+    then takes about 0.9 ns to climb from its dip 0.23 V below ground to
+    0.75 VDD through its 0.42/0.5 pull-up. Fix: items 87 and 88.
+87. **A 2.0 ns cycle with WE0 1.4 ns and WL_IN 1.0 ns was not enough on its
+    own.** 0 of 200 failed at ss, 0 C with the bench's 200 ps step, but 1
+    of 200 with a 20 ps step (sample 164 done at 2.01 ns). A longer WL_IN
+    gained 0.03 ns per 0.1 ns (sample 164, WL_IN 1.2 ns: 1.98 ns), since the
+    SkB climb starts once Sk is down. A 3.0 um pull-up took 0.15 ns off but
+    deepened the SkB dip at sf, 0 C, 1.95 V by 15 mV; with the follower off
+    in WRITE0, a 5 um pull-up was as slow as 2.0 um with it. Fix: WRN and ENN
+    each one gate on the mode pins (an AND-OR-invert), so that WL starts
+    0.06 ns sooner; the dip at sf and ff, 0 C, 1.95 V is within 1 mV of the
+    former driver's. With the 2.0 ns cycle, 0 of 400 at ss (0 and 85 C) and
+    0 of 400 at fs; the slowest WRITE0 done 1.83 ns after WE0 (ss, 0 C).
+88. **The mismatch deck's 200 ps step limit read the written nodes ahead
+    of time.** Sample 164's SkB at the end of the cycle read 1.213 V at a
+    200 ps step limit, 1.198 V at 100 ps, 1.185 V at 50 ps and 1.180 V at
+    20 ps, and the slowest WRITE1 flip at ss, 0 C moved from 5.92 to 6.41 ns
+    of the 7.5 ns WE1 at 100 ps. Fix: a 100 ps step limit, about 9% more
+    time than 200 ps; the WRITE0 then has about 0.17 ns in hand, and a 50 ps
+    study of the 400 samples at ss also found none failing.
+89. **stress_oxide_peak was met only through the stress bench's 50 ps
+    step.** The cell's SkB dip in a WRITE0 lasts about 0.1 ns. With a 10 ps
+    step limit the tree of 61c427b gives 2.233 V from the coupling PMOS's
+    gate to its body at sf, 0 C, 1.95 V and 2.218 V at ff, 0 C, where its CI
+    run gave 2.199 V; item 83's figures share that error, and no pull-up
+    size meets 2.2 V (0.27 V dip at 1.0 um). This tree gives 2.232 and
+    2.218 V at 10 ps. At 50 ps it reads 2.210 V at ff, 0 C on the tester's
+    input buffer of Q2, where Q2 alternates in sign on each step after RD
+    ends the read (trapezoidal ringing). A 10 ps step takes the stress bench
+    3.5 times as long. Open (signoff/pending).
