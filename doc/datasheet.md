@@ -92,9 +92,9 @@ read and macro benches):
 
 | parameter | symbol | min | max | unit |
 |---|---|---|---|---|
-| WE0 pulse (WRITE0 cycle 1.8 ns) | t_we0 | 1.2 | | ns |
+| WE0 pulse (WRITE0 cycle 2.0 ns) | t_we0 | 1.4 | | ns |
 | WE1 pulse (WRITE1 cycle 8.5 ns) | t_we1 | 7.5 | 100 | ns |
-| WL_IN high in WRITE0 | t_w0 | 0.8 | | ns |
+| WL_IN high in WRITE0 | t_w0 | 1.0 | | ns |
 | WL_IN high in WRITE1 | t_w1 | 7.1 | | ns |
 | WL_IN rises after its mode pin | t_mode | 0.1 | | ns |
 | WL_IN falls before its mode pin | t_wlo | 0.3 | | ns |
@@ -118,7 +118,7 @@ Characterised times (maximum over the corners and both temperature ends):
 | parameter | max | unit | source |
 |---|---|---|---|
 | search latency t_search, PRE_N falling to MATCH valid, t_pre = 1.2 ns | 2.364 | ns | extracted segments, ss, 0 C |
-| WRITE0 cycle, start to column ready | 1.8 | ns | schematic periphery, extracted cell |
+| WRITE0 cycle, start to column ready | 2.0 | ns | schematic periphery, extracted cell |
 | WRITE1 cycle, start to column ready | 8.5 | ns | schematic periphery, extracted cell |
 | WRITE1 flip, WE1 rising to the cell flipped | 4.67 (ss, 0 C) | ns | schematic periphery, extracted cell |
 | read access, BLPRE_N falling to Q valid | 9.20 | ns | schematic periphery, extracted cell, ss, 0 C |
@@ -270,7 +270,7 @@ The equations, in ns with fF, uA and V:
 | t_eval(n) | max(t_sl, t_pbr) + c_ml (VDD - v_sa) / (n i_stack) + t_saf |
 | t_hit | t_pbf + c_ml v_sa / i_pre + t_sar |
 | t_pre min | max(1.0, t_pbf + 0.9 c_ml VDD / i_pre90) |
-| t_w0 min | max(0.8, t_wl0 + 0.5 c_s VDD / i_w0) |
+| t_w0 min | max(1.0, t_wl0 + 0.5 c_s VDD / i_w0) |
 | t_w1 min | max(7.1, t_wl1 + (c_s + c_src) v_sw / i_w1) |
 | t_access | t_wlr + c_bl (VDD - v_rd) / i_rd + t_rdo |
 | t_blp min | max(2.0, 0.9 c_bl VDD / i_blp) |
