@@ -35,14 +35,15 @@ module marta_model (
   localparam real T_BLP_PIN = 2.0;   // BLPRE_N low
 
   // block figures at vdd_ref and temp_ref: ns, fF, uA, V. The built-in values
-  // are the model bench's at tt, 1.8 V, 27 C; a parameter file replaces them
+  // are a copy of the model bench's parameter file at tt, 1.8 V, 27 C (tree
+  // of commit f0c86b4); a parameter file replaces them
   real vdd_ref = 1.8, temp_ref = 27.0;
-  real t_pbf = 0.1669, t_pbr = 0.172, t_sl = 0.1244;
+  real t_pbf = 0.1669, t_pbr = 0.172, t_sl = 0.1268;
   real c_ml = 47.38, i_pre = 330, i_pre90 = 255.7, i_stack = 167.9, v_sa = 0.9245;
-  real t_sar = 0.2753, t_saf = 0.2201;
-  real t_wl0 = 0.1407, t_wl1 = 0.1408, c_s = 10.34, c_src = 182.1;
-  real i_w0 = 366.5, i_w1 = 318.4, v_sw = 0.6817;
-  real t_wlr = 0.2139, c_bl = 43.37, i_rd = 23.51, v_rd = 0.9423, t_rdo = 0.6723, i_blp = 93.26;
+  real t_sar = 0.2754, t_saf = 0.2202;
+  real t_wl0 = 0.2358, t_wl1 = 0.2262, c_s = 13.27, c_src = 182.1;
+  real i_w0 = 366.5, i_w1 = 178.6, v_sw = 0.6817;
+  real t_wlr = 0.2406, c_bl = 45.15, i_rd = 23.45, v_rd = 0.9442, t_rdo = 0.4741, i_blp = 93.23;
 
   // idle current of one block:
   // ln(I / nA) = a + b dV + c dT + d dV dT + e dT^2 + f dV dT^2,
@@ -51,12 +52,12 @@ module marta_model (
   // blocks: cell, sl_driver, pre_buffer, ml_sense_on, ml_sense_off,
   // write_driver, wl_driver, bl_read
   integer BLOCK_COUNT [NBLK] = '{256, 16, 1, 16, 16, 16, 16, 32};
-  real idle_a [NBLK] = '{-4.22027, -4.5368, -4.5368, -4.76218, -4.51931, -3.36728, -2.81929, -4.8515};
-  real idle_b [NBLK] = '{0.99987, 1.41437, 1.41437, 1.7682, 1.07123, 1.27304, 1.11087, 1.0836};
-  real idle_c [NBLK] = '{0.00406851, 0.0201034, 0.0201034, 0.0180748, 0.0175871, 0.0180169, 0.0211434, 0.00690808};
-  real idle_d [NBLK] = '{-0.00187972, -0.00399709, -0.00399727, -0.00584152, 0.00198266, -0.00124908, -0.00540804, -0.00236021};
-  real idle_e [NBLK] = '{0.000154207, 0.000527406, 0.000527406, 0.000508652, 0.000479337, 0.000495809, 0.000488747, 0.000317698};
-  real idle_f [NBLK] = '{-6.42834e-05, -4.67569e-05, -4.67544e-05, -7.91591e-05, -2.3417e-05, -3.88529e-05, -3.26107e-05, -7.99139e-05};
+  real idle_a [NBLK] = '{-4.21989, -4.5368, -4.5368, -4.76218, -4.5193, -2.48345, -2.20483, -4.54376};
+  real idle_b [NBLK] = '{0.999659, 1.41437, 1.41437, 1.76819, 1.07111, 1.17984, 1.26982, 2.19089};
+  real idle_c [NBLK] = '{0.00405006, 0.0201034, 0.0201034, 0.0180748, 0.0175862, 0.0303322, 0.0170742, 0.00733558};
+  real idle_d [NBLK] = '{-0.00186954, -0.00399718, -0.00399709, -0.00584164, 0.00198755, -0.00597988, -0.00572216, -0.00785574};
+  real idle_e [NBLK] = '{0.000153021, 0.000527406, 0.000527406, 0.000508651, 0.000479348, 0.000338435, 0.000370001, 0.00033002};
+  real idle_f [NBLK] = '{-6.35816e-05, -4.67556e-05, -4.67569e-05, -7.91553e-05, -2.34657e-05, 1.18841e-05, -3.91611e-05, -0.000250323};
 
   // stored state: {S1, S2} of word w, column c at mem[16*w + c]
   logic [1:0] mem [0:255];

@@ -32,19 +32,26 @@ Supply 1.6 to 1.95 V, 0 to 85 C, no trim.
 
 ## Pins of the macro
 
-| pin | dir | width | function |
-|---|---|---|---|
-| WL_IN | in | 16 | word select, one-hot, inside a mode pin |
-| WE0 | in | 1 | WRITE0 mode: the selected word becomes all X |
-| WE1 | in | 1 | WRITE1 mode: halves with Dk = 1 are set |
-| RD | in | 1 | read mode (test only): bitlines released |
-| D1, D2 | in | 16 each | write data a column, codes below |
-| SLD, SLBD | in | 16 each | search key a column, codes below |
-| PRE_N | in | 1 | low: matchlines precharged (idle level); rising edge starts a search |
-| BLPRE_N | in | 1 | low: bitlines precharged (read only) |
-| MATCH | out | 16 | 1 when the word agrees with the key |
-| Q1, Q2 | out | 16 each | stored (S1, S2) of the read word |
-| VDD, VSS | supply | | 1.6 to 1.95 V |
+| pin | dir | width | capacitance (fF, each) | function |
+|---|---|---|---|---|
+| WL_IN | in | 16 | 15 | word select, one-hot, inside a mode pin |
+| WE0 | in | 1 | 174 | WRITE0 mode: the selected word becomes all X |
+| WE1 | in | 1 | 300 | WRITE1 mode: halves with Dk = 1 are set |
+| RD | in | 1 | 1030 | read mode (test only): bitlines released |
+| D1, D2 | in | 16 each | 6 | write data a column, codes below |
+| SLD, SLBD | in | 16 each | 3 | search key a column, codes below |
+| PRE_N | in | 1 | 3 | low: matchlines precharged (idle level); rising edge starts a search |
+| BLPRE_N | in | 1 | 56 | low: bitlines precharged (read only) |
+| MATCH | out | 16 | | 1 when the word agrees with the key |
+| Q1, Q2 | out | 16 each | | stored (S1, S2) of the read word |
+| VDD, VSS | supply | | | 1.6 to 1.95 V |
+
+The capacitance is the gate load on the pin, summed over every device that
+it drives in the macro's netlist: gate area times 8.3 fF/um2 (nfet_01v8)
+or 8.2 fF/um2 (pfet_01v8), plus the kit's gate overlap, without the wire
+to the pin. RD carries the sixteen wordline drivers' 0.42/16 um read
+bleeds (0.9 pF of its 1.03 pF), and WE0 and WE1 each drive a gate in
+every wordline driver and write driver.
 
 | symbol | stored (S1, S2) and (D1, D2) | key (SLD, SLBD) |
 |---|---|---|
@@ -88,7 +95,9 @@ RD.
 ## Timing
 
 Pulse widths and pin rules, verified on transistors at every corner (write,
-read and macro benches):
+read and macro benches). The timing holds with each pin driven by 100 ps
+edges through 200 ohm, as the benches drive it, and every rule is measured
+between the pins' 50 % points.
 
 | parameter | symbol | min | max | unit |
 |---|---|---|---|---|
