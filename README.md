@@ -50,10 +50,10 @@ drives SLB, a don't-care drives neither.
 
 ## Results
 
-Figures come from the CI run of commit e407844 on a clean clone
-(`CI=true HOME=<empty> bash .ci/run`, 2026-12-24: 37 minutes 13 s on 8 cores,
-203 CPU-minutes, exit 0). `signoff run signoff/marta.toml` ends **SIGNOFF
-OPEN**: every row is met except five device-stress rows, which stand in
+Figures come from the CI run of commit 0b63d60 on a clean clone
+(`CI=true HOME=<empty> bash .ci/run`, 2026-12-25: 26 minutes 36 s on 8 cores,
+150 CPU-minutes, exit 0). `signoff run signoff/marta.toml` ends **SIGNOFF
+OPEN**: every row is met except six device-stress rows, which stand in
 `signoff/pending` with their causes.
 `signoff run signoff/mlseg8.toml` and `signoff run signoff/pc_cell.toml`
 end SIGNOFF PASS. Each figure says where it comes from: **extracted** (the
@@ -72,9 +72,9 @@ electrical table and the plots.
 | row (specification) | limit | worst figure | where | source |
 |---|---|---|---|---|
 | search latency, one-symbol miss (0/85) | <= 3.0 ns | 2.364 ns | ss, 0 C | extracted |
-| WRITE0 cycle (0/85) | <= 2.0 ns | 1.8 ns | every corner | schematic periphery, extracted cell |
+| WRITE0 cycle (0/85) | <= 2.0 ns | 2.0 ns | every corner | schematic periphery, extracted cell |
 | WRITE1 cycle, SRC released onto its foot (0/85) | <= 10 ns | 8.5 ns | every corner | schematic periphery, extracted cell |
-| mismatch: hold, read, write, search, column hold (200 samples, ss, 0/85) | 0 | 0 of 400 each | | extracted cell (search: extracted segments) |
+| mismatch: hold, read, write, search, column hold (200 samples, ss, 0/85; WRITE0 judged at the end of its cycle) | 0 | 0 of 400 each | | extracted cell (search: extracted segments) |
 | hold noise margin, mean - 3 sigma | >= 100 mV | 586.9 mV | ss, 0 C | extracted cell |
 | hold noise margin, mean - 4 sigma (goal) | >= 100 mV | 581.2 mV | ss | extracted cell (sigma 5.6 mV) |
 | leakage per cell, worst state, searchlines at mask | <= 10 nA | 0.085 nA | ff | extracted cell |
@@ -95,34 +95,39 @@ The project's own rows (doc/design_review.rst), same run:
 |---|---|---|---|
 | case1_column_hold, column_hold_peak: no unselected cell flips in a WRITE1 (0/85) | 1 | 1 | every corner |
 | case1_margin_half1 / half2: riders' peak below their trip (0/85) | >= 0.2 V | 0.311 / 0.368 V | sf, 0 C |
-| write_flip: the selected cell flips within 75% of WE1 (0/85) | <= 0.75 | 0.635 | ss, 0 C |
+| write_flip: the selected cell flips within 75% of WE1 (0/85) | <= 0.75 | 0.633 | ss, 0 C |
+| mc_write0_cycle: WRITE0 done at the end of its 2.0 ns cycle, 200 samples (0/85) | 0 | 0 of 400 (slowest done 1.87 ns after WE0) | ss, 0 C |
 | mc_fs_write, mc_fs_column_hold: mismatch at fs, 0 C, 200 samples | 0 | 0 and 0 | fs |
 | mc_fs_write_hot: mismatch at fs, 85 C, 200 samples | 0 | 0 | fs, 85 C |
 | mc_fs_column_hold_hot: mismatch at fs, 85 C, 200 samples | 0 | 0 | fs, 85 C |
-| wl_write1_peak: highest WRITE1 wordline, VDD 1.60 to 1.95 V in 25 mV steps, detector +-30 mV, WE1 100 ns (0/85) | <= 2.2 V | 1.981 V | fs, 0 C, 1.95 V |
-| wl_write1_over: WRITE1 wordline above 1.95 V, summed over the write, same sweep (0/85) | <= 0.5 ns | 0.117 ns | ss, 0 C |
-| wl_plate_forward: boost plate's junctions at the end of the held WRITE1, same sweep (0/85) | <= 0.4 V | 0.168 V | fs, 85 C |
+| wl_write1_peak: highest WRITE1 wordline, VDD 1.60 to 1.95 V in 25 mV steps, detector +-30 mV, WE1 100 ns (0/85) | <= 2.2 V | 1.977 V | fs, 85 C, 1.95 V |
+| wl_write1_over: WRITE1 wordline above 1.95 V, summed over the write, same sweep (0/85) | <= 0.5 ns | 0.123 ns | ss, 85 C |
+| wl_plate_forward: boost plate's junctions at the end of the held WRITE1, same sweep (0/85) | <= 0.4 V | 0.151 V | ss, 85 C |
 | wl_write1_fail: sweep points where WRITE1 does not flip within 7.5 ns (0/85) | 0 | 0 | |
 | case2_ml_hold: a hit holds 10 us with PRE_N high (0/85) | 1 | 1 | every corner |
 | case2_bl_hold: a '1' read holds over 1 us | 1 | 1 | ff |
-| idle_current: the whole macro in idle | <= 2.56 uA | 0.440 uA | ff (7.7 nA at tt) |
-| model_idle: model idle current against the whole macro | <= 20 % | 2.30 % | tt |
+| idle_current: the whole macro in idle | <= 2.56 uA | 0.377 uA | ff (7.5 nA at tt) |
+| model_idle: model idle current against the whole macro | <= 20 % | 2.12 % | tt |
 | model_rules: the model's X on short pulses and broken pin rules | 0 | 0 | tt |
 | read_margin: read margin with the BL1-BL2 coupling of the extracted cells (0/85) | >= 0.2 V | 0.437 V | fs, 85 C |
-| mc_fs_rider, mc_fs_rider_margin: one rider on SRC2, 200 samples | 0; >= 0.2 V | 0; 0.408 V | fs, 0 C |
+| mc_fs_rider, mc_fs_rider_margin: one rider on SRC2, 200 samples | 0; >= 0.2 V | 0; 0.402 V | fs, 0 C |
 | stress_peak: largest voltage across two terminals of any MOS device (0/85, 1.6, 1.75, 1.95 V) | <= 2.2 V | **2.247 V, open** | ss, 0 C (ml_sense) |
 | stress_over: time above 1.95 V summed within one operation (0/85, three supplies) | <= 0.5 ns | **101.5 ns, open** | every corner (pc_cell compare stack) |
 | stress_forward: worst forward-biased junction (0/85, three supplies) | <= 0.4 V | 0.328 V | fs, 0 C |
-| stress_oxide_peak: largest gate pair (0/85, three supplies) | <= 2.2 V | 2.199 V | sf, 0 C (pc_cell, in WRITE0) |
-| stress_oxide_over: gate pair above 1.95 V, summed within one operation | <= 0.5 ns | **6.14 ns, open** | ss, 85 C (the read wordline's lift of '1' nodes) |
+| stress_oxide_peak: largest gate pair (0/85, three supplies) | <= 2.2 V | **2.210 V, open** | ff, 0 C (bench buffer on Q2; the cell in WRITE0 2.23 V at a 10 ps step) |
+| stress_oxide_over: gate pair above 1.95 V, summed within one operation | <= 0.5 ns | **6.12 ns, open** | ss, 85 C (the read wordline's lift of '1' nodes) |
 | stress_hot_peak: drain to source while conducting | <= 2.2 V | **2.227 V, open** | ss, 0 C (ml_sense xsan1) |
 | stress_hot_over: drain to source above 1.95 V while conducting, summed | <= 0.5 ns | **2.16 ns, open** | ss, 85 C |
 
 Every open stress case is at the 1.95 V supply; at 1.6 and 1.75 V the
-oxide and conducting pairs stay within the bound (worst gate pair 2.036 V,
-at most 0.19 ns over in gate pairs and 0.43 ns in conducting pairs). The
+oxide and conducting pairs stay within the bound (worst gate pair 1.991 V,
+at most 0.08 ns over in gate pairs and 0.43 ns in conducting pairs). The
 wordline itself is within its rows at every supply; what remains is in the
-drawn cell and amplifier and after logic edges (signoff/pending).
+drawn cell and amplifier and after logic edges (signoff/pending). The
+stress bench runs at a 50 ps step limit, which misses the cell's 0.1 ns
+SkB dip in a WRITE0: at 10 ps the same bench gives 2.232 V at sf, 0 C for
+stress_oxide_peak, where 50 ps reads 2.195 V for that case
+(doc/failures.md, item 89).
 
 Planted faults, each a patch applied to a copy and caught by the row named:
 fault-circuit-1 (the boost plate's hold-down gated by Q instead of QB, so
@@ -156,37 +161,31 @@ signoff ran six runs at a time, because a whole-macro run holds 5.2 GB.
 
 | bench | runs | CPU minutes | longest run |
 |---|---|---|---|
-| search | 10 | 4.0 | 29 s |
-| write | 10 | 5.3 | 48 s |
+| search | 10 | 2.7 | 17 s |
+| write | 10 | 2.6 | 18 s |
 | read | 10 | 0.5 | 4 s |
-| rdhold | 1 | 0.1 | 6 s |
-| mc | 800 | 55.0 | 10.5 s |
-| mcrider | 200 | 7.6 | 3.7 s |
-| mcsearch | 400 | 25.4 | 6.1 s |
-| snm | 400 | 11.5 | 2.6 s |
-| leak | 1 | 0.2 | 13 s |
-| idle | 2 | 11.1 | 524 s |
-| power | 1 | 6.0 | 363 s |
-| macro | 5 | 12.1 | 157 s |
-| model | 13 | 10.6 | 185 s |
-| replay | 2 | 15.3 | 475 s |
-| seqtb | 1 | 0.2 | 12 s |
-| stress | 10 | 16.7 | 110 s |
-| wlsweep | 10 | 6.4 | 45 s |
-| flow | 1 | 3.6 | 215 s |
-| all | 1877 | 191.5 | 524 s |
+| rdhold | 1 | 0.1 | 5 s |
+| mc | 800 | 44.6 | 6 s |
+| mcrider | 200 | 6.4 | 3 s |
+| mcsearch | 400 | 18.9 | 5 s |
+| snm | 400 | 7.5 | 2 s |
+| leak | 1 | 0.1 | 7 s |
+| idle | 2 | 6.6 | 311 s |
+| power | 1 | 4.1 | 248 s |
+| macro | 5 | 8.3 | 111 s |
+| model | 13 | 7.1 | 128 s |
+| replay | 2 | 11.2 | 346 s |
+| seqtb | 1 | 0.1 | 8 s |
+| stress | 10 | 12.0 | 80 s |
+| wlsweep | 10 | 4.5 | 28 s |
+| flow | 1 | 2.9 | 176 s |
+| all | 1877 | 140.3 | 346 s |
 
-The faults took 74 s (marta: the three circuit faults run their bench at
-one corner through `tests/row_at_corner.sh`) and 2 s (mlseg8). The whole
-CI run took 37 minutes 13 s on 8 cores and 203 CPU-minutes (user and
-system time of `.ci/run`), **over the budget of 35 minutes and 180
-CPU-minutes**. The CI run of commit 9653655 took 31 minutes 36 s and 162
-CPU-minutes on another machine of the same kind; the benches whose
-circuits did not change took their CPU time of that run
-here 1.26 to 1.6 times (snm 11.5 against 7.7 CPU-minutes, mcsearch 25.4 against 20.2,
-search 4.0 against 2.5), and the whole run 1.25 times. No bench was added
-and no run count changed. On a machine with two cores the same run needs
-at least 102 minutes of wall time, within CI's 120 but with little room.
+The faults took 58 s (marta: the three circuit faults run their bench at
+one corner through `tests/row_at_corner.sh`). The whole CI run took 26
+minutes 36 s on 8 cores and 150 CPU-minutes (user and system time of
+`.ci/run`), within the budget of 35 minutes and 180 CPU-minutes. On a machine with two cores the same run needs at least 75
+minutes of wall time, within CI's 120.
 
 ## Layout
 

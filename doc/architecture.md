@@ -166,10 +166,11 @@ only when VDD is short of it.
    the target) and 0.6/2.5 gives TR1 (WL more than about 0.12 V below it).
 4. **Latch.** SETN = NAND(K1, TR2) sets Q in the window if WL at VDD is
    short of the target; the window's end clears it. Only with Q set is the
-   WL pull-up released (WRN = NAND3(WL_IN, WE, QB)). With VDD above the
-   target the latch stays clear, the pull-up holds WL at VDD and no node
-   floats. Within a few tens of mV of the target the latch may set and WL
-   settles just above VDD (1.775 V at tt, 0 C, 1.75 V).
+   WL pull-up released (WRN needs QB high as well as WL_IN and a mode
+   pin). With VDD above the target the latch stays clear, the pull-up
+   holds WL at VDD and no node floats. Within a few tens of mV of the
+   target the latch may set and WL settles just above VDD (1.775 V at tt,
+   0 C, 1.75 V).
 5. **Plate.** The boost capacitor (NMOS 5.5/1.0, gate on WL) has its plate
    BST driven by a fast pull-up while TR1 is high, a slow pull-up
    (0.42/0.5) while TR2 is high, and a slow pull-down (0.42/0.5) while TR2

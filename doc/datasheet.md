@@ -122,40 +122,42 @@ comes at 4.71 ns (fs, 0 C) instead of within the budget. WE1 may be held
 up to 100 ns, the length over which the wordline sweep verifies that the
 boosted wordline stays within the rating.
 
-Characterised times (maximum over the corners and both temperature ends):
+Characterised times (maximum over the corners and both temperature ends,
+CI run of commit 0b63d60):
 
 | parameter | max | unit | source |
 |---|---|---|---|
 | search latency t_search, PRE_N falling to MATCH valid, t_pre = 1.2 ns | 2.364 | ns | extracted segments, ss, 0 C |
 | WRITE0 cycle, start to column ready | 2.0 | ns | schematic periphery, extracted cell |
 | WRITE1 cycle, start to column ready | 8.5 | ns | schematic periphery, extracted cell |
-| WRITE1 flip, WE1 rising to the cell flipped | 4.67 (ss, 0 C) | ns | schematic periphery, extracted cell |
-| read access, BLPRE_N falling to Q valid | 9.20 | ns | schematic periphery, extracted cell, ss, 0 C |
+| WRITE0 done under mismatch, WE0 rising to every node of the cleared half within 25% of its rail (200 samples at ss and fs, 0 and 85 C) | 1.87 (ss, 0 C) | ns | schematic periphery, extracted cell |
+| WRITE1 flip, WE1 rising to the cell flipped | 4.74 (ss, 0 C) | ns | schematic periphery, extracted cell |
+| read access, BLPRE_N falling to Q valid | 8.54 (fs, 0 C) | ns | schematic periphery, extracted cell |
 
 ## Electrical characteristics
 
 <!-- electrical table: written by tools/datasheet_tables.py from the last signoff run -->
 
-From `signoff run signoff/marta.toml` on commit e407844 (`make test`). Min and max
+From `signoff run signoff/marta.toml` on commit 0b63d60 (`make test`). Min and max
 are over every corner and temperature that the row runs; typ is tt (at 0 and 85 C where
 the row runs both).
 
 | parameter | min | typ | max | unit | source |
 |---|---|---|---|---|---|
 | Search latency, one-symbol miss | 1.732 | 1.939 / 1.964 | 2.364 | ns | extracted segments |
-| WRITE0 cycle | 1.8 | 1.8 / 1.8 | 1.8 | ns | schematic periphery, extracted cell |
+| WRITE0 cycle | 2 | 2 / 2 | 2 | ns | schematic periphery, extracted cell |
 | WRITE1 cycle | 8.5 | 8.5 / 8.5 | 8.5 | ns | schematic periphery, extracted cell |
-| WRITE1 flip over WE1 width | 0.16 | 0.3106 / 0.2516 | 0.6353 |  | schematic periphery, extracted cell |
-| Read access from BLPRE_N falling | 7.453 |  | 8.498 | ns | schematic periphery, extracted cell |
-| Rider margin to trip, one rider | 0.3107 | 0.4227 / 0.4587 | 0.5001 | V | schematic periphery, extracted cell |
-| Rider margin to trip, 15 riders | 0.3685 | 0.5046 / 0.5563 | 0.6062 | V | schematic periphery, extracted cell |
+| WRITE1 flip over WE1 width | 0.1608 | 0.3063 / 0.2504 | 0.6325 |  | schematic periphery, extracted cell |
+| Read access from BLPRE_N falling | 7.452 |  | 8.497 | ns | schematic periphery, extracted cell |
+| Rider margin to trip, one rider | 0.3108 | 0.4227 / 0.4585 | 0.5 | V | schematic periphery, extracted cell |
+| Rider margin to trip, 15 riders | 0.3685 | 0.5045 / 0.5562 | 0.6062 | V | schematic periphery, extracted cell |
 | Hold noise margin, mean - 3 sigma (200 samples) | 586.9 |  | 622.7 | mV | extracted cell |
 | Leakage per cell, worst state | 0.085 |  | 0.085 | nA | extracted cell |
 | Leakage over a 6T-based cell's | 0.5745 |  | 0.5745 |  | extracted cell against schematic 6T cells |
 | Supply power at 100 M searches/s | 0.6936 | 0.6936 | 0.6936 | mW | schematic, extracted segments |
-| Idle current of the macro | 0.007703 | 0.007703 | 0.4398 | uA | schematic |
+| Idle current of the macro | 0.00754 | 0.00754 | 0.3772 | uA | schematic |
 | Model search latency error | 4.378 | 5.773 / 5.177 | 8.463 | % | model against extracted |
-| Model idle current error | 2.302 | 2.302 | 2.302 | % | model against schematic |
+| Model idle current error | 2.118 | 2.118 | 2.118 | % | model against schematic |
 | Function errors (marta_crit) | 0 | 0 | 0 |  | schematic, extracted segments |
 | Replay errors (marta_crit) | 0 |  | 0 |  | schematic, extracted segments |
 | Sequencer read-back errors on the model | 0 |  | 0 |  | model |
@@ -183,8 +185,9 @@ second what the PC cell saves against present 6T-based tiles.
 ### Idle current by block
 
 In idle the macro draws the currents below (idle bench on the whole macro,
-each block type on its own supply, schematic). The cells' figure includes
-their matchline current, which the precharge supplies.
+each block type on its own supply, schematic, CI run of commit 0b63d60).
+The cells' figure includes their matchline current, which the precharge
+supplies.
 
 | block type | count | ff, 1.95 V, 85 C | tt, 1.8 V, 27 C |
 |---|---|---|---|
@@ -192,10 +195,10 @@ their matchline current, which the precharge supplies.
 | sense amplifiers (ml_sense) | 32 | 0.048 uA | 0.31 nA |
 | searchline drivers | 16 | 0.018 uA | 0.17 nA |
 | PRE_N buffer | 1 | 0.001 uA | 0.01 nA |
-| wordline drivers | 16 | 0.123 uA | 0.93 nA |
-| write drivers | 16 | 0.070 uA | 0.55 nA |
-| bitline read | 32 | 0.005 uA | 0.26 nA |
-| macro | | 0.282 uA | 6.0 nA |
+| wordline drivers | 16 | 0.100 uA | 1.71 nA |
+| write drivers | 16 | 0.187 uA | 1.20 nA |
+| bitline read | 32 | 0.006 uA | 0.34 nA |
+| macro | | 0.377 uA | 7.5 nA |
 
 Every PMOS that sits off in idle with VDD across it is at least 0.18 um
 long. In this kit a 0.15 um pfet_01v8 leaks 35 to 50 nA a micron at ff,
@@ -204,8 +207,8 @@ long. In this kit a 0.15 um pfet_01v8 leaks 35 to 50 nA a micron at ff,
 ### Supply power
 
 At 100 M searches/s, random keys and one hit in 16, the whole macro draws
-0.695 mW at tt (6.95 pJ a search, 27.1 fJ a ternary cell searched). The
-power bench runs the whole macro with the matchline segments extracted over
+0.694 mW at tt (6.94 pJ a search, 27.1 fJ a ternary cell searched; CI
+run of commit 0b63d60). The power bench runs the whole macro with the matchline segments extracted over
 16 whole search cycles after a warm-up search.
 
 ### Write window against the number of riders
@@ -287,7 +290,9 @@ The equations, in ns with fF, uA and V:
 
 Every current is the constant current that moves the node's capacitance over
 its swing in the same time as the swept device current. The built-in values
-are those of tt, 1.8 V, 27 C. For another corner, pass the parameter file
+are a copy of the model bench's parameter file at tt, 1.8 V, 27 C (CI run
+of commit 0b63d60): they give 7.70 nA of idle current at tt, against the
+whole macro's 7.54 nA on transistors in the same run. For another corner, pass the parameter file
 that the model bench writes in its run folder (`+marta_params=FILE`). The
 timing equations hold at the file's supply and temperature; the idle current
 follows `VDD` and `TEMP` over the whole range.
@@ -317,15 +322,15 @@ bench at ss and ff.
   held. The target rises about 0.27 V per volt of VDD. Over VDD from 1.60
   to 1.95 V in 25 mV steps, every corner, 0 and 85 C, with the detector
   offset by 30 mV either way (3 to 4 sigma) and WE1 held 100 ns, WL
-  peaks at 1.981 V and is above 1.95 V for at most 0.117 ns in a write,
+  peaks at 1.977 V and is above 1.95 V for at most 0.123 ns in a write,
   as WL_IN falls or at 1.95 V from the pull-up's release (wordline sweep,
-  `signoff sim` runs of commit 2f076d2, schematic periphery on the
-  extracted cell). WE1 may be held at most 100 ns.
+  CI run of commit 0b63d60, schematic periphery on the extracted cell). WE1 may be held at most 100 ns.
 - WRITE1 between the supplies: near the supply where the boost decision
-  sits, a weak cell can be left unwritten under mismatch (study runs of
-  commit 2f076d2, 200 samples: 1 of 200 at fs, 85 C, 1.76 V; none at
-  1.72 to 1.75 and 1.77 V, nor at fs, 0 C, 1.83 to 1.86 V). The mismatch
-  rows run at 1.6 V only; this band is open.
+  sits, a weak cell flips late under mismatch and can be left unwritten
+  (study runs of commit 0b63d60, 200 samples: none unwritten at fs, 85 C,
+  1.73 to 1.77 V, but the slowest flip at 1.77 V comes 7.19 ns after WE1
+  rises; none at fs, 0 C, 1.83 to 1.86 V). The mismatch rows run at 1.6 V
+  only; this band is open.
 - SRC is released onto a weak foot. In WRITE1 the SRC switch opens, as the
   cell's mechanism needs, but an always-on NMOS of 0.42/1.0 a half column
   stays on SRC. It carries the selected cell's write current to ground, so
@@ -345,11 +350,12 @@ bench at ss and ff.
   the sizes used at ff, 85 C, less 0.1 V (`python3 tools/vt_floor.py ff
   85`). Time above 1.951 V is summed within each operation (each write,
   the read, each search and the idle tail). At 1.6 and 1.75 V every gate
-  pair stays within 2.04 V and above 1.951 V for at most 0.19 ns, and no
-  conducting device holds more than 1.951 V for over 0.43 ns. At 1.95 V
-  six stress rows are still open (signoff/pending): a fast WRITE0 fall
-  couples the cell's SkB node 0.28 V below ground (2.23 V across its
-  pull-up and on the coupling PMOS's gate), the read wordline lifts the
+  pair stays within 1.99 V and above 1.951 V for at most 0.08 ns, and no
+  conducting device holds more than 1.951 V for over 0.43 ns (CI run of
+  commit 0b63d60). At 1.95 V six stress rows are still open
+  (signoff/pending): a fast WRITE0 fall couples the cell's SkB node
+  0.28 V below ground (2.23 V on the coupling PMOS's gate, seen at a
+  10 ps step; the bench's 50 ps step reads 2.195 V), the read wordline lifts the
   selected row's '1' nodes about 50 mV above VDD for 4 to 6 ns, the
   matchline amplifier reaches 2.25 V after a miss, and an inner
   compare-stack node cut off below ground holds 2.20 V across a searchline
