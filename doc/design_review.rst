@@ -604,9 +604,8 @@ OPEN on the two stress rows, mlseg8 and pc_cell SIGNOFF PASS).
        signoff/pending once met.
      - Mismatch bench; signoff/pending.
    * - W0-1
-     - At the end of the stated 1.8 ns WRITE0 cycle the cleared half's SkB
-       was short of 0.75 VDD in 180 of 200 samples (ss, 0 C).
+     - At the end of the 1.8 ns WRITE0 cycle, SkB short of 0.75 VDD in 180
+       of 200 samples (ss, 0 C).
      - high
-     - A 2.0 ns cycle (WE0 1.4, WL_IN 1.0 ns); WRN and ENN one gate on the
-       mode pins.
-     - Row mc_write0_cycle (ss, 0 and 85 C). Met.
+     - 2.0 ns cycle; WRN and ENN one gate on the mode pins.
+     - Row mc_write0_cycle. Met.

@@ -734,14 +734,17 @@ mismatch bench at the supplies named, 200 samples each.
     each one gate on the mode pins (an AND-OR-invert), so that WL starts
     0.06 ns sooner; the dip at sf and ff, 0 C, 1.95 V is within 1 mV of the
     former driver's. With the 2.0 ns cycle, 0 of 400 at ss (0 and 85 C) and
-    0 of 400 at fs; the slowest WRITE0 done 1.83 ns after WE0 (ss, 0 C).
+    0 of 400 at fs; the slowest WRITE0 done 1.87 ns after WE0 (ss, 0 C, CI
+    run of 0b63d60), and 1.87 ns with the whole pin load of WE0, WE1 and
+    RD lumped on the bench's pins (study run).
 88. **The mismatch deck's 200 ps step limit read the written nodes ahead
     of time.** Sample 164's SkB at the end of the cycle read 1.213 V at a
     200 ps step limit, 1.198 V at 100 ps, 1.185 V at 50 ps and 1.180 V at
     20 ps, and the slowest WRITE1 flip at ss, 0 C moved from 5.92 to 6.41 ns
     of the 7.5 ns WE1 at 100 ps. Fix: a 100 ps step limit, about 9% more
-    time than 200 ps; the WRITE0 then has about 0.17 ns in hand, and a 50 ps
-    study of the 400 samples at ss also found none failing.
+    time than 200 ps; the WRITE0 then has 0.13 ns in hand at its slowest
+    sample, and a 50 ps study of the 400 samples at ss also found none
+    failing.
 89. **stress_oxide_peak was met only through the stress bench's 50 ps
     step.** The cell's SkB dip in a WRITE0 lasts about 0.1 ns. With a 10 ps
     step limit the tree of 61c427b gives 2.233 V from the coupling PMOS's
