@@ -59,14 +59,14 @@ def wrong_state(i,sym,t):
     c1 = f"({n1} lt hv)" if a else f"({n1} gt hv)"
     c2 = f"({n2} lt hv)" if b else f"({n2} gt hv)"
     return f"({c1} or {c2})"
-def wrong_write(sym,t,low="wl",high="wh"):
+def written(sym):
+    """Row 0's four nodes and whether each ends high once sym is written."""
     a,b=ENC[sym]
-    n1=m("xcol.xc0.s1",t); n1b=m("xcol.xc0.s1b",t); n2=m("xcol.xc0.s2",t); n2b=m("xcol.xc0.s2b",t)
-    c=[]
-    c.append(f"({n1} lt {high})" if a else f"({n1} gt {low})")
-    c.append(f"({n1b} gt {low})" if a else f"({n1b} lt {high})")
-    c.append(f"({n2} lt {high})" if b else f"({n2} gt {low})")
-    c.append(f"({n2b} gt {low})" if b else f"({n2b} lt {high})")
+    return (("s1",a),("s1b",1-a),("s2",b),("s2b",1-b))
+def short(v,hi,low="wl",high="wh"):
+    return f"({v} lt {high})" if hi else f"({v} gt {low})"
+def wrong_write(sym,t,low="wl",high="wh"):
+    c=[short(m(f"xcol.xc0.{node}",t),hi,low,high) for node,hi in written(sym)]
     return "(" + " or ".join(c) + ")"
 L.append("let hf = 0")
 for i,sym in enumerate(states):
@@ -96,11 +96,12 @@ L.append(flip_time("a", "xcol.xc0.s1b", ta, tb))
 L.append(flip_time("c", "xcol.xc0.s2b", tc, td))
 # the WRITE0's done time: the last step at which a node is short of its
 # 25%, carried to the crossing by linear interpolation to the next step
-L.append(f"""let w0busy = ((v(xcol.xc0.s1) gt wl) or (v(xcol.xc0.s1b) lt wh) or (v(xcol.xc0.s2) gt wl) or (v(xcol.xc0.s2b) lt wh)) and (time ge {tb}e-9) and (time lt {tc}e-9)
+busy = " or ".join(short(f"v(xcol.xc0.{node})", hi) for node, hi in written("X"))
+L.append(f"""let w0busy = ({busy}) and (time ge {tb}e-9) and (time lt {tc}e-9)
 let i0 = vecmax(w0busy * vector(length(time)))
 let i1 = i0 + 1
 let w0frac = 0""")
-for node, high in (("s1", False), ("s1b", True), ("s2", False), ("s2b", True)):
+for node, high in written("X"):
     v0 = f"v(xcol.xc0.{node})[i0]"; v1 = f"v(xcol.xc0.{node})[i1]"
     if high:
         L.append(f"let b = {v0} lt wh\nlet f = b*(wh - {v0})/(({v1} - {v0}) + (1 - b))")
