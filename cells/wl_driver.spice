@@ -46,7 +46,7 @@
 * under mismatch. Drives the 2.0 um pull-up gate; the NMOS stack at 3x
 XG1 WRN WL_IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XG5 WRN QB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-* the mode pins' PMOS in series: they alone hold WRN high in a read
+* mode pins' PMOS in series, 1.68 as XG1: only they hold WRN high in a read
 XG2 WRN WE1 G2X VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.24 pd=3.94 ps=1.96
 XG7 G2X WE0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.24 as=0.49 pd=1.96 ps=3.94
 XG3 WRN WE0 G3X VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.35 pd=5.62 ps=2.8
