@@ -1,6 +1,7 @@
 # MARTA: 16-word x 16-symbol ternary CAM macro on SKY130.
 #   make demo   the main job: the macro at tt writes, searches and reads back
-#   make test   what CI runs: builds the generated decks, runs signoff on every
+#   make test   what CI runs: builds the generated decks, checks the drawn
+#               blocks' implant enclosure, runs signoff on every
 #               configuration in signoff/, prints signoff/pending
 #   make full   outside CI: the macro bench and the replay on the whole macro
 SHELL := /bin/bash
@@ -9,7 +10,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all decks gds plot plots datasheet demo test check-generated signoff times pending riders crossings full flow flow-plot clean
+.PHONY: all decks gds implants plot plots datasheet demo test check-generated signoff times pending riders crossings full flow flow-plot clean
 
 all: decks gds
 
@@ -54,6 +55,11 @@ build/gds/mlseg8.gds: layout/mlseg8.py
 
 build/gds/pc_cell.gds: layout/pc_cell.py layout/mlseg8.py
 	$(LAYOUT_PYTHON) layout/pc_cell.py $@
+
+# the kit's nsd.5a and psd.5a on both drawn blocks, which signoff's DRC does
+# not report (tests/implant_enclosure.py)
+implants: gds
+	$(LAYOUT_PYTHON) tests/implant_enclosure.py build/gds/mlseg8.gds build/gds/pc_cell.gds
 
 plot: build/gds/mlseg8.gds
 	$(LAYOUT_PYTHON) layout/plot_layout.py $< doc/mlseg8_layout.png 1800
@@ -108,7 +114,7 @@ flow:
 flow-plot:
 	$(LAYOUT_PYTHON) flow/plot_routed.py build/flow/results/sky130hd/marta_seq/base/6_final.gds doc/marta_seq_layout.png 700
 
-test: signoff times pending
+test: implants signoff times pending
 
 clean:
 	rm -rf build

@@ -42,6 +42,8 @@ JOG = 0.40       # diffusion between gates of two widths
 GAP = 0.21       # uncontacted diffusion between gates
 CAP = 0.13       # poly past diffusion
 TAP = 0.145      # half height of the tap strips
+TAP_IMP = 0.29   # half height of the tap strips' implant
+IMP_END = 0.125  # implant past the end of diffusion or tap (nsd.5a, psd.5a)
 RAIL = 0.17      # half height of the supply rails
 TRACK = 0.43     # pitch of two crossing tracks
 
@@ -326,7 +328,7 @@ def pc_cell(layout, name="mlseg8_pc_cell"):
         canvas.box("tap", -half, y - TAP, half, y + TAP)
         canvas.box("li", -half, y - 0.165, half, y + 0.165)
         canvas.box("met1", -half, y - RAIL, half, y + RAIL)
-        canvas.box(layer, -half, y - 0.29, half, y + 0.29)
+        canvas.box(layer, -half, y - TAP_IMP, half, y + TAP_IMP)
         for xt in (-half + 0.3, -0.6, 0.6, half - 0.3):
             canvas.box("licon", xt - 0.085, y - 0.085, xt + 0.085, y + 0.085)
             canvas.box("mcon", xt - 0.085, y - 0.085, xt + 0.085, y + 0.085)
@@ -477,7 +479,7 @@ def ml_sense(layout, g):
         canvas.box("tap", 0.0, y - TAP, width, y + TAP)
         canvas.box("li", 0.0, y - 0.165, width, y + 0.165)
         canvas.box("met1", 0.0, y - RAIL, width, y + RAIL)
-        canvas.box(layer, 0.0, y - 0.29, width, y + 0.29)
+        canvas.box(layer, 0.0, y - TAP_IMP, width, y + TAP_IMP)
         xt = 0.4
         while xt < width - 0.3:
             canvas.box("licon", xt - 0.085, y - 0.085, xt + 0.085, y + 0.085)
@@ -488,6 +490,23 @@ def ml_sense(layout, g):
     canvas.box("nwell", 0.0, y_nw, width, height + TAP + 0.18)
     canvas.write()
     return canvas.cell, width, pads
+
+
+def close_ends(layout, top, g, x0, x1):
+    """Close a block drawn from x0 to x1 at both ends. The tap strips and
+    their implants run to the cell edges, so that cells abut into one strip;
+    at the block's ends the n-well goes 0.2 um past the n-tap and each tap's
+    implant IMP_END past the tap. The implant keeps the tap strip's height,
+    which the cell and the amplifier share, so that abutted blocks overlap
+    on the same implant only."""
+    height = g["height"]
+    y_nw = g["y_s"] + g["wa"] + 0.34
+    top.shapes(layout.layer(*LAYERS["nwell"])).insert(
+        db.Box(snap(x0 - 0.2), snap(y_nw), snap(x1 + 0.2), snap(height + TAP + 0.18)))
+    for y, layer in ((0.0, "psdm"), (height, "nsdm")):
+        for xa, xb in ((x0 - IMP_END, x0), (x1, x1 + IMP_END)):
+            top.shapes(layout.layer(*LAYERS[layer])).insert(
+                db.Box(snap(xa), snap(y - TAP_IMP), snap(xb), snap(y + TAP_IMP)))
 
 
 def build(path):
@@ -501,11 +520,8 @@ def build(path):
     # sense amplifier at the cell-0 end, then eight cells, odd ones mirrored
     top.insert(db.CellInstArray(sense.cell_index(), db.Trans(db.Vector(snap(-ws), 0))))
 
-    # carry the n-well past the n-tap at both ends of the segment
-    nwell = layout.layer(*LAYERS["nwell"])
-    y_nw = g["y_s"] + g["wa"] + 0.34
-    top.shapes(nwell).insert(db.Box(snap(-ws - 0.2), snap(y_nw), snap(8 * width + 0.2),
-                                    snap(height + TAP + 0.18)))
+    # the segment's two ends: the amplifier's outer side and cell 7's
+    close_ends(layout, top, g, -ws, 8 * width)
     centres = []
     for k in range(8):
         xc = half + k * width

@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from mlseg8 import LAYERS, TAP, TEXT, pc_cell, snap  # noqa: E402
+from mlseg8 import TEXT, close_ends, pc_cell, snap  # noqa: E402
 
 
 def build(path):
@@ -16,11 +16,9 @@ def build(path):
     top, g = pc_cell(layout, "pc_cell")
     half, height = g["half"], g["height"]
 
-    # carry the n-well past the n-tap at both sides, as the segment's ends do:
-    # in the array the neighbours' wells abut and cover it
-    y_nw = g["y_s"] + g["wa"] + 0.34
-    top.shapes(layout.layer(*LAYERS["nwell"])).insert(
-        db.Box(snap(-half - 0.2), snap(y_nw), snap(half + 0.2), snap(height + TAP + 0.18)))
+    # close both sides as the segment's ends are closed: in the array the
+    # neighbours' wells and tap implants abut and cover them
+    close_ends(layout, top, g, -half, half)
 
     def label(text, layer, x, y):
         top.shapes(layout.layer(*TEXT[layer])).insert(db.Text(text, snap(x), snap(y)))

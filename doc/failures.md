@@ -755,3 +755,14 @@ mismatch bench at the supplies named, 200 samples each.
     input buffer of Q2, where Q2 alternates in sign on each step after RD
     ends the read (trapezoidal ringing). A 10 ps step takes the stress bench
     3.5 times as long. Open (signoff/pending).
+
+## Implant at the drawn blocks' ends
+
+90. **The tap strips' implant ended flush with the tap at a block's ends.**
+    Both drawn blocks broke the kit's nsd.5a and psd.5a (0.125 um
+    enclosure of tap by nsdm and psdm) at the four ends of their tap
+    strips, which signoff's DRC does not report. Cause: the strips and their
+    implants run to the cell's edges for abutment, and only the n-well was
+    carried past the ends. Fix: each end carries the tap strip's implant
+    0.125 um past the tap, at the strip's height; the extracted netlists are
+    unchanged, and `make test` checks both rules.
