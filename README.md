@@ -184,8 +184,19 @@ signoff ran six runs at a time, because a whole-macro run holds 5.2 GB.
 The faults took 58 s (marta: the three circuit faults run their bench at
 one corner through `tests/row_at_corner.sh`). The whole CI run took 26
 minutes 36 s on 8 cores and 150 CPU-minutes (user and system time of
-`.ci/run`), within the budget of 35 minutes and 180 CPU-minutes. On a machine with two cores the same run needs at least 75
-minutes of wall time, within CI's 120.
+`.ci/run`), within the budget of 35 minutes and 180 CPU-minutes. On a
+machine with two cores the same run needs at least 75 minutes of wall time,
+within CI's 120.
+
+The CI run of commit dab5446 took 58 minutes 34 s on 8 cores and 274
+CPU-minutes: over the budget. Its decks and extracted netlists are those of
+commit 375c43d, whose CI run took 26 minutes 35 s. On the machine of that
+day each bench took 1.4 to 2.2 times its CPU time in the table, and the
+whole macro's idle run at ff took 1394 s, its operating point reached
+through gmin stepping; the tree of 375c43d took 28 minutes for that one run
+on the same machine. At that speed two cores would need about 137 minutes,
+past CI's 120. This is open (signoff/pending, ci-budget): no bench is
+shortened yet.
 
 ## Layout
 
@@ -229,8 +240,8 @@ and the planted layout fault caught by LVS); all extracted:
 signoff's DRC does not report the kit's nsd.5a and psd.5a (diffusion or
 tap enclosed by its nsdm or psdm by 0.125 um, except at a butted edge).
 `make test` checks both rules on both drawn blocks with
-`tests/implant_enclosure.py`; in the CI run of CIRUN both blocks meet
-them.
+`tests/implant_enclosure.py`; in the CI run of commit dab5446 both blocks
+meet them.
 
 `layout/pc_cell.py` writes the same cell on its own as
 `build/gds/pc_cell.gds` (top cell `pc_cell`, ports labelled on metal and the
